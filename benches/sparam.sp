@@ -1,0 +1,77 @@
+sparam two-port of lna_path in both bias states
+
+* small signal only, reltol 1e-4 from the configuration
+.include cells/coil.sp
+.include cells/lna_path.sp
+
+* supply and bias
+vsupply supply 0 {vdd}
+ibias_low ibias_low 0 50u
+ibias_high ibias_high 0 50u
+
+* low bias copy, ports 1 and 2
+rsupply_low supply vdd_low 1
+vswitch_low switch_low 0 {vdd}
+rswitch_low switch_low hib_low 1k
+vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
+xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low det_low ref_low lna_path
+
+* high bias copy, ports 3 and 4
+rsupply_high supply vdd_high 1
+vswitch_high switch_high 0 0
+rswitch_high switch_high hib_high 1k
+vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
+vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
+xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high det_high ref_high lna_path
+
+* comparator input load
+cdet_low det_low 0 20f
+cref_low ref_low 0 20f
+cdet_high det_high 0 20f
+cref_high ref_high 0 20f
+
+.control
+op
+let ic_low_ma = -1e3*i(vsupply)
+echo "supply_ma = $&ic_low_ma"
+
+* figures at 860 MHz
+sp lin 1 860meg 860meg
+let s21_low_db = db(S_2_1)
+let s11_low_db = db(S_1_1)
+let s22_low_db = db(S_2_2)
+let s21_high_db = db(S_4_3)
+let s11_high_db = db(S_3_3)
+let s22_high_db = db(S_4_4)
+let re_zin_low_ohm = real(50*(1 + S_1_1)/(1 - S_1_1))
+let re_zin_high_ohm = real(50*(1 + S_3_3)/(1 - S_3_3))
+let im_zin_low_ohm = imag(50*(1 + S_1_1)/(1 - S_1_1))
+let im_zin_high_ohm = imag(50*(1 + S_3_3)/(1 - S_3_3))
+echo "s21_low_db = $&s21_low_db"
+echo "s11_low_db = $&s11_low_db"
+echo "s11_high_db = $&s11_high_db"
+echo "s21_high_db = $&s21_high_db"
+echo "s22_low_db = $&s22_low_db"
+echo "s22_high_db = $&s22_high_db"
+echo "re_zin_low_ohm = $&re_zin_low_ohm"
+echo "re_zin_high_ohm = $&re_zin_high_ohm"
+echo "im_zin_low_ohm = $&im_zin_low_ohm"
+echo "im_zin_high_ohm = $&im_zin_high_ohm"
+
+* edwards-sinsky mu over the band
+sp dec 40 50meg 20g
+let delta_low = S_1_1*S_2_2 - S_1_2*S_2_1
+let conj_low = real(S_1_1) - j(imag(S_1_1))
+let mu_low = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta_low*conj_low) + mag(S_1_2*S_2_1))
+let delta_high = S_3_3*S_4_4 - S_3_4*S_4_3
+let conj_high = real(S_3_3) - j(imag(S_3_3))
+let mu_high = (1 - mag(S_3_3)^2)/(mag(S_4_4 - delta_high*conj_high) + mag(S_3_4*S_4_3))
+let mu_low_min = vecmin(mu_low)
+let mu_high_min = vecmin(mu_high)
+echo "mu_low_min = $&mu_low_min"
+echo "mu_high_min = $&mu_high_min"
+wrdata mu_trace mu_low mu_high mag(S_1_1) mag(S_2_2) mag(S_2_1) mag(S_1_2)
+.endc
+
+.end

@@ -1,0 +1,76 @@
+* lna_core cascode core with switched bias mirror
+
+.subckt lna_core B E C VDD VSS IBIAS HIB PB
+
+* input device
+xq1_1 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_2 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_3 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_4 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_5 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_6 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_7 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_8 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_9 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xq1_10 cascode B E VSS npn13G2 Nx=1 ; one of ten, 0.2 or 1 mA each
+xc_be1 B E cap_cmim w=27.08u l=27.08u ; 1.1 pf, half of the input capacitor
+xc_be2 B E cap_cmim w=27.08u l=27.08u ; 1.1 pf, half of the input capacitor
+
+* cascode device
+xq2_1 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_2 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_3 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_4 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_5 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_6 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_7 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_8 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_9 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+xq2_10 C cascode_base cascode VSS npn13G2 Nx=1 ; same density as q1
+
+* cascode base
+* The base sits one resistor drop below the supply, which keeps q1 under 1.25 V of vce at 1.98 V and 85 C.
+xr_cascode VDD cascode_base VSS rppd w=1u l=4.37u b=0 ; 1.2 kohm, 70 mV with the sink and base current
+xc_cascode1 cascode_base VSS cap_cmim w=57.7u l=57.7u ; 5 pf, ac ground for q2
+xc_cascode2 cascode_base VSS cap_cmim w=57.7u l=57.7u ; 5 pf, ac ground for q2
+xmp_sink_feed sink_gate PB VDD VDD sg13_hv_pmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; 50 uA, equal to the diode
+xmn_sink_diode sink_gate sink_gate VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 50 uA at moderate overdrive
+xmn_sink cascode_base sink_gate VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 50 uA, equal to its diode
+
+* bias reference
+* The diode's gate is the pin itself, and the copies take it through a resistor, so the diode loop stays a single node.
+xmp_diode IBIAS IBIAS VDD VDD sg13_hv_pmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; 50 uA, pin near 0.6 V at ss_cold
+xr_gate IBIAS PB VSS rppd w=1u l=3.6u b=0 ; 1 kohm gate line, few ns with the copies
+xmp_base X PB VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, four diodes
+xmp_step leg PB VDD VDD sg13_hv_pmos w=1024u l=1u ng=256 as=307.2p ad=307.2p ps=2048.6u pd=2048.6u ; 800 uA, sixteen diodes
+xmp_switch X HIB leg VDD sg13_hv_pmos w=100u l=0.45u ng=20 as=30p ad=30p ps=200.6u pd=200.6u ; about 0.1 V at 800 uA when on
+
+* mirror
+xq_ref X ref_base VSS VSS npn13G2 Nx=1 ; one tenth of q1
+xr_ref1 X ref1 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref2 ref1 ref2 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref3 ref2 ref3 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref4 ref3 ref4 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref5 ref4 ref5 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref6 ref5 ref6 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref7 ref6 ref7 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref8 ref7 ref8 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref9 ref8 ref9 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xr_ref10 ref9 ref_base VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
+xc_bypass X ref_base cap_cmim w=25.8u l=25.8u ; 1 pf, far above the qref base capacitance
+xc_reference X VSS cap_cmim w=36.5u l=36.5u ; 2 pf, holds x against the switch step
+xr_base X B VSS rppd w=1u l=7.47u b=0 ; 2 kohm, one rref unit
+
+* wire loads
+xcw_b B VSS cparasitic c=20f
+xcw_e E VSS cparasitic c=20f
+xcw_c C VSS cparasitic c=20f
+xcw_cascode cascode VSS cparasitic c=15f
+xcw_cascode_base cascode_base VSS cparasitic c=10f
+xcw_x X VSS cparasitic c=10f
+xcw_ref_base ref_base VSS cparasitic c=5f
+xcw_leg leg VSS cparasitic c=10f
+xcw_pb PB VSS cparasitic c=20f
+xcw_hib HIB VSS cparasitic c=10f
+
+.ends lna_core

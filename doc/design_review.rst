@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn,
+by hand calculation from the kit's model cards, and each case below was
+shown to fail as first planned. The plan was corrected before design
+started. The last column names the row or run that now holds each case;
+rows are in ``signoff/lna.toml`` or, for the specification's own limits,
+in ``signoff/lna.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The match was centred on gm = Ic/V_T. With 28.5 ohm of emitter
+       resistance and a 2.25 mA high-injection knee per unit, Q1's
+       terminal gm is 59 mS at 2 mA and 159 mS at 10 mA, and S11 at low
+       bias reached -6.9 dB at ss_hot.
+     - high
+     - Match centred on terminal gm, with Le of 0.8 to 1.0 nH, Cblk near
+       10 pF and Lg near 16 nH, so Rin is near 34 and 74 ohm.
+     - ``sparam`` prints Re Zin in both states; rows ``gm_unit_low`` and
+       ``gm_unit_high`` hold the one-unit gm at 0.2 and 1 mA.
+   * - DR2
+     - The replica was coupled to VDD, so 30 to 40 mV of a bias step's
+       collector shift reached DET against a 23 mV threshold, and the
+       loop chattered with a period near 150 ns.
+     - high
+     - Replica coupled from the collector through a low-pass of 2 ns or
+       less, detector coupling 3 ns or less, so the step is common to
+       DET and REF.
+     - Row ``kick`` (``kick`` bench, switch toggled with no tone); HI
+       edge counts in ``loop_step`` and ``loop_ramp``; row
+       ``startup_high`` (comparator preset high at power-up).
+   * - DR3
+     - The Volterra model used the exponential law without the emitter
+       resistance or the base termination at 40 MHz, and read about
+       10 dB below the transistors.
+     - high
+     - Power-series coefficients fitted at the bias point with the
+       junction temperature held, emitter impedance re + Le, base source
+       impedance at every mixing frequency.
+     - Not built yet (``signoff/pending``). The own ``twotone`` row
+       measures the transistors' IIP3 meanwhile.
+   * - DR4
+     - Under a -20 dBm tone at high bias Q2 reached 1.27 to 1.67 V and the
+       detector followers up to 1.68 V; Q1 had 23 mV of margin at 1.98 V
+       and 85 C.
+     - high
+     - An rppd across the collector caps the swing near 0.3 V, the
+       cascode base sits about 70 mV below VDD, and the followers'
+       collectors take a rail one Vbe below VDD.
+     - Rows ``stress`` (largest npn13G2 Vce in ``loop_step`` at every
+       corner) and ``stress_hot`` (the same at 1.98 V and 85 C).
+   * - DR5
+     - The hysteretic stage's decision nodes sit near 0.6 V, below the
+       inverter's switching point, so HI never reached full swing.
+     - medium
+     - A differential-to-single-ended stage with a PMOS mirror load
+       drives the inverters.
+     - ``cmp`` bench with the switch gate as load: rows ``cmp_levels_low``,
+       ``cmp_levels_high``, ``cmp_hysteresis``, ``cmp_delay``.
+   * - DR6
+     - A bleed-ratio threshold is proportional to absolute temperature,
+       and with the gain's drift switch-up reached -38.2 dBm at ff_cold
+       with mismatch.
+     - medium
+     - A threshold set by an rppd drop whose current falls with
+       temperature.
+     - Locked rows ``switch_up`` and ``switch_up_mismatch``; ``det``
+       bench at every corner.
+   * - DR7
+     - After the step back to -50 dBm, DET had to fall 0.4 V at
+       3.3 mV/ns, and settle_down reached 345 ns.
+     - medium
+     - Bleed about 15 uA on 1 pF, with the lower peak from the swing cap.
+     - Locked row ``settle_down``; ``loop_step`` prints DET's peak and
+       HI's fall time.
+   * - DR8
+     - With Cblk near 100 pF the base took about 700 ns to follow a bias
+       change.
+     - high
+     - Cblk near 10 pF, bias settling budgeted as 3.1 time constants.
+     - Locked rows ``settle_up`` and ``settle_down``; ``loop_step`` and
+       ``kick`` print Q1's current settling.
+   * - DR9
+     - The whole-loop ramp had no measured CPU time, and the estimate
+       per time point gave 100 to 200 s per ramp.
+     - medium
+     - Measure the CPU time per RF period of ``lna_top`` first, ramp only
+       across the window, and state maxstep and reltol in every deck.
+     - CPU time of each bench at tt in the README.
+   * - R1
+     - A tone held near switch-up: the bias step's kick opposes the
+       decision and can exceed the hysteresis, so the loop chatters at a
+       steady input, while the step rows count edges only for 30 dB
+       steps.
+     - high
+     - The comparator's hysteresis is held above the largest kick, and
+       the ramp counts HI's edges.
+     - Rows ``kick`` and ``cmp_hysteresis`` at every corner;
+       row ``ramp_edges`` (exactly one rise up and one fall down).
+   * - R2
+     - Rows that the specification takes from the extracted core would be
+       judged on the schematic core.
+     - high
+     - Rows stay pending until the drawn core is extracted and
+       simulated in ``lna_path``.
+     - ``signoff/pending`` (extracted core).
+   * - R3
+     - The 1.25 V stress row ran at 1.98 V only at -40 C, where Q1 sees
+       about 0.2 V less than at 85 C.
+     - medium
+     - An own stress run at 1.98 V and 85 C with fast devices.
+     - Row ``stress_hot`` (``loop_step`` at ff_cold, 85 C).
