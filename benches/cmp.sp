@@ -11,7 +11,7 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
 vsense vdd vdd_cmp 0
 ibias pb 0 50u
-xreference pb pb vdd vdd sg13_hv_pmos w=20u l=1u ng=10 as=6p ad=6p ps=40.6u pd=40.6u
+xreference pb pb vdd vdd sg13_hv_pmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 
 * differential input through the detector filter
 vdiff diff_source 0 pwl(0 -7m {start} -7m {start+0.1u} -10m {peak} 10m {valley} -10m {low_edge} -10m {low_edge+1n} {step_low}

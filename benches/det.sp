@@ -10,7 +10,7 @@ rsupply supply vdd 1
 * bias reference as in the core
 * the sink ramps in behind the supply so that PB never falls below ground
 ibias pb 0 pwl(0 0 0.7u 0 1u 50u)
-xmp_bias pb pb vdd vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmp_bias pb pb vdd vdd sg13_hv_pmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 
 * collector drive
 vstep step 0 pwl(0 0 1.5u 0 1.51u 0.1 1.71u 0.1 1.72u 0)

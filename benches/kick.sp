@@ -17,9 +17,9 @@ xpath rfin rfout vdd 0 ibias hib det ref pb lna_path
 
 .options method=gear
 .control
-save v(xpath.det) v(xpath.ref) l.xpath.xle.l1#branch
+save v(det) v(ref) l.xpath.xle.l1#branch
 tran 0.5n 4u 0 0.5n
-let difference = v(xpath.det) - v(xpath.ref)
+let difference = v(det) - v(ref)
 let icore = l.xpath.xle.l1#branch
 meas tran rest avg difference from=1.8u to=2u
 meas tran high_rest avg difference from=2.8u to=3u

@@ -19,12 +19,36 @@ xtop rfin rfout vdd 0 ibias hi lna_top
 .options method=gear
 .control
 save v(src) v(rfout) v(hi) v(vdd) v(xtop.det) v(xtop.ref) l.xtop.xpath.xle.l1#branch
+save v(xtop.xpath.e) v(xtop.xpath.c) v(xtop.xpath.xcore.cascode) v(xtop.xpath.xcore.x)
+save v(xtop.xpath.xdet.rail) v(xtop.xpath.xdet.emitter_det) v(xtop.xpath.xdet.emitter_ref) v(xtop.xpath.xdet.diode)
 tran 40p 4u 1.8u 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(src) v(rfout) v(hi) v(vdd) icore
+
+* detector peak under the strong tone
 meas tran det_peak_v max v(xtop.det) from=2u to=3u
-meas tran kick_peak_mv max v(xtop.det, xtop.ref) from=1.8u to=2u
+echo "det_peak_v = $&det_peak_v"
+
+* largest vce of every npn13G2, units in parallel share their nodes
+let vce_q1 = v(xtop.xpath.xcore.cascode) - v(xtop.xpath.e)
+let vce_q2 = v(xtop.xpath.c) - v(xtop.xpath.xcore.cascode)
+let vce_qref = v(xtop.xpath.xcore.x)
+let vce_rail = v(vdd) - v(xtop.xpath.xdet.rail)
+let vce_det = v(xtop.xpath.xdet.rail) - v(xtop.xpath.xdet.emitter_det)
+let vce_replica = v(xtop.xpath.xdet.rail) - v(xtop.xpath.xdet.emitter_ref)
+let vce_diode = v(xtop.xpath.xdet.diode)
+meas tran q1_max max vce_q1
+meas tran q2_max max vce_q2
+meas tran qref_max max vce_qref
+meas tran rail_max max vce_rail
+meas tran det_max max vce_det
+meas tran replica_max max vce_replica
+meas tran diode_max max vce_diode
+let vce_max_v = max(max(max(q1_max, q2_max), max(qref_max, rail_max)), max(max(det_max, replica_max), diode_max))
+echo "vce_q1_max_v = $&q1_max"
+echo "vce_q2_max_v = $&q2_max"
+echo "vce_max_v = $&vce_max_v"
 .endc
 .end

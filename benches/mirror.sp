@@ -1,19 +1,59 @@
-pmos characterization
-vs s 0 {vdd}
-vg g 0 0
-vd d 0 0.6
-xm1 d g s s sg13_hv_pmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=129u pd=129u
-vd2 d2 0 0.6
-xm2 d2 g s s sg13_hv_pmos w=200u l=0.5u ng=40 as=60p ad=60p ps=401u pd=401u
+mirror: current ratio, headroom and step response of the switched bias mirror
+
+* maxstep 0.5 ns, reltol 1e-4 (project options)
+.include cells/coil.sp
+
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 1
+ibias ibias 0 pwl(0 0 1u 50u)
+
+* core with its coils and the source seen through the input match
+xcore b e c vdd 0 ibias hib pb lna_core
+xle e 0 coil l=1n
+xload vdd c coil l=18n
+xgate b gate_feed coil l=16n
+cblock gate_feed source 10p
+rsource source 0 50
+
+* switch control as the comparator's inverter would drive it
+vcontrol control 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
+rcontrol control hib 1k
+
+.options method=gear
 .control
-dc vg 0 1.2 0.05
-let id = -i(vd)
-let id2 = -i(vd2)
-let vsg = v(s) - v(g)
-print vsg id id2
-dc vd 0 1.6 0.05 
-let id = -i(vd)
-let id2 = -i(vd2)
-print v(d) id id2
+save v(vdd) v(ibias) v(xcore.x) v(xcore.leg) l.xle.l1#branch
+tran 0.5n 4u 0 0.5n
+let icore = l.xle.l1#branch
+
+* currents in both states
+meas tran current_low avg icore from=1.8u to=2u
+meas tran current_high avg icore from=2.8u to=3u
+meas tran current_peak max icore from=2u to=3u
+meas tran current_dip min icore from=3u to=4u
+let current_low_ma = 1e3 * current_low
+let current_high_ma = 1e3 * current_high
+let ratio = current_high / current_low
+let overshoot_pct = 100 * (current_peak - current_high) / current_high
+let undershoot_pct = 100 * (current_low - current_dip) / current_low
+echo "current_low_ma = $&current_low_ma"
+echo "current_high_ma = $&current_high_ma"
+echo "ratio = $&ratio"
+echo "overshoot_pct = $&overshoot_pct"
+echo "undershoot_pct = $&undershoot_pct"
+
+* settling of the step up to 1 percent
+let band = 0.01 * current_high
+let upper = current_high + band
+let lower = current_high - band
+meas tran enter when icore=lower rise=1 from=2u
+let settle_up_ns = 1e9 * (enter - 2u)
+echo "settle_up_ns = $&settle_up_ns"
+
+* headroom of the bias pin and the switched leg
+let leg_vsd = v(vdd) - v(xcore.leg)
+meas tran pin_v avg v(ibias) from=2.8u to=3u
+meas tran leg_average avg leg_vsd from=2.8u to=3u
+echo "ibias_pin_v = $&pin_v"
+echo "leg_vsd_v = $&leg_average"
 .endc
 .end

@@ -14,12 +14,12 @@ xtop rfin rfout vdd 0 ibias hi lna_top
 
 .options method=gear
 .control
-save v(supply) v(vdd) v(hi)
+save v(supply) v(vdd) v(hi) vsupply#branch
 tran 1n 3u 0 2n
 meas tran hi_max max v(hi) from=2u to=3u
 meas tran vdd_level avg v(vdd) from=2u to=3u
 meas tran supply_current avg i(vsupply) from=2.5u to=3u
-let low_state = hi_max < 0.1 * vdd_level
+let low_state = hi_max lt 0.1 * vdd_level
 let power_low_mw = -supply_current * vdd_level * 1e3
 echo "low_state = $&low_state"
 echo "power_low_mw = $&power_low_mw"

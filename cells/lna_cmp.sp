@@ -1,15 +1,15 @@
 .subckt lna_cmp INP INN HI HIB VDD VSS PB
 
 * preamp
-xpreamp_tail preamp_source PB VDD VDD sg13_hv_pmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 20 uA, four pb units
+xpreamp_tail preamp_source PB VDD VDD sg13_hv_pmos w=25.6u l=1u ng=6 as=7.7p ad=7.7p ps=52u pd=52u $ 20 uA, 0.4 of the pb diode
 xpreamp_input_p preamp_n INP preamp_source preamp_source sg13_hv_pmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u $ low density for gm/id, area for offset
 xpreamp_input_n preamp_p INN preamp_source preamp_source sg13_hv_pmos w=80u l=1u ng=8 as=24p ad=24p ps=160.6u pd=160.6u $ low density for gm/id, area for offset
 xpreamp_load_p preamp_p VSS VSS rppd w=1u l=127u b=0 $ 33 k, output rests near 0.3 v
 xpreamp_load_n preamp_n VSS VSS rppd w=1u l=127u b=0 $ 33 k, output rests near 0.3 v
 
 * hysteretic stage
-xlatch_tail_p latch_source_p PB VDD VDD sg13_hv_pmos w=10u l=1u ng=5 as=3p ad=3p ps=20.6u pd=20.6u $ 25 uA, five pb units
-xlatch_tail_n latch_source_n PB VDD VDD sg13_hv_pmos w=10u l=1u ng=5 as=3p ad=3p ps=20.6u pd=20.6u $ 25 uA, five pb units
+xlatch_tail_p latch_source_p PB VDD VDD sg13_hv_pmos w=32u l=1u ng=8 as=9.6p ad=9.6p ps=65u pd=65u $ 25 uA, half the pb diode
+xlatch_tail_n latch_source_n PB VDD VDD sg13_hv_pmos w=32u l=1u ng=8 as=9.6p ad=9.6p ps=65u pd=65u $ 25 uA, half the pb diode
 xlatch_degeneration latch_source_p latch_source_n VSS rppd w=1u l=11.4u b=0 $ 3 k, part of the window from a resistor
 xlatch_input_p latch_p preamp_n latch_source_p latch_source_p sg13_hv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ short, light load on the preamp
 xlatch_input_n latch_n preamp_p latch_source_n latch_source_n sg13_hv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ short, light load on the preamp

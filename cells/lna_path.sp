@@ -1,17 +1,17 @@
 * lna_path rf path around the core
 
-.subckt lna_path RFIN RFOUT VDD VSS IBIAS HIB DET REF
+.subckt lna_path RFIN RFOUT VDD VSS IBIAS HIB DET REF PB
 
 * input match
 xc_block1 RFIN gate_feed cap_cmim w=57.7u l=57.7u ; 5 pf, half of cblk
 xc_block2 RFIN gate_feed cap_cmim w=57.7u l=57.7u ; 5 pf, half of cblk
 xl_gate gate_feed B coil l=16n ; resonates cblk in series with cin
-xl_emitter E VSS coil l=1n ; sets gm le / cin between the states
+xle E VSS coil l=1n ; sets gm le / cin between the states
 
 * output match
-xl_load VDD C coil l=18n ; resonates the collector and the cout share
-xc_out C RFOUT cap_cmim w=73u l=73u ; 8 pf, series arm of the l-match
-xr_collector VDD C VSS rppd w=4u l=1.89u b=0 ; 140 ohm, collector sees about 40 ohm
+xl_load VDD C coil l=20n ; shunt arm of the l-match, resonates the collector near 860 MHz
+xc_out C RFOUT cap_cmim w=44.7u l=44.7u ; 3 pf, series arm of the l-match
+xr_collector VDD C VSS rppd w=4u l=2.35u b=0 ; 170 ohm, caps the swing under a strong tone
 
 * supply decoupling
 xc_supply1 VDD VSS cap_cmim w=73u l=73u ; 8 pf

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn,
-by hand calculation from the kit's model cards, and each case below was
-shown to fail as first planned. The plan was corrected before design
-started. The last column names the row or run that now holds each case;
-rows are in ``signoff/lna.toml`` or, for the specification's own limits,
-in ``signoff/lna.limits.toml``.
+Cases DR1 to DR9 were found when the plan was reviewed before design
+started, and the plan was corrected for each. Cases R1 to R3 were found
+later by reading the plan and the specification, and no simulation was
+made to find them. The last column names the row or run that now holds
+each case. Rows are in ``signoff/lna.toml`` or, for the specification's
+own limits, in ``signoff/lna.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +64,9 @@ in ``signoff/lna.limits.toml``.
      - medium
      - A differential-to-single-ended stage with a PMOS mirror load
        drives the inverters.
-     - ``cmp`` bench with the switch gate as load: rows ``cmp_levels_low``,
-       ``cmp_levels_high``, ``cmp_hysteresis``, ``cmp_delay``.
+     - ``cmp`` bench with the switch gate as load: rows ``cmp_low_level``,
+       ``cmp_high_level``, ``cmp_hysteresis``, ``cmp_delay_up`` and
+       ``cmp_delay_down``. Mismatch rows are not built yet.
    * - DR6
      - A bleed-ratio threshold is proportional to absolute temperature,
        and with the gain's drift switch-up reached -38.2 dBm at ff_cold
@@ -73,8 +74,9 @@ in ``signoff/lna.limits.toml``.
      - medium
      - A threshold set by an rppd drop whose current falls with
        temperature.
-     - Locked rows ``switch_up`` and ``switch_up_mismatch``; ``det``
-       bench at every corner.
+     - Locked rows ``switch_up`` and ``switch_up_mismatch``; the ``det``
+       bench runs at every corner. The detector runs at -40, 27 and 85 C
+       outside CI are not made yet.
    * - DR7
      - After the step back to -50 dBm, DET had to fall 0.4 V at
        3.3 mV/ns, and settle_down reached 345 ns.
@@ -88,7 +90,7 @@ in ``signoff/lna.limits.toml``.
      - high
      - Cblk near 10 pF, bias settling budgeted as 3.1 time constants.
      - Locked rows ``settle_up`` and ``settle_down``; ``loop_step`` and
-       ``kick`` print Q1's current settling.
+       ``mirror`` print the core current's settling.
    * - DR9
      - The whole-loop ramp had no measured CPU time, and the estimate
        per time point gave 100 to 200 s per ramp.

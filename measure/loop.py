@@ -66,12 +66,29 @@ def mean_between(time, values, start, stop):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def settle_time(time, values, start, stop, share):
-    """Time after `start` from which `values` stays within `share` of its value at `stop`."""
+def period_average(time, values, period, points=32):
+    """Running mean over one period, on a uniform grid of `points` a period."""
+    if time[-1] - time[0] < period:
+        raise MeasurementError(f"fewer than one {period:g} s period of samples")
+    grid = np.arange(time[0], time[-1], period / points)
+    uniform = np.interp(grid, time, values)
+    kernel = np.ones(points) / points
+    averaged = np.convolve(uniform, kernel, mode="valid")
+    return grid[points - 1:], averaged
+
+
+def settle_time(time, values, start, stop, share, period=None):
+    """Time after `start` from which `values` stays within `share` of its value at `stop`.
+
+    With `period`, a running mean over one period is taken first, so that
+    a carrier riding on the values does not count as a settling error.
+    """
     inside = (time >= start) & (time <= stop)
     t, v = time[inside], values[inside]
     if len(t) < 2:
         raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
+    if period is not None:
+        t, v = period_average(t, v, period)
     final = v[-1]
     outside = np.nonzero(np.abs(v - final) > share * abs(final))[0]
     if len(outside) == 0:
@@ -105,9 +122,9 @@ def step_figures(time, source, output, hi, current, vdd, frequency, on, off, del
     if rises_on:
         rise = first(events, 1, on, off)
         figures["hi_rise_ns"] = (rise - on) * 1e9
-        figures["current_settle_up_ns"] = settle_time(time, current, rise, off, 0.02) * 1e9
+        figures["current_settle_up_ns"] = settle_time(time, current, rise, off, 0.02, 1 / frequency) * 1e9
     if falls_off:
         fall = first(events, -1, off, end + 1)
         figures["hi_fall_ns"] = (fall - off) * 1e9
-        figures["current_settle_down_ns"] = settle_time(time, current, fall, end, 0.02) * 1e9
+        figures["current_settle_down_ns"] = settle_time(time, current, fall, end, 0.02, 1 / frequency) * 1e9
     return figures

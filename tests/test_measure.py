@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasurementError
 from measure.edges import count, first, transitions
-from measure.loop import ramp_figures, settle_error_db, step_figures
+from measure.loop import period_average, ramp_figures, settle_error_db, settle_time, step_figures
 from measure.post import main
 from measure.rf import available_dbm, dbm, iip3_dbm, line_amplitude
 from measure.twotone import twotone_figures, twotone_point
@@ -210,6 +210,29 @@ def test_step_with_hi_stuck_high():
     time, source, output, _, current, on, off = step_record(40e-9, 40e-9)
     hi = np.full_like(time, 1.8)
     assert step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off)["switched"] == 0
+
+
+def test_settle_time_ignores_the_carrier():
+    time = np.linspace(0, 1e-6, 200001)
+    tau = 50e-9
+    settled = 10e-3 - 8e-3 * np.exp(-time / tau)
+    current = settled + 1e-3 * np.sin(2 * math.pi * FREQUENCY * time)
+    expected = tau * math.log(8 / (0.02 * 10))
+    assert settle_time(time, current, 0, 1e-6, 0.02, 1 / FREQUENCY) == pytest.approx(expected, abs=3e-9)
+    assert settle_time(time, current, 0, 1e-6, 0.02) > 900e-9
+
+
+def test_settle_time_of_a_falling_step():
+    time = np.linspace(0, 1e-6, 20001)
+    current = 2e-3 + 8e-3 * np.exp(-time / 100e-9)
+    expected = 100e-9 * math.log(8 / (0.02 * 2))
+    assert settle_time(time, current, 0, 1e-6, 0.02) == pytest.approx(expected, abs=1e-9)
+
+
+def test_period_average_needs_a_period():
+    time = np.linspace(0, 0.5 / FREQUENCY, 100)
+    with pytest.raises(MeasurementError):
+        period_average(time, np.ones_like(time), 1 / FREQUENCY)
 
 
 # command line

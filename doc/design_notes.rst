@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level cut was
+built, with its cause and the fix. Figures are from the schematic at the
+typical corner, from ``signoff sim signoff/lna.toml BENCH --corner tt``
+unless another run is named.
+
+Switch-down too close to no signal
+----------------------------------
+
+With a 370 ohm threshold drop (3.7 mV at 10 uA), DET rested only 0.8 mV
+below the comparator's down-trip point of -2.8 mV. The ``loop_ramp`` run
+switched down at -45.7 dBm (a hysteresis of 14.9 dB), and in a 20-sample
+mismatch run 8 samples never showed a rise of HI, because a small offset
+was enough to hold the loop high with no input.
+
+The cause was a threshold smaller than the comparator's half-window plus
+the offset budget. The drop was raised to 650 ohm (6.5 mV), which leaves
+3.7 mV between the resting DET - REF and the down-trip point. The
+``loop_ramp`` run then gave -29.1 dBm up, -39.4 dBm down and 10.2 dB of
+hysteresis.
+
+Bias reference copies sized for different diodes
+------------------------------------------------
+
+The three blocks were first sized on their own benches, each against its
+own diode on PB: 64/1 um in the core, 20/1 um on the comparator bench and
+8/1 um on the detector bench. Wired together, the core's 64/1 um diode
+sets PB, so the detector's 5.6 um base-bias copy would have carried about
+4 uA instead of 35 uA, and the comparator's tails 0.3 of their design
+current. This was found by reading the assembled netlists, before the
+loop was simulated.
+
+Every copy of PB is now sized against the core's diode at 0.78 uA/um with
+a 1 um length, and the detector and comparator benches use the same
+64/1 um diode.
+
+Comparator
+----------
+
+The first preamp, a narrow PMOS pair in moderate inversion with
+degeneration, had a gain of 2.3. The pair was widened to 80/1 um and the
+loads raised to 33 kohm, for a gain near 5.
+
+With too much degeneration in the hysteretic stage (cross-coupled to
+diode ratio 1.25), the comparator did not trip inside a +-10 mV input
+sweep. The degeneration was lowered to 3 kohm and the ratio to 1.16,
+which gives 5.7 mV of hysteresis at the typical corner.
+
+The delay from a 12.5 mV input step was first 52 ns, then 27 to 31 ns.
+The hysteretic stage was given 25 uA a side and smaller loads, which
+brought it to 18 ns.
+
+With 0.5 um NMOS loads in the hysteretic stage, the window moved too far
+with temperature. The loads were lengthened to 1 um.
+
+Bench faults
+------------
+
+``meas`` on a ``let`` vector failed in the ``kick`` bench, because the
+vector named a node inside the path instance that is a top-level node of
+the bench. The bench now reads ``v(det)`` and ``v(ref)`` directly.
+
+In the ``startup`` bench, ``<`` inside a ``let`` was taken as a file
+redirection, and the figure came out empty. Comparisons in decks use
+``lt`` and ``gt``.
+
+The core's current settling in ``loop_step`` first read 985 ns, because
+the current through the degeneration coil carries the 860 MHz signal, and
+its ripple never stays inside a 2 % band. The measurement now takes a
+running mean over one RF period before it looks for the band.
