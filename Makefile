@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-TT_BENCHES := mirror gm_unit sparam noise det cmp kick twotone startup startup_high loop_step loop_ramp
+TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
 .PHONY: all test unit signoff sim clean
 
@@ -12,12 +12,16 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
+# signoff's status is kept, so that pending is printed on a failure too
 test: unit
 	@signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 sim:
-	@for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(TT_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+		cat build/signoff/lna.sim.$$bench/spec/table.md 2>/dev/null; echo; \
+	done
 
 clean:
 	rm -rf build

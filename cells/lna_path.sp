@@ -11,7 +11,7 @@ xle E VSS coil l=1n ; sets gm le / cin between the states
 * output match
 xl_load VDD C coil l=20n ; shunt arm of the l-match, resonates the collector near 860 MHz
 xc_out C RFOUT cap_cmim w=44.7u l=44.7u ; 3 pf, series arm of the l-match
-xr_collector VDD C VSS rppd w=4u l=2.35u b=0 ; 170 ohm, caps the swing under a strong tone
+xr_collector VDD C VSS rppd w=4u l=2.05u b=0 ; 150 ohm, holds the swing under a strong tone to keep q2 below 1.25 V
 
 * supply decoupling
 xc_supply1 VDD VSS cap_cmim w=73u l=73u ; 8 pf

@@ -21,6 +21,41 @@ the offset budget. The drop was raised to 650 ohm (6.5 mV), which leaves
 ``loop_ramp`` run then gave -29.1 dBm up, -39.4 dBm down and 10.2 dB of
 hysteresis.
 
+Detector offset from npn13G2 area mismatch
+------------------------------------------
+
+After the threshold was raised, a 20-sample ``loop_ramp`` mismatch run
+still failed in 6 samples: in 2 the loop sat high from the start, and in
+4 it never switched down. A 16-sample ``det`` run showed why. The
+resting DET - REF spread from -11.5 to +2.6 mV, a sigma near 3.5 mV. The
+kit gives every npn13G2 instance an area mismatch of 10 % (one sigma),
+which is 2.6 mV of Vbe, and each follower was one unit.
+
+Each follower and the bias diode are now eight units. The extra base
+capacitance cut the coupled amplitude from 57 to 45 mV peak to peak, so
+the coupling capacitors were raised from 100 to 300 fF. With the 8 kohm
+base resistors this lengthened the coupling time constant to 2.4 ns and
+raised the ``det`` bench's kick from 1.0 to 3.3 mV, so the base resistors
+were lowered to 3.3 kohm (1 ns), which gave 1.6 mV. The 16-sample ``det``
+run then gave an offset sigma of 1.2 mV, with the diode still a single
+unit. The threshold was raised once more, to 960 ohm (8.5 mV), so that
+the no-tone margin to the comparator's down-trip point covers about three
+sigma of the detector and comparator offsets together.
+
+Output match tuned low, and gain against Q2's stress
+----------------------------------------------------
+
+The first output match (18 nH, 8 pF, 140 ohm across the collector) had
+its gain peak near 750 MHz, and S21 at 860 MHz was 11.4 dB at tt, which
+left too little for ss_hot. The match was moved to 20 nH and 3 pF.
+
+The collector swing under the -20 dBm tone grows with the gain, and Q2's
+Vce is largest when cold, where its Vbe is high. With 200 ohm across the
+collector, S21 was 13.0 dB, and ``loop_step`` gave a Q2 Vce of 1.19 V at
+tt. With 170 ohm, S21 was 12.5 dB at tt and 11.0 dB at ss_hot (``sparam``),
+and Q2 reached 1.255 V at ff_cold (``loop_step``). The shunt is now
+150 ohm, which gives 12.1 dB at tt and 10.6 dB at ss_hot.
+
 Bias reference copies sized for different diodes
 ------------------------------------------------
 
