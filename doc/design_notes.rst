@@ -54,7 +54,10 @@ Vce is largest when cold, where its Vbe is high. With 200 ohm across the
 collector, S21 was 13.0 dB, and ``loop_step`` gave a Q2 Vce of 1.19 V at
 tt. With 170 ohm, S21 was 12.5 dB at tt and 11.0 dB at ss_hot (``sparam``),
 and Q2 reached 1.255 V at ff_cold (``loop_step``). The shunt is now
-150 ohm, which gives 12.1 dB at tt and 10.6 dB at ss_hot.
+150 ohm, which gives 12.1 dB at tt and 10.6 dB at ss_hot (``sparam``,
+schematic). In ``loop_step`` with 150 ohm, the largest Vce was 1.234 V
+(Q2, ff_cold) and, in the own run at 1.98 V and 85 C, 1.228 V (Q1),
+against the 1.25 V limit.
 
 Bias reference copies sized for different diodes
 ------------------------------------------------
@@ -92,6 +95,16 @@ with temperature. The loads were lengthened to 1 um.
 
 Bench faults
 ------------
+
+The first ``gm_unit`` bench held the unit's collector current with a
+behavioural source driving the base, with a loop gain of 1e5. At ss_hot
+the operating point failed (a singular matrix, then NaN). The source was
+removed: the base is now an ordinary voltage source, and the deck takes
+40 fixed steps of Newton's rule on Vbe (26 mV times the log of the
+current ratio), and fails with an error line unless the current is
+within 0.1 % of its target. The same bench first set its collector
+voltage from a fixed 1.8 V, so the supply's corner value never reached
+it; it now uses ``{vdd}``.
 
 ``meas`` on a ``let`` vector failed in the ``kick`` bench, because the
 vector named a node inside the path instance that is a top-level node of

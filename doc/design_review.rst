@@ -108,6 +108,9 @@ own limits, in ``signoff/lna.limits.toml``.
        the ramp counts HI's edges.
      - Rows ``kick`` and ``cmp_hysteresis`` at every corner;
        row ``ramp_edges`` (exactly one rise up and one fall down).
+       In ``signoff run signoff/lna.toml`` (schematic, four corners), the
+       largest kick was 1.41 mV and the least hysteresis 4.48 mV, both
+       at ff_cold.
    * - R2
      - Rows that the specification takes from the extracted core would be
        judged on the schematic core.
@@ -120,4 +123,6 @@ own limits, in ``signoff/lna.limits.toml``.
        about 0.2 V less than at 85 C.
      - medium
      - An own stress run at 1.98 V and 85 C with fast devices.
-     - Row ``stress_hot`` (``loop_step`` at ff_cold, 85 C).
+     - Row ``stress_hot`` (``loop_step`` at ff_cold, 85 C). In
+       ``signoff run signoff/lna.toml`` (schematic), Q1 reached 1.228 V
+       there, against 1.109 V at ff_cold's own -40 C.

@@ -16,36 +16,38 @@ SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (transistor level, kit models, estimated wire loads), simulated at tt, 1.8 V and 27 C by `signoff sim signoff/lna.toml BENCH --corner tt`. None comes from an extracted layout or from the model, which do not exist yet. CPU time is that of one ngspice run on one thread on this project's 8-core machine.
+Every figure below comes from the schematic (transistor level, kit models, estimated wire loads), simulated at tt, 1.8 V and 27 C by `signoff sim signoff/lna.toml BENCH --corner tt`. None comes from an extracted layout or from the model, which do not exist yet. CPU time is the user and system time of one ngspice run on one thread (`set num_threads=1`) of the deck that `signoff sim` wrote, timed with `/usr/bin/time` on this project's 8-core machine; the post-processing in Python is not counted. The `det` bench (the detector's transfer on its own, not in this table) takes 19 s.
 
 | Figure | Value | Limit | Bench | CPU time |
 |---|---|---|---|---|
-| S21, low bias | 13.0 dB | at least 10 dB | sparam | 1 s |
-| S21, high bias | 18.1 dB | | sparam | |
+| S21, low bias | 12.1 dB | at least 10 dB | sparam | 0.3 s |
+| S21, high bias | 17.1 dB | | sparam | |
 | S11, low / high bias | -14.9 / -13.3 dB | at most -8 / -6 dB | sparam | |
 | Re Zin, low / high bias | 36.4 / 76.1 ohm | | sparam | |
 | least mu, 50 MHz to 20 GHz, low / high bias | 1.001 / 1.001 | at least 1 | sparam | |
-| NF, low bias | 2.28 dB | at most 4.0 dB | noise | 1 s |
-| IIP3 of the transistors, high bias | TWOTONE_IIP3 dBm | at least -10 dBm (model row) | twotone | TWOTONE_CPU s |
-| IM3 slope, -35 to -30 dBm per tone | TWOTONE_SLOPE dB/dB | 2.5 to 3.5 | twotone | |
-| switch-up input power | RAMP_UP dBm | -38 to -26 dBm | loop_ramp | RAMP_CPU s |
-| switch-down input power | RAMP_DOWN dBm | | loop_ramp | |
-| switch hysteresis | RAMP_HYST dB | at least 3 dB | loop_ramp | |
+| NF, low bias | 2.35 dB | at most 4.0 dB | noise | 0.1 s |
+| IIP3 of the transistors, high bias | 0.3 dBm | at least -10 dBm (model row) | twotone | 33 s |
+| IM3 slope, -35 to -30 dBm per tone | 2.92 dB/dB | 2.5 to 3.5 | twotone | |
+| switch-up input power | -32.0 dBm | -38 to -26 dBm | loop_ramp | 185 s |
+| switch-down input power | -41.2 dBm | | loop_ramp | |
+| switch hysteresis | 9.2 dB | at least 3 dB | loop_ramp | |
 | HI edges on the ramp, up / down | 1 / 1 | exactly 1 / 1 | loop_ramp | |
-| gain error 300 ns after -50 to -20 dBm | STEP_UP dB | at most 0.5 dB | loop_step | STEP_CPU s |
-| gain error 300 ns after -20 to -50 dBm | STEP_DOWN dB | at most 0.5 dB | loop_step | |
-| loop switched once each way | STEP_SWITCHED | 1 | loop_step | |
-| largest npn13G2 Vce in the step | STEP_VCE V | at most 1.25 V | loop_step | |
-| settles low after power-up, no input | 1 | 1 | startup | 2 s |
-| supply power, low bias | 4.37 mW | at most 10 mW | startup | |
-| falls back low from a high preset | 1 | 1 | startup_high | 2 s |
-| core current, low / high bias | 1.94 / 9.24 mA | ratio 4.5 to 5.5 | mirror | 5 s |
-| DET - REF kick of a bias step, no tone | KICK_MV mV | at most 3 mV | kick | 5 s |
-| comparator hysteresis | CMP_HYST mV | at least 4 mV | cmp | 11 s |
-| comparator delay, up / down | CMP_DELAY ns | at most 30 ns | cmp | |
-| npn13G2 unit gm at 0.2 / 1 mA | 5.84 / 15.8 mS | at least 4.7 / 12.7 mS | gm_unit | 1 s |
+| gain error 300 ns after -50 to -20 dBm | 0.029 dB | at most 0.5 dB | loop_step | 81 s |
+| gain error 300 ns after -20 to -50 dBm | 0.016 dB | at most 0.5 dB | loop_step | |
+| loop switched once each way | 1 | 1 | loop_step | |
+| largest npn13G2 Vce in the step | 1.152 V | at most 1.25 V | loop_step | |
+| settles low after power-up, no input | 1 | 1 | startup | 1.0 s |
+| supply power, low bias | 4.36 mW | at most 10 mW | startup | |
+| falls back low from a high preset | 1 | 1 | startup_high | 0.7 s |
+| core current, low / high bias | 1.94 / 9.24 mA | ratio 4.5 to 5.5 | mirror | 2.1 s |
+| DET - REF kick of a bias step, no tone | 1.17 mV | at most 3 mV | kick | 2.9 s |
+| comparator hysteresis | 5.66 mV | at least 4 mV | cmp | 5.4 s |
+| comparator delay, up / down | 18.4 / 18.3 ns | at most 30 ns | cmp | |
+| npn13G2 unit gm at 0.2 / 1 mA | 5.84 / 15.8 mS | at least 4.7 / 12.7 mS | gm_unit | 0.2 s |
 
 The corners, the mismatch samples and the rows not yet met are in `signoff/pending`, which `make test` prints.
+
+The specification's two stretch goals gate nothing, and `signoff run` prints them as notes rather than as failures, so they are not in `signoff/pending`. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.19 dB (noise bench, schematic, in the `signoff run signoff/lna.toml` of this cut); it is met at the other three corners. IIP3 at least -5 dBm from the model is not measured until the model exists.
 
 ## Pins
 
