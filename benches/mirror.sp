@@ -41,7 +41,8 @@ echo "ratio = $&ratio"
 echo "overshoot_pct = $&overshoot_pct"
 echo "undershoot_pct = $&undershoot_pct"
 
-* settling of the step up to 1 percent
+* time to enter the 1 percent band after the step up; it is the settling
+* time only while overshoot_pct stays below 1
 let band = 0.01 * current_high
 let upper = current_high + band
 let lower = current_high - band

@@ -26,7 +26,7 @@ xr_feed_ref diode threshold VSS rppd w=0.5u l=84.3u b=0 ; 44 kohm, about 9 uA th
 xr_threshold threshold emitter_ref VSS rppd w=2u l=7.3u b=0 ; 960 ohm, 8.5 mV, clear of the comparator window by three sigma of offset with no tone
 
 * detector coupling
-xc_couple_det C base_det cap_cmim w=14.1u l=14.1u ; 300 ff, 2.4 ns with the base resistor, large against the eight bases
+xc_couple_det C base_det cap_cmim w=14.1u l=14.1u ; 300 ff, large against the eight bases
 xr_base_det base_det bias VSS rppd w=0.5u l=6.2u b=0 ; 3.3 kohm, 1 ns with the coupling, so a bias step passes quickly
 
 * replica coupling through the low-pass
@@ -46,7 +46,7 @@ xq_det_6 rail base_det emitter_det VSS npn13G2 Nx=1 ; rectifier, eight units sha
 xq_det_7 rail base_det emitter_det VSS npn13G2 Nx=1 ; rectifier, eight units share the bleed current
 xq_det_8 rail base_det emitter_det VSS npn13G2 Nx=1 ; rectifier, eight units share the bleed current
 xc_hold_det emitter_det VSS cap_cmim w=25.8u l=25.8u ; 1 pf hold
-xr_bleed_det emitter_det VSS VSS rppd w=1u l=45.9u b=0 ; 12 kohm, 25 uA less the 10 uA feed
+xr_bleed_det emitter_det VSS VSS rppd w=1u l=45.9u b=0 ; 12 kohm, 25 uA less the 9 uA feed
 xr_filter_det emitter_det DET VSS rppd w=0.5u l=15.1u b=0 ; 8 kohm, 8 ns filter for a quicker fall
 xc_filter_det DET VSS cap_cmim w=25.8u l=25.8u ; 1 pf, 8 ns filter
 
