@@ -1,0 +1,104 @@
+window: no-tone margin and switch-up power of the detector and comparator in the path
+
+* maxstep 20 ns on the offset sweep and 40 ps on the tone steps, reltol 1e-4 (project options)
+.include cells/coil.sp
+.include cells/lna_path.sp
+
+.param sweep=1 tone=0
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+ibias ibias 0 50u
+
+* low bias held, switch control as the comparator's inverter would drive it
+vcontrol control 0 {vdd}
+rcontrol control hib 1k
+
+* 860 MHz tone stepped in 4 dB steps, power in dBm on node power
+vpower power 0 pwl(0 -36 70n -36 70.1n -32 140n -32 140.1n -28 210n -28 210.1n -24 280n -24)
+bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
+rsource src rfin 50
+rload rfout 0 50
+xpath rfin rfout vdd 0 ibias hib det ref pb lna_path
+
+* differential shift between the detector and the comparator, swept with no tone
+vshift_p inp det pwl(0 {-6m*sweep} 1u {-6m*sweep} 33u {14m*sweep} 65u {-6m*sweep})
+vshift_n inn ref pwl(0 {6m*sweep} 1u {6m*sweep} 33u {-14m*sweep} 65u {6m*sweep})
+xcomparator inp inn hi hi_bar vdd 0 pb lna_cmp
+xswitch vdd hi_bar vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
+xwire_hi_bar hi_bar 0 cparasitic c=20f
+xload_hi hi 0 cparasitic c=50f
+
+* trtol 1, because at the default a comparator flip on the slow sweep stalled the core's npn13G2 model (timestep too small) in some samples
+.options method=gear trtol=1
+.control
+save v(det) v(ref) v(inp) v(inn) v(hi) v(vdd)
+
+* shift swept up and down with no tone
+tran 20n 65u 0 20n
+let shift = v(inp) - v(inn) - v(det) + v(ref)
+let resting = v(det) - v(ref)
+meas tran supply avg v(vdd) from=0.5u to=1u
+let half = supply / 2
+meas tran rest avg resting from=0.5u to=1u
+meas tran time_up when v(hi)=$&half rise=1 td=1u
+meas tran time_down when v(hi)=$&half fall=1 td=$&time_up
+meas tran shift_up find shift at=$&time_up
+meas tran shift_down find shift at=$&time_down
+set rest_value = $&rest
+set up_value = $&shift_up
+set down_value = $&shift_down
+
+* tone steps, shift at zero
+alterparam sweep = 0
+alterparam tone = 1
+reset
+tran 40p 280n 0 40p
+let rest = $rest_value
+let shift_up = $up_value
+let shift_down = $down_value
+let difference = v(det) - v(ref)
+meas tran level_36 avg difference from=46.74n to=70n
+meas tran level_32 avg difference from=116.74n to=140n
+meas tran level_28 avg difference from=186.74n to=210n
+meas tran level_24 avg difference from=256.74n to=280n
+
+* power at which the rise reaches the up-trip shift, log-linear between the bracketing steps
+let power = vector(4)
+let rise = vector(4)
+let power[0] = -36
+let power[1] = -32
+let power[2] = -28
+let power[3] = -24
+let rise[0] = level_36 - rest
+let rise[1] = level_32 - rest
+let rise[2] = level_28 - rest
+let rise[3] = level_24 - rest
+let upper = 1
+while upper lt 3
+  if rise[upper] ge shift_up
+    break
+  end
+  let upper = upper + 1
+end
+let lower = upper - 1
+let low_rise = rise[lower]
+let high_rise = rise[upper]
+let low_power = power[lower]
+let high_power = power[upper]
+let exponent = ln(high_rise / low_rise) / (high_power - low_power)
+let up_dbm = low_power + ln(shift_up / low_rise) / exponent
+let slope_mv_db = 1e3 * shift_up * exponent
+
+let offset_mv = 1e3 * rest
+let margin_mv = 1e3 * shift_down
+let rise_mv = 1e3 * shift_up
+let hysteresis_mv = 1e3 * (shift_up - shift_down)
+echo "offset_mv = $&offset_mv"
+echo "margin_mv = $&margin_mv"
+echo "rise_mv = $&rise_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "up_dbm = $&up_dbm"
+echo "slope_mv_db = $&slope_mv_db"
+.endc
+.end
