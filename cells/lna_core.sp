@@ -41,25 +41,33 @@ xmn_sink cascode_base sink_gate VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.4p ad=2
 * The diode's gate is the pin itself, and the copies take it through a resistor, so the diode loop stays a single node.
 xmp_diode IBIAS IBIAS VDD VDD sg13_hv_pmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; 50 uA, pin near 0.6 V at ss_cold
 xr_gate IBIAS PB VSS rppd w=1u l=3.6u b=0 ; 1 kohm gate line, few ns with the copies
-xmp_base X PB VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, four diodes
-xmp_step leg PB VDD VDD sg13_hv_pmos w=1024u l=1u ng=256 as=307.2p ad=307.2p ps=2048.6u pd=2048.6u ; 800 uA, sixteen diodes
-xmp_switch X HIB leg VDD sg13_hv_pmos w=100u l=0.45u ng=20 as=30p ad=30p ps=200.6u pd=200.6u ; about 0.1 V at 800 uA when on
+xmp_base X PB VDD VDD sg13_hv_pmos w=1024u l=1u ng=256 as=307.2p ad=307.2p ps=2048.6u pd=2048.6u ; 800 uA, sixteen diodes
+
+* step gate line
+* The step copy's channel charge kicks its gate by about 50 mV when the switch closes. A 200 uA diode
+* holds that line, so it recovers in a few ns and the 50 uA pin diode never sees the kick.
+xmp_feed feed PB VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, four diodes
+xmn_feed feed feed VSS VSS sg13_hv_nmos w=80u l=1u ng=20 as=24p ad=24p ps=160.6u pd=160.6u ; 200 uA at moderate overdrive
+xmn_line step_gate feed VSS VSS sg13_hv_nmos w=80u l=1u ng=20 as=24p ad=24p ps=160.6u pd=160.6u ; 200 uA, equal to its diode
+xmp_line step_gate step_gate VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, same density as the pin diode
+xmp_step leg step_gate VDD VDD sg13_hv_pmos w=4096u l=1u ng=1024 as=1228.8p ad=1228.8p ps=8192.6u pd=8192.6u ; 3.2 mA, sixteen line diodes
+xmp_switch X HIB leg VDD sg13_hv_pmos w=400u l=0.45u ng=80 as=120p ad=120p ps=800.6u pd=800.6u ; about 0.35 V at 3.2 mA when on, which leaves the step copy 0.3 V at ss_cold
 
 * mirror
-xq_ref X ref_base VSS VSS npn13G2 Nx=1 ; one tenth of q1
-xr_ref1 X ref1 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref2 ref1 ref2 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref3 ref2 ref3 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref4 ref3 ref4 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref5 ref4 ref5 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref6 ref5 ref6 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref7 ref6 ref7 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref8 ref7 ref8 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref9 ref8 ref9 VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xr_ref10 ref9 ref_base VSS rppd w=1u l=7.47u b=0 ; 2 kohm unit, ten make rref
-xc_bypass X ref_base cap_cmim w=25.8u l=25.8u ; 1 pf, far above the qref base capacitance
-xc_reference X VSS cap_cmim w=36.5u l=36.5u ; 2 pf, holds x against the switch step
-xr_base X B VSS rppd w=1u l=7.47u b=0 ; 2 kohm, one rref unit
+* Qref is four units, because a single unit's 10 % area sigma gave the core current a 7 % sigma.
+xq_ref1 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
+xq_ref2 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
+xq_ref3 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
+xq_ref4 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
+xr_ref1 X ref1 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
+xr_ref2 ref1 ref2 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
+xr_ref3 ref2 ref3 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
+xr_ref4 ref3 ref4 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
+xr_ref5 ref4 ref_base VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
+xc_bypass X ref_base cap_cmim w=51.6u l=51.6u ; 4 pf, far above the qref base capacitance
+xc_reference X VSS cap_cmim w=73u l=73u ; 8 pf, holds x against the switch step, scaled with qref
+xr_base1 X base_feed VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, two make rb
+xr_base2 base_feed B VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, two make rb
 
 * wire loads
 xcw_b B VSS cparasitic c=20f
@@ -69,7 +77,10 @@ xcw_cascode cascode VSS cparasitic c=15f
 xcw_cascode_base cascode_base VSS cparasitic c=10f
 xcw_x X VSS cparasitic c=10f
 xcw_ref_base ref_base VSS cparasitic c=5f
+xcw_base_feed base_feed VSS cparasitic c=5f
 xcw_leg leg VSS cparasitic c=10f
+xcw_feed feed VSS cparasitic c=5f
+xcw_step_gate step_gate VSS cparasitic c=20f
 xcw_pb PB VSS cparasitic c=20f
 xcw_hib HIB VSS cparasitic c=10f
 
