@@ -46,7 +46,7 @@ xmp_base X PB VDD VDD sg13_hv_pmos w=1024u l=1u ng=256 as=307.2p ad=307.2p ps=20
 * step gate line
 * The step copy's channel charge kicks its gate by about 50 mV when the switch closes. A 200 uA diode
 * holds that line, so it recovers in a few ns and the 50 uA pin diode never sees the kick.
-xmp_feed feed PB VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, four diodes
+xmp_feed feed PB VDD VDD sg13_hv_pmos w=264u l=1u ng=66 as=79.2p ad=79.2p ps=528.6u pd=528.6u ; 206 uA, 3 % over four diodes to centre the ratio near 5 against the step copy's low vsd
 xmn_feed feed feed VSS VSS sg13_hv_nmos w=80u l=1u ng=20 as=24p ad=24p ps=160.6u pd=160.6u ; 200 uA at moderate overdrive
 xmn_line step_gate feed VSS VSS sg13_hv_nmos w=80u l=1u ng=20 as=24p ad=24p ps=160.6u pd=160.6u ; 200 uA, equal to its diode
 xmp_line step_gate step_gate VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, same density as the pin diode

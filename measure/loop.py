@@ -112,19 +112,21 @@ def step_figures(time, source, output, hi, current, vdd, frequency, on, off, del
     ratio = high_current / low_current if low_current > 0 else math.inf
 
     figures = {
-        "settle_up_db": settle_error_db(time, source, output, frequency, on, off, delay),
-        "settle_down_db": settle_error_db(time, source, output, frequency, off, end, delay),
         "switched": int(once_each_way and low_current > 0 and ratio >= 4),
         "current_low_ma": low_current * 1e3,
         "current_high_ma": high_current * 1e3,
         "hi_edges": len(events),
     }
+
+    # a settling figure is only given when HI made the edge it times, so a stuck loop reads as missing
     if rises_on:
         rise = first(events, 1, on, off)
+        figures["settle_up_db"] = settle_error_db(time, source, output, frequency, on, off, delay)
         figures["hi_rise_ns"] = (rise - on) * 1e9
         figures["current_settle_up_ns"] = settle_time(time, current, rise, off, 0.02, 1 / frequency) * 1e9
     if falls_off:
         fall = first(events, -1, off, end + 1)
+        figures["settle_down_db"] = settle_error_db(time, source, output, frequency, off, end, delay)
         figures["hi_fall_ns"] = (fall - off) * 1e9
         figures["current_settle_down_ns"] = settle_time(time, current, fall, end, 0.02, 1 / frequency) * 1e9
     return figures

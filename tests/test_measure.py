@@ -209,7 +209,25 @@ def test_step_needs_the_current_step():
 def test_step_with_hi_stuck_high():
     time, source, output, _, current, on, off = step_record(40e-9, 40e-9)
     hi = np.full_like(time, 1.8)
-    assert step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off)["switched"] == 0
+    figures = step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off)
+    assert figures["switched"] == 0
+    assert "settle_up_db" not in figures and "settle_down_db" not in figures
+
+
+def test_step_that_never_switches_down():
+    time, source, output, hi, current, on, off = step_record(40e-9, 40e-9)
+    hi = np.where(time > on + 30e-9, 1.8, 0.0)
+    figures = step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off)
+    assert figures["switched"] == 0
+    assert figures["settle_up_db"] < 0.01
+    assert "settle_down_db" not in figures and "hi_fall_ns" not in figures
+
+
+def test_step_that_never_switches_up():
+    time, source, output, _, current, on, off = step_record(40e-9, 40e-9)
+    hi = np.zeros_like(time)
+    figures = step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off)
+    assert "settle_up_db" not in figures and "settle_down_db" not in figures
 
 
 def test_settle_time_ignores_the_carrier():
