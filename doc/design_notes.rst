@@ -118,3 +118,26 @@ The core's current settling in ``loop_step`` first read 985 ns, because
 the current through the degeneration coil carries the 860 MHz signal, and
 its ripple never stays inside a 2 % band. The measurement now takes a
 running mean over one RF period before it looks for the band.
+
+Layout rules that the kit's deck lets pass
+------------------------------------------
+
+The kit's KLayout DRC deck was run on its own (tables metal1, metaln and
+latchup) on small test layouts drawn for ``layout/rules.py``. Two of its
+checks are weaker than the specification's wording, so the own script
+measures both rules in its own way.
+
+Two Metal1 lines 2 and 1.8 um wide, 0.2 um apart over a 10 um run,
+raised no M1.e error, while a 2 um line beside a 0.2 um line at the same
+space did. The deck checks the metal against its wide part with
+shielding on. The same check in KLayout's Python API found no pair
+between the two wide lines, and found it with shielding off. The own
+check is therefore unshielded and takes the nearest pair, which gives
+0.2 um there (``test_space_between_two_wide_lines``).
+
+The deck's LU.b flags only an N+ area that lies wholly beyond 20 um of
+every substrate tie. An nmos PCell whose N+ area reached from 18.60 to
+20.47 um of a ptap1 passed the deck, and ``layout/rules.py`` gave
+20.469 um for the same layout. Moved up by 5 um (21.93 to 23.96 um), the
+same nmos failed LU.b in the deck, and the script gave 23.958 um. The
+own script measures the farthest point of every N+ area.
