@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim clean
+.PHONY: all test unit signoff sim crossings clean
 
 all: test
 
@@ -22,6 +22,10 @@ sim:
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 		cat build/signoff/lna.sim.$$bench/spec/table.md 2>/dev/null; echo; \
 	done
+
+# outside CI: short benches at the specification's crossings, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) crossings/run.py --jobs 3 --output doc/crossings.rst
 
 clean:
 	rm -rf build
