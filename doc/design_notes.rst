@@ -119,6 +119,58 @@ the current through the degeneration coil carries the 860 MHz signal, and
 its ripple never stays inside a 2 % band. The measurement now takes a
 running mean over one RF period before it looks for the band.
 
+Core current spread from a single Qref unit
+-------------------------------------------
+
+With Qref as one npn13G2 unit, its 10 % area sigma gave the core current
+a sigma of 8.8 % at ss_hot, and S21 at low bias spread from 9.64 to
+11.36 dB over 30 samples (``signoff sim signoff/lna.toml sparam --corner
+ss_hot --samples 30``, schematic). Qref is now four units at the same
+density, with the reference scaled to 0.8 and 4 mA and Rref to five
+1 kohm units against Rb's two. The same run then gave 10.26 to 11.21 dB
+(sigma 0.23 dB).
+
+The larger reference brought a new failure. The step copy grew to
+4096/1 um, and when the switch closes, its channel moves from deep triode
+to saturation and pulls about 1.2 pC out of its gate line. On the shared
+gate line the 50 uA pin diode needed some 80 ns to restore it, and the
+core current overshot by 21 % at ss_hot in the ``mirror`` bench, against
+the 10 % row. Scaling the bypass and reference capacitors with Qref gave
+14 %. Moving the step copy onto the pin and filtering the other copies
+through 20 kohm gave 7.9 % at ss_hot but 10.9 % at tt and 11.8 % at
+ff_cold, because the kick's charge still had to come from the pin diode.
+The step copy now has a gate line of its own, held by a 200 uA diode fed
+through an NMOS mirror, which restores the line in a few ns. The overshoot
+is 0 % at all four corners, and the 1 % band is reached 83 to 107 ns
+after the switch control steps.
+
+The step copy works at 0.3 V of Vsd at ss_cold, against about 0.9 V for
+its line diode, so the ratio came out at 4.69 there, and the 30-sample
+least was 4.55 against the 4.5 row. The line's feed was widened by 3 %
+(264/1 um), which centres the ratio between 4.80 (ss_cold) and 4.94 (tt),
+with a 30-sample least of 4.66 at ss_cold.
+
+Low-bias gain margin and the collector shunt
+--------------------------------------------
+
+With the 150 ohm collector shunt, S21 at low bias was 10.69 dB at ss_hot
+with four Qref units, which left about 0.2 dB for the extracted core once
+the mismatch spread is taken off. A frequency sweep of ``sparam`` showed
+the low-bias gain peaking near 730 MHz at ss_hot, but retuning the
+output match gained only 0.1 dB, because the slope comes from the input
+network. A larger shunt raises the gain, but it also raises the swing
+under a strong tone in the high state, where Q2 already reached 1.234 V
+against 1.25 V.
+
+The shunt is now 250 ohm in the low state, and a second shunt of about
+400 ohm is switched in with the high state by a PMOS on the supply side,
+driven by HIB. The low-bias gain rose to 11.87 dB at ss_hot and 13.50 dB
+at tt, and the high-bias gain stayed at 17.2 dB at tt (``sparam``,
+schematic). ``loop_step`` gave a largest Vce of 1.232 V (Q2, ff_cold) and
+1.227 V (Q1, ff_cold at 85 C), as before. The gain step between the
+states fell from 5.0 to 3.7 dB, which lowers the switch hysteresis by
+about 1.3 dB.
+
 Layout rules that the kit's deck lets pass
 ------------------------------------------
 
