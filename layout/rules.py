@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Latch-up tie distance (LU.b) and wide-line spacing of a built GDS.
 
-    python3 layout/rules.py GDS [--cell NAME]
+    python3 layout/rules.py GDS [--cell NAME] [--check]
+
+With --check it also exits 1 when LU.b passes 20 um or a wide-line space falls
+short of its rule, which stands in for the signoff rows on these figures.
 """
 import argparse
 import math
@@ -25,6 +28,7 @@ METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 LUB_TOLERANCE_UM = 0.002
+LUB_LIMIT_UM = 20.0
 
 # name, layer, width above, run above, least space (um)
 WIDE_CLASSES = [
@@ -264,6 +268,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="rules.py")
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--check", action="store_true")
     arguments = parser.parse_args(argv)
 
     try:
@@ -276,7 +281,21 @@ def main(argv=None):
             print(f"{name} = {value}")
         else:
             print(f"{name} = {round(value, 6):.10g}")
+    if arguments.check:
+        return check(result)
     return 0
+
+
+def check(result):
+    misses = []
+    if result["lub_distance_um"] > LUB_LIMIT_UM:
+        misses.append(f"LU.b distance {result['lub_distance_um']:.3f} um over {LUB_LIMIT_UM:g} um")
+    if result["wide_space_margin_um"] < 0:
+        misses.append(f"a wide-line space {-result['wide_space_margin_um']:.3f} um short of its rule")
+    for miss in misses:
+        print(f"rules.py: {miss}", file=sys.stderr)
+    print(f"rules check: {'missed' if misses else 'met'}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

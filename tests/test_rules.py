@@ -264,6 +264,16 @@ def test_script_prints_figures(tmp_path):
     assert "topmetal2_wide_space_um" not in lines
 
 
+@pytest.mark.parametrize("gap, tie_x, expected", [
+    (0.22, -49, 0), (0.21, -49, 1), (0.22, -69, 1), (0.22, -66.5, 0)])
+def test_check_against_both_limits(tmp_path, gap, tie_x, expected):
+    boxes = tie(tie_x, -50, tie_x + 1, -49) + nplus(-47, -50, -46, -49)
+    boxes += [(METAL1, (0, 0, 10, 1)), (METAL1, (0, 1 + gap, 10, 1.2 + gap))]
+    done = run_script(write(tmp_path / "core.gds", boxes), "--cell", "lna_core", "--check")
+    assert done.returncode == expected, done.stderr
+    assert done.stdout.splitlines()[-1] == f"rules check: {'missed' if expected else 'met'}"
+
+
 def test_script_fails_without_wide_line(tmp_path):
     done = run_script(write(tmp_path / "core.gds", SUBSTRATE + [(METAL1, (0, 0, 10, 0.2))]))
     assert done.returncode != 0
