@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim clean
+.PHONY: all test unit signoff sim layout clean
 
 all: test
 
@@ -22,6 +22,10 @@ sim:
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 		cat build/signoff/lna.sim.$$bench/spec/table.md 2>/dev/null; echo; \
 	done
+
+# the kit's PCells load from KLAYOUT_PATH; the picture is drawn with -rd png=1
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
 
 clean:
 	rm -rf build

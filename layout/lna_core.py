@@ -1,0 +1,463 @@
+import math
+import os
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def squares(layer, x1, y1, x2, y2, size, space):
+    columns = math.floor((x2 - x1 + space) / (size + space) + 1e-6)
+    rows = math.floor((y2 - y1 + space) / (size + space) + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
+    pitch = size + space
+    left = round(((x1 + x2) - (columns - 1) * pitch - size) / 2 / 0.005) * 0.005
+    bottom = round(((y1 + y2) - (rows - 1) * pitch - size) / 2 / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            rect(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+
+def contacts(x1, y1, x2, y2):
+    squares("cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.2)
+
+
+def stack(x1, y1, x2, y2, low, high):
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        rect(METALS[level], x1, y1, x2, y2)
+        if level < last:
+            squares(f"via{level + 1}", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+
+
+def label(layer, text, x1, y1, x2, y2, port=True):
+    number, _ = LAYERS[layer]
+    rect(layer, x1, y1, x2, y2)
+    if port:
+        top.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
+        top.shapes(layout.layer(number, 2)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+    else:
+        top.shapes(layout.layer(number, 0)).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def place(cell, x, y):
+    # a vector, because pya.DTrans(3, 0) is read as a rotation code and not as a shift
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+# the kit's PCells load only with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (make layout)
+pcells = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", parameters)
+    return pcells[key]
+
+
+# kit cells
+kit = pya.Layout()
+kit.read(f"{PDK}/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(kit.cell("npn13G2"))
+
+
+# channel of vertical Metal4 trunks between the capacitor column and the devices
+TRUNK_WIDTH = {"cascode_base": 0.6, "ref_base": 0.6, "X": 1.0, "IBIAS": 0.6, "PB": 0.6, "sink_gate": 0.6,
+               "feed": 0.6, "step_gate": 0.6, "leg": 1.0, "VDD": 2.0, "VSS": 2.0}
+trunk_x = {}
+x = 80.0
+for net, width in TRUNK_WIDTH.items():
+    trunk_x[net] = (x, x + width)
+    x += width + 0.8
+CHANNEL_END = x
+trunk_y = {net: [] for net in TRUNK_WIDTH}
+
+
+def m3_to_trunk(net, y, x_from, width=0.4):
+    left, right = trunk_x[net]
+    rect("m3", left, y - width / 2, x_from, y + width / 2)
+    stack(left, y - width / 2, right, y + width / 2, "m3", "m4")
+    trunk_y[net].append(y)
+
+
+def m1_to_trunk(net, y1, y2, x_from):
+    left, right = trunk_x[net]
+    rect("m1", left, y1, x_from, y2)
+    stack(left, y1, right, y2, "m1", "m4")
+    trunk_y[net] += [y1, y2]
+
+
+def m5_to_trunk(net, y1, y2, x_from):
+    left, right = trunk_x[net]
+    rect("m5", x_from, y1, right, y2)
+    squares("via4", left + 0.06, y1 + 0.06, right - 0.06, y2 - 0.06, 0.19, 0.29)
+    rect("m4", left, y1, right, y2)
+    trunk_y[net] += [y1, y2]
+
+
+XA = CHANNEL_END + 4.0
+
+
+# npn rows
+UNIT = 6.7
+
+
+def tie(x1, y1, x2, y2):
+    rect("activ", x1, y1, x2, y2)
+    rect("psd", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    contacts(x1, y1, x2, y2)
+    rect("m1", x1, y1, x2, y2)
+
+
+def npn_row(x0, y0, order, nets, buses):
+    # The kit cell's p+ ring has no contacts. The ties drawn over it between units and along the
+    # row make it a contacted guard, and every unit lies within a few um of a tie.
+    count = len(order)
+    left, right = x0 - UNIT / 2, x0 + (count - 1) * UNIT + UNIT / 2
+    tie(left - 0.7, y0 - 4.4, right + 0.7, y0 - 3.0)
+    tie(left - 0.7, y0 + 3.45, right + 0.7, y0 + 4.85)
+    for k in range(count + 1):
+        xt = left + k * UNIT
+        rect("activ", xt - 0.7, y0 - 3.13, xt + 0.7, y0 + 3.58)
+        rect("psd", xt - 0.9, y0 - 3.33, xt + 0.9, y0 + 3.78)
+        contacts(xt - 0.3, y0 - 2.75, xt + 0.3, y0 + 3.2)
+        rect("m1", xt - 0.3, y0 - 4.4, xt + 0.3, y0 + 4.85)
+    for k, kind in enumerate(order):
+        xc = x0 + k * UNIT
+        place(npn, xc, y0)
+        if kind == "dummy":
+            # collector, base and emitter strapped to the tie on the left
+            rect("m1", xc - 0.35, y0 - 1.26, xc + 0.35, y0 + 1.25)
+            rect("m1", xc - UNIT / 2 + 0.3, y0 - 1.26, xc - 0.975, y0 - 1.02)
+            continue
+        collector, base, emitter = nets[kind]
+        y_bus, width = buses[collector]
+        squares("via1", xc - 0.7, y0 + 1.035, xc + 0.7, y0 + 1.225, 0.19, 0.29)
+        rect("m2", xc - 0.7, y0 + 1.03, xc + 0.7, y0 + 1.23)
+        rect("m2", xc - 0.4, y0 + 1.03, xc + 0.4, y_bus + width / 2)
+        squares("via2", xc - 0.4, y_bus - width / 2, xc + 0.4, y_bus + width / 2, 0.19, 0.29)
+        y_bus, width = buses[base]
+        squares("via1", xc - 0.7, y0 - 1.235, xc + 0.7, y0 - 1.045, 0.19, 0.29)
+        rect("m2", xc - 0.7, y0 - 1.24, xc + 0.7, y0 - 1.04)
+        rect("m2", xc - 0.2, y_bus - width / 2, xc + 0.2, y0 - 1.04)
+        squares("via2", xc - 0.2, y_bus - width / 2, xc + 0.2, y_bus + width / 2, 0.19, 0.29)
+        if emitter == "VSS":
+            rect("m2", xc, y0 - 0.3, xc + UNIT / 2 + 0.3, y0 + 0.3)
+            squares("via1", xc + UNIT / 2 - 0.3, y0 - 0.3, xc + UNIT / 2 + 0.3, y0 + 0.3, 0.19, 0.29)
+        else:
+            stack(xc - 0.925, y0 - 0.785, xc + 0.925, y0 + 0.77, "m2", "m4")
+    return left - 0.7, right + 0.7
+
+
+def bus(y, x1, x2, width=0.4):
+    rect("m3", x1, y - width / 2, x2, y + width / 2)
+
+
+# q1 with qref in common centroid, then q2; collector buses wide for the 10 mA state
+X0 = XA + 8.0
+YR = 4.0
+Y1 = YR + 17.0
+Y2 = Y1 + 15.0
+q1_order = ["dummy"] + ["q1", "q1", "qref"] * 4 + ["q1", "q1", "dummy"]
+q1_buses = {"B": (Y1 - 5.4, 0.4), "ref_base": (Y1 - 6.2, 0.4), "cascode": (Y1 + 5.9, 2.0), "X": (Y1 + 8.0, 1.0)}
+q1_left, q1_right = npn_row(X0, Y1, q1_order, {"q1": ("cascode", "B", "E"), "qref": ("X", "ref_base", "VSS")}, q1_buses)
+q2_x0 = X0 + 2 * UNIT
+q2_order = ["dummy"] + ["q2"] * 10 + ["dummy"]
+q2_buses = {"cascode_base": (Y2 - 5.4, 0.4), "C": (Y2 + 6.0, 2.0)}
+q2_left, q2_right = npn_row(q2_x0, Y2, q2_order, {"q2": ("C", "cascode_base", "cascode")}, q2_buses)
+
+# npn buses and the cascode node
+rect("m4", q1_left, Y1 - 0.8, q1_right, Y1 + 0.8)
+label("m4", "E", q1_left, Y1 - 0.8, q1_left + 2.0, Y1 + 0.8)
+y_cascode = q1_buses["cascode"][0]
+bus(y_cascode, q1_left, q1_right, 2.0)
+m3_to_trunk("X", q1_buses["X"][0], q1_right, 1.0)
+m3_to_trunk("ref_base", q1_buses["ref_base"][0], q1_right)
+m3_to_trunk("cascode_base", q2_buses["cascode_base"][0], q2_right)
+y_c = q2_buses["C"][0]
+bus(y_c, q2_left, q2_right, 2.0)
+label("m3", "C", q2_left, y_c - 1.0, q2_left + 2.0, y_c + 1.0)
+rect("m4", q2_left - 3.0, Y2 - 0.8, q2_right + 3.0, Y2 + 0.8)
+for xs in (q2_left - 3.0, q2_right + 1.0):
+    rect("m4", xs, y_cascode - 1.0, xs + 2.0, Y2)
+    stack(xs, y_cascode - 1.0, xs + 2.0, y_cascode + 1.0, "m3", "m4")
+label("m4", "cascode", q2_left - 3.0, Y2 - 0.8, q2_left - 1.0, Y2 + 0.8, port=False)
+m1_to_trunk("VSS", Y1 - 4.4, Y1 - 3.3, q1_left)
+m1_to_trunk("VSS", Y2 - 4.4, Y2 - 3.3, q2_left)
+
+# cbe beside q1, bottom plates joined on the emitter bus
+CBE = 27.08
+xcb = q1_right + 4.0
+cbe = pcell("cmim", w="27.08u", l="27.08u")
+place(cbe, xcb, Y1 + 1.0)
+place(cbe, xcb, Y1 - 1.0 - CBE)
+rect("m5", xcb - 0.6, Y1 - 0.4, xcb + CBE + 0.6, Y1 + 0.4)
+rect("m4", q1_right, Y1 - 0.8, xcb + CBE - 1.0, Y1 + 0.8)
+squares("via4", xcb, Y1 - 0.34, xcb + CBE - 1.0, Y1 + 0.34, 0.19, 0.29)
+y_b = q1_buses["B"][0]
+bus(y_b, q1_left, xcb + CBE + 3.5)
+label("m3", "B", q1_left, y_b - 0.2, q1_left + 2.0, y_b + 0.2)
+for yc in (Y1 + 12.5, Y1 - 16.5):
+    rect("tm1", xcb + CBE - 3.0, yc, xcb + CBE + 4.5, yc + 4.0)
+    rect("m5", xcb + CBE + 1.5, yc, xcb + CBE + 4.5, yc + 4.0)
+    squares("topvia1", xcb + CBE + 1.6, yc + 0.5, xcb + CBE + 2.9, yc + 3.5, 0.42, 0.42)
+    squares("via4", xcb + CBE + 3.0, yc + 0.06, xcb + CBE + 4.44, yc + 3.94, 0.19, 0.29)
+rect("m4", xcb + CBE + 3.0, Y1 - 16.5, xcb + CBE + 4.5, Y1 + 16.5)
+stack(xcb + CBE + 3.0, y_b - 0.2, xcb + CBE + 4.5, y_b + 0.2, "m3", "m4")
+
+
+# rref and rb interleaved, dummies at the ends
+R_PITCH = 3.0
+rppd = pcell("rppd", w="2u", l="7.47u", b="0")
+r_order = ["dummy", "ref1", "base1", "ref2", "ref3", "ref4", "base2", "ref5", "dummy"]
+xr0 = X0
+columns = [xr0 + i * R_PITCH for i in range(len(r_order))]
+for xc in columns:
+    place(rppd, xc, YR)
+bottom, top_y = YR - 0.28, YR + 7.75
+
+
+def terminal_via(xc, y, low, high):
+    stack(xc - 0.2, y - 0.2, xc + 0.2, y + 0.2, low, high)
+
+
+# rref chain: X, ref1 over ref2, then ref2 to ref5 alternating ends
+rect("m1", columns[1], bottom - 0.15, columns[2] + 2.0, bottom + 0.15)
+terminal_via(columns[1] + 1.0, top_y, "m1", "m2")
+terminal_via(columns[3] + 1.0, top_y, "m1", "m2")
+rect("m2", columns[1] + 0.8, top_y, columns[1] + 1.2, top_y + 1.0)
+rect("m2", columns[3] + 0.8, top_y, columns[3] + 1.2, top_y + 1.0)
+rect("m2", columns[1] + 0.8, top_y + 0.6, columns[3] + 1.2, top_y + 1.0)
+rect("m1", columns[3], bottom - 0.15, columns[4] + 2.0, bottom + 0.15)
+rect("m1", columns[4], top_y - 0.15, columns[5] + 2.0, top_y + 0.15)
+terminal_via(columns[5] + 1.0, bottom, "m1", "m2")
+terminal_via(columns[7] + 1.0, bottom, "m1", "m2")
+rect("m2", columns[5] + 0.8, bottom - 1.0, columns[5] + 1.2, bottom)
+rect("m2", columns[7] + 0.8, bottom - 1.0, columns[7] + 1.2, bottom)
+rect("m2", columns[5] + 0.8, bottom - 1.0, columns[7] + 1.2, bottom - 0.6)
+
+# rb: base1 top to base2 top on metal3, base2 bottom up to the q1 base bus
+terminal_via(columns[2] + 1.6, top_y, "m1", "m3")
+terminal_via(columns[6] + 1.6, top_y, "m1", "m3")
+rect("m3", columns[2] + 1.4, top_y - 0.2, columns[6] + 1.8, top_y + 0.2)
+terminal_via(columns[6] + 0.4, bottom, "m1", "m2")
+rect("m2", columns[6] + 0.2, bottom, columns[6] + 0.6, y_b + 0.2)
+squares("via2", columns[6] + 0.2, y_b - 0.2, columns[6] + 0.6, y_b + 0.2, 0.19, 0.29)
+
+# ends: X out to the trunk, ref_base up to its bus
+terminal_via(columns[1] + 1.0, bottom, "m1", "m3")
+m3_to_trunk("X", bottom, columns[1] + 1.2)
+terminal_via(columns[7] + 1.0, top_y, "m1", "m2")
+y_ref = q1_buses["ref_base"][0]
+rect("m2", columns[7] + 0.8, top_y, columns[7] + 1.2, y_ref + 0.2)
+squares("via2", columns[7] + 0.8, y_ref - 0.2, columns[7] + 1.2, y_ref + 0.2, 0.19, 0.29)
+
+# dummies shorted to ties, ties strapped up to the q1 guard
+for xc, side in ((columns[0], -1), (columns[-1], 1)):
+    edge = xc - 0.2 if side < 0 else xc + 2.2
+    xt = edge + side * 1.0
+    tie(min(xt, xt + side * 1.0), YR - 0.4, max(xt, xt + side * 1.0), YR + 7.9)
+    rect("m1", min(xc + 1.0, xt), bottom - 0.15, max(xc + 1.0, xt), bottom + 0.15)
+    rect("m1", min(xc + 1.0, xt), top_y - 0.15, max(xc + 1.0, xt), top_y + 0.15)
+    rect("m1", min(xt, xt + side * 1.0), YR + 7.9, max(xt, xt + side * 1.0), Y1 - 4.4)
+
+# cascode base and gate resistors
+r_cascode = pcell("rppd", w="1u", l="4.37u", b="0")
+r_gate = pcell("rppd", w="1u", l="3.6u", b="0")
+x_cascode = columns[-1] + 6.0
+x_gate = x_cascode + 3.0
+place(r_cascode, x_cascode, YR)
+place(r_gate, x_gate, YR)
+for xc, length, low_net, low_y, high_net, high_y in ((x_cascode, 4.37, "VDD", YR - 2.0, "cascode_base", YR + 3.0),
+                                                     (x_gate, 3.6, "IBIAS", YR - 2.8, "PB", YR + 2.0)):
+    terminal_via(xc + 0.5, bottom, "m1", "m2")
+    rect("m2", xc + 0.3, low_y - 0.2, xc + 0.7, bottom)
+    terminal_via(xc + 0.5, low_y, "m2", "m3")
+    m3_to_trunk(low_net, low_y, xc + 0.7)
+    top_terminal = YR + length + 0.28
+    terminal_via(xc + 0.5, top_terminal, "m1", "m2")
+    rect("m2", xc + 0.3, high_y - 0.2, xc + 0.7, top_terminal)
+    terminal_via(xc + 0.5, high_y, "m2", "m3")
+    m3_to_trunk(high_net, high_y, xc + 0.7)
+label("m4", "IBIAS", trunk_x["IBIAS"][0], YR - 2.8, trunk_x["IBIAS"][1], YR - 1.8)
+label("m4", "PB", trunk_x["PB"][0], YR + 2.0, trunk_x["PB"][1], YR + 3.0)
+
+
+# mos rows: sources down to a rail, drains up to a bar, stubs up to metal3 buses
+def mos_unit(cell, x, y, ng, length, height, dummy):
+    pitch = length + 0.38
+    place(cell, x, y)
+    # the kit's hv PCells leave each gate finger bare, so the poly strap and its contact are drawn here
+    rect("gatpoly", x - 0.65, y + height + 0.18, x + ng * pitch - 0.04, y + height + 0.58)
+    rect("cont", x - 0.45, y + height + 0.3, x - 0.29, y + height + 0.46)
+    rect("m1", x - 0.6, y + height + 0.22, x - 0.14, y + height + 0.54)
+    for i in range(ng + 1):
+        xs = x + 0.07 + i * pitch
+        if i % 2 == 0 or dummy:
+            rect("m1", xs, y - 0.6, xs + 0.16, y)
+        else:
+            rect("m1", xs, y + height, xs + 0.16, y + height + 0.9)
+    if dummy:
+        rect("m1", x - 0.6, y + height + 0.22, x + 0.23, y + height + 0.54)
+        rect("m1", x + 0.07, y + height, x + 0.23, y + height + 0.54)
+    else:
+        rect("m1", x + pitch - 0.1, y + height + 0.9, x + (ng - 1) * pitch + 0.4, y + height + 1.2)
+    return ng * pitch + 0.3
+
+
+def stub(x, y_from, y_bus):
+    squares("via1", x - 0.2, y_from - 0.15, x + 0.2, y_from + 0.15, 0.19, 0.29)
+    rect("m2", x - 0.2, y_from - 0.15, x + 0.2, y_bus + 0.2)
+    squares("via2", x - 0.2, y_bus - 0.2, x + 0.2, y_bus + 0.2, 0.19, 0.29)
+
+
+def mos_row(x0, y0, units, length, height, bus_nets, tap):
+    # units are (cell, ng, drain net, gate net), nets None for a dummy
+    buses = {net: y0 + height + 2.0 + 0.8 * k for k, net in enumerate(bus_nets)}
+    x = x0
+    for cell, ng, drain, gate in units:
+        width = mos_unit(cell, x, y0, ng, length, height, drain is None)
+        if drain is not None:
+            stub(x - 0.37, y0 + height + 0.38, buses[gate])
+            stub(x + width / 2, y0 + height + 1.05, buses[drain])
+        x += width + 1.0
+    right = x - 1.0
+    if tap:
+        rect("activ", x0 - 0.3, y0 - 1.25, right + 0.3, y0 - 0.65)
+        if tap == "p":
+            rect("psd", x0 - 2.0, y0 - 1.45, right + 2.0, y0 - 0.45)
+        contacts(x0 - 0.3, y0 - 1.25, right + 0.3, y0 - 0.65)
+    rect("m1", x0 - 0.6, y0 - 1.3, right + 0.6, y0 - 0.6)
+    for net, y in buses.items():
+        bus(y, x0 - 1.0, right + 0.6)
+    return right, buses, y0 + height + 2.0 + 0.8 * (len(bus_nets) - 1) + 0.2
+
+
+# nmos sink pair and the step line mirror, abba
+YN = Y1 + 28.1 + 5.0
+sink = pcell("nmosHV", w="8u", l="1u", ng="2")
+line = pcell("nmosHV", w="40u", l="1u", ng="10")
+nmos_units = [(sink, 2, "sink_gate", "sink_gate"), (sink, 2, "cascode_base", "sink_gate"),
+              (line, 10, "feed", "feed"), (line, 10, "step_gate", "feed"),
+              (line, 10, "step_gate", "feed"), (line, 10, "feed", "feed")]
+nmos_right, nmos_buses, nmos_top = mos_row(XA + 2.0, YN, nmos_units, 1.0, 4.0,
+                                           ["sink_gate", "cascode_base", "feed", "step_gate"], "p")
+for net, y in nmos_buses.items():
+    m3_to_trunk(net, y, XA + 1.0)
+m1_to_trunk("VSS", YN - 1.3, YN - 0.6, XA + 1.4)
+tie(XA + 0.5, YN - 1.25, XA + 1.1, nmos_top)
+tie(nmos_right + 1.0, YN - 1.25, nmos_right + 1.6, nmos_top)
+rect("tgo", XA, YN - 2.0, nmos_right + 2.2, nmos_top + 0.5)
+
+# pmos reference: base, feed, pin diode and sink feed in common centroid, dummies at the row ends
+unit8 = pcell("pmosHV", w="32u", l="1u", ng="8")
+kinds = {"b": ("X", "PB"), "f": ("feed", "PB"), "d": ("IBIAS", "IBIAS"), "s": ("sink_gate", "PB")}
+rows_a = ["bbfbbdbbfbb", "bbfbbsbbfbb", "bbfbbsbbfbb", "bbfbbdbbfbb"]
+y = nmos_top + 4.0
+rails = []
+wells = []
+for pattern in rows_a:
+    units = [(unit8, 8, None, None)] + [(unit8, 8, *kinds[k]) for k in pattern] + [(unit8, 8, None, None)]
+    extra = "IBIAS" if "d" in pattern else "sink_gate"
+    right, buses, row_top = mos_row(XA + 2.0, y, units, 1.0, 4.0, ["X", "feed", "PB", extra], "n")
+    for net, yb in buses.items():
+        m3_to_trunk(net, yb, XA + 1.0)
+    rails.append((y, right))
+    wells.append((y - 2.0, row_top + 0.3, right))
+    y = row_top + 2.3
+
+# switch on its own row: sources on the leg bar, a well tie below it
+switch = pcell("pmosHV", w="100u", l="0.45u", ng="20")
+y += 1.0
+right, buses, row_top = mos_row(XA + 2.0, y, [(switch, 20, "X", "HIB")] * 4, 0.45, 5.0, ["X", "HIB"], None)
+m1_to_trunk("leg", y - 1.3, y - 0.6, XA + 1.4)
+rect("activ", XA + 1.7, y - 2.4, right + 0.3, y - 1.8)
+contacts(XA + 1.7, y - 2.4, right + 0.3, y - 1.8)
+rect("m1", XA + 1.4, y - 2.45, right + 0.6, y - 1.75)
+rails.append((y - 1.15, right))
+wells.append((y - 3.0, row_top + 0.3, right))
+m3_to_trunk("X", buses["X"], XA + 1.0)
+label("m3", "HIB", XA + 1.0, buses["HIB"] - 0.2, XA + 3.0, buses["HIB"] + 0.2)
+y = row_top + 2.3
+
+# step copy and line diode, line units spread for a common centroid
+unit4 = pcell("pmosHV", w="16u", l="1u", ng="4")
+line_column = [8, 4, 12, 6, 10, 2, 14, 8, 8, 14, 2, 10, 6, 12, 4, 8]
+for row, column in enumerate(line_column):
+    units = [(unit4, 4, None, None)]
+    units += [(unit4, 4, "step_gate" if k == column else "leg", "step_gate") for k in range(17)]
+    units += [(unit4, 4, None, None)]
+    right, buses, row_top = mos_row(XA + 2.0, y, units, 1.0, 4.0, ["step_gate", "leg"], "n")
+    for net, yb in buses.items():
+        m3_to_trunk(net, yb, XA + 1.0)
+    rails.append((y, right))
+    wells.append((y - 2.0, row_top + 0.3, right))
+    y = row_top + 2.3
+
+for y_rail, right in rails:
+    m1_to_trunk("VDD", y_rail - 1.3, y_rail - 0.6, XA + 1.4)
+for y_low, y_high, right in wells:
+    rect("nwell", XA + 0.8, y_low, right + 1.5, y_high)
+    rect("tgo", XA + 0.8, y_low, right + 1.5, y_high)
+
+
+# capacitor column: bottom plate on metal5, top plate out on topmetal1 to a metal5 island
+def capacitor(size, x, y, top_net, bottom_net):
+    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
+    middle = y + size / 2
+    rect("tm1", x + size - 3.0, middle + 1.0, x + size + 4.5, middle + 5.0)
+    squares("topvia1", x + size + 1.6, middle + 1.5, x + size + 2.9, middle + 4.5, 0.42, 0.42)
+    m5_to_trunk(top_net, middle + 1.0, middle + 5.0, x + size + 1.5)
+    m5_to_trunk(bottom_net, middle - 5.0, middle - 1.0, x + size + 0.6)
+
+
+y = 1.0
+for size, top_net, bottom_net in ((51.6, "X", "ref_base"), (73.0, "X", "VSS"),
+                                  (57.7, "cascode_base", "VSS"), (57.7, "cascode_base", "VSS")):
+    capacitor(size, 74.6 - size - 0.6, y + 0.6, top_net, bottom_net)
+    y += size + 1.2 + 2.0
+
+
+# trunks
+for net, ys in trunk_y.items():
+    if ys:
+        left, right = trunk_x[net]
+        rect("m4", left, min(ys) - 0.5, right, max(ys) + 0.5)
+for net in ("VDD", "VSS"):
+    left, right = trunk_x[net]
+    label("m4", net, left, min(trunk_y[net]), right, min(trunk_y[net]) + 2.0)
+label("m4", "X", trunk_x["X"][0], min(trunk_y["X"]), trunk_x["X"][1], min(trunk_y["X"]) + 1.0, port=False)
+label("m4", "leg", trunk_x["leg"][0], min(trunk_y["leg"]), trunk_x["leg"][1], min(trunk_y["leg"]) + 1.0, port=False)
+
+os.makedirs(f"{ROOT}/build/gds", exist_ok=True)
+layout.write(f"{ROOT}/build/gds/lna_core.gds")
+
+# picture for the documents: klayout -zz -rd png=1 -r layout/lna_core.py
+if globals().get("png"):
+    view = pya.LayoutView()
+    view.load_layout(f"{ROOT}/build/gds/lna_core.gds", "sg13g2", False)
+    view.load_layer_props(f"{PDK}/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(f"{ROOT}/layout/lna_core.png", 900, 900)
