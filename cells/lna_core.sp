@@ -69,19 +69,4 @@ xc_reference X VSS cap_cmim w=73u l=73u ; 8 pf, holds x against the switch step,
 xr_base1 X base_feed VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, two make rb
 xr_base2 base_feed B VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, two make rb
 
-* wire loads
-xcw_b B VSS cparasitic c=20f
-xcw_e E VSS cparasitic c=20f
-xcw_c C VSS cparasitic c=20f
-xcw_cascode cascode VSS cparasitic c=15f
-xcw_cascode_base cascode_base VSS cparasitic c=10f
-xcw_x X VSS cparasitic c=10f
-xcw_ref_base ref_base VSS cparasitic c=5f
-xcw_base_feed base_feed VSS cparasitic c=5f
-xcw_leg leg VSS cparasitic c=10f
-xcw_feed feed VSS cparasitic c=5f
-xcw_step_gate step_gate VSS cparasitic c=20f
-xcw_pb PB VSS cparasitic c=20f
-xcw_hib HIB VSS cparasitic c=10f
-
 .ends lna_core
