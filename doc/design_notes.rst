@@ -118,3 +118,164 @@ The core's current settling in ``loop_step`` first read 985 ns, because
 the current through the degeneration coil carries the 860 MHz signal, and
 its ripple never stays inside a 2 % band. The measurement now takes a
 running mean over one RF period before it looks for the band.
+
+Drawn core
+----------
+
+``layout/lna_core.py`` draws lna_core in KLayout from the kit's fixed
+``npn13G2`` cell and the kit's PCells (``pmosHV``, ``nmosHV``, ``rppd``
+and ``cmim``), with every wire placed by the script, and writes
+``build/gds/lna_core.gds`` (``make layout``). The same script draws
+``layout/lna_core.png`` when it is run with ``-rd png=1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Placement
+   * - Q1 and Qref
+     - One row of 16 npn13G2 units: a dummy, Q1 Q1 Qref four times,
+       Q1 Q1 and a dummy. Qref takes places 3, 6, 9 and 12 of the 14
+       active places, so its centroid is Q1's.
+   * - Q2
+     - A row of ten units above Q1, with a dummy at each end.
+   * - npn dummies
+     - Collector, base and emitter strapped to the substrate tie, so LVS
+       drops them as shorted devices.
+   * - Substrate ties
+     - A contacted p+ guard around each npn row with a tie between
+       neighbouring units, a p+ rail under the NMOS row with a tie at
+       each end, and a tie beside each end of the resistor array.
+   * - Rref and Rb
+     - Nine 2/7.47 um rppd units side by side: dummy, Rref, Rb, Rref,
+       Rref, Rref, Rb, Rref, dummy. Both dummies have their ends on a tie.
+   * - PMOS reference
+     - Four rows of 8-finger units (32/1 um). Each row holds eight base
+       copy units and two feed units placed symmetrically about a middle
+       unit, which is the pin diode in the outer rows and the sink feed
+       in the inner rows, with a dummy at each end and a well tie under
+       the row.
+   * - Step copy and line diode
+     - Sixteen rows of 4-finger units (16/1 um), each with 16 step units
+       and one line diode unit, whose column moves from row to row
+       symmetrically about the centre of the array, with a dummy at each
+       end and a well tie under the row.
+   * - Switch
+     - One row of four 20-finger units (100/0.45 um), sources on the
+       ``leg`` bar.
+   * - NMOS
+     - One row: the sink diode and sink side by side, then the feed
+       diode and line copy as feed, line, line, feed.
+   * - Capacitors
+     - Cbe's two units beside Q1, their bottom plates joined on the
+       emitter bus. The bypass, reference and cascode base capacitors in
+       a column, wired to a channel of Metal4 trunks that runs between
+       them and the devices.
+
+The Q1 and Q2 collector buses are 2 um of Metal3 for the 10 mA state.
+Every port is labelled on metal in the top cell, and ``X``, ``leg`` and
+``cascode`` carry text labels for the benches' probes. The estimated
+wire loads were removed from ``cells/lna_core.sp`` once the extracted
+core was simulated, and ``signoff/lna.toml`` gives lna_core its layout,
+so every bench that holds the core simulates Magic's extraction
+(capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Check, extracted core
+     - Result
+     - Run
+   * - kit DRC deck
+     - no violation
+     - ``signoff run signoff/lna_core.toml``
+   * - LVS
+     - 50 devices and 8 ports match
+     -
+   * - area
+     - 73305 um2
+     -
+   * - wiring capacitance
+     - 3017 fF in 199 capacitors
+     -
+   * - mirror ratio at tt, ss_hot and ff_cold
+     - 4.803 to 4.821 (4.5 to 5.5)
+     -
+   * - planted fault ``q2_base_on_vdd``
+     - caught by LVS
+     - ``signoff run signoff/lna_core.toml --only faults``
+
+The small-signal figures at ss_hot moved little with the extraction.
+Each comes from ``signoff sim signoff/lna.toml BENCH --corner ss_hot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure at ss_hot
+     - schematic with estimated wire loads
+     - schematic, ``--schematic``, no wire loads
+     - extracted core
+   * - S21, low / high bias
+     - 11.88 / 16.28 dB
+     - 11.92 / 16.29 dB
+     - 11.83 / 16.26 dB
+   * - S11, low / high bias
+     - -12.27 / -18.94 dB
+     - -12.48 / -18.45 dB
+     - -12.09 / -19.32 dB
+   * - NF, low bias
+     - 3.08 dB
+     - 3.06 dB
+     - 3.10 dB
+
+Tap rail against the end ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first build failed the kit's DRC with two pSD.b errors, because the
+pSD of the NMOS row's p+ rail ended 0.2 um from the pSD of the ties at
+either end of the row (``signoff run signoff/lna_core.toml --only drc``).
+The rail's pSD now runs over the ties.
+
+Extracted core slow in transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts every gate finger as a transistor of its own, however
+many fingers a PCell has (a trial layout of one 16-finger ``pmosHV``
+gave 16 devices), so the core's netlist holds 1712 sg13_hv_pmos, 192 of
+them shorted dummies, and 44 sg13_hv_nmos, where the schematic has 11
+MOS devices. On this netlist the ``mirror`` bench took 300 to 350 s per
+corner (``signoff run signoff/lna_core.toml``) against 5.2 s on the
+schematic (``signoff sim signoff/lna_core.toml mirror --corner tt
+--schematic``), and ``sparam`` at ss_hot took 254 s against 2.0 s.
+``signoff sim signoff/lna.toml loop_step --corner tt`` stopped both of
+its runs at signoff's 30-minute limit, where the schematic takes 3 min
+9 s of wall time. The first 0.2 us of the tt deck that ``signoff sim``
+wrote, run alone on one thread, took 195 s against 5.3 s on the
+schematic, 37 times as long, so a whole run would take near two hours
+and every whole-loop transient fails on time.
+
+A netlist made from Magic's by merging each device's parallel fingers
+into one instance (widths, junction areas and perimeters summed, ``ng``
+set to the finger count, the shorted MOS dummies dropped, every
+capacitor kept) ran ``mirror`` at tt in 10.9 s with the same ratio,
+4.821, and ``loop_step`` at tt in 3 min 19 s of wall time. Its settling
+figures lay within 0.02 dB, its Vce peaks within 2.4 mV and its current
+settling times within 3.6 ns of those of the schematic with estimated
+wire loads, and its first 0.2 us took 5.7 s. These runs used a copy of
+the configuration under ``build/`` with ``extracted`` pointing at that
+netlist. The netlist and its script are not part of the project yet, so
+the benches still simulate Magic's netlist.
+
+npn dummies at zero current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each checked run of the extracted core printed "The temperature
+limiting function received NaN" and then stepped gmin to find the operating point
+(``sparam`` and ``noise`` at ss_hot, ``loop_step`` at tt). The cause is
+the four shorted npn13G2 dummies, which carry no current while their
+self-heating is on. With them deleted from the netlist the message and
+the gmin stepping went away (first 0.2 us of the tt ``loop_step`` deck).
+Every run converged, and the dummies stay in the layout.
