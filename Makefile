@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim crossings clean
+.PHONY: all test unit signoff sim layout crossings clean
 
 all: test
 
@@ -26,6 +26,10 @@ sim:
 # outside CI: short benches at the specification's crossings, recorded in doc/crossings.rst
 crossings:
 	$(PYTHON) crossings/run.py --jobs 3 --output doc/crossings.rst
+
+# the kit's PCells load from KLAYOUT_PATH; the picture is drawn with -rd png=1
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
 
 clean:
 	rm -rf build
