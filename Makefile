@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim layout crossings clean
+.PHONY: all test unit signoff sim layout netlist crossings clean
 
 all: test
 
@@ -30,6 +30,11 @@ crossings:
 # the kit's PCells load from KLAYOUT_PATH; the picture is drawn with -rd png=1
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+
+# magic gives a device a finger, which slows the transients some 37 times, so the fingers are merged
+netlist: layout
+	signoff extract layout/extract.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/netlist/lna_core.spice
 
 clean:
 	rm -rf build

@@ -46,11 +46,11 @@ xmp_base X PB VDD VDD sg13_hv_pmos w=1024u l=1u ng=256 as=307.2p ad=307.2p ps=20
 * step gate line
 * The step copy's channel charge kicks its gate by about 50 mV when the switch closes. A 200 uA diode
 * holds that line, so it recovers in a few ns and the 50 uA pin diode never sees the kick.
-xmp_feed feed PB VDD VDD sg13_hv_pmos w=264u l=1u ng=66 as=79.2p ad=79.2p ps=528.6u pd=528.6u ; 206 uA, 3 % over four diodes to centre the ratio near 5 against the step copy's low vsd
+xmp_feed feed PB VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, four diodes
 xmn_feed feed feed VSS VSS sg13_hv_nmos w=80u l=1u ng=20 as=24p ad=24p ps=160.6u pd=160.6u ; 200 uA at moderate overdrive
 xmn_line step_gate feed VSS VSS sg13_hv_nmos w=80u l=1u ng=20 as=24p ad=24p ps=160.6u pd=160.6u ; 200 uA, equal to its diode
-xmp_line step_gate step_gate VDD VDD sg13_hv_pmos w=256u l=1u ng=64 as=76.8p ad=76.8p ps=512.6u pd=512.6u ; 200 uA, same density as the pin diode
-xmp_step leg step_gate VDD VDD sg13_hv_pmos w=4096u l=1u ng=1024 as=1228.8p ad=1228.8p ps=8192.6u pd=8192.6u ; 3.2 mA, sixteen line diodes
+xmp_line step_gate step_gate VDD VDD sg13_hv_pmos w=240u l=1u ng=60 as=72p ad=72p ps=480.6u pd=480.6u ; 200 uA, fifteen units against the step copy's 256
+xmp_step leg step_gate VDD VDD sg13_hv_pmos w=4096u l=1u ng=1024 as=1228.8p ad=1228.8p ps=8192.6u pd=8192.6u ; 3.4 mA, 17.1 line diodes, so the ratio centres near 5 against its 0.3 V of vsd at ss_cold
 xmp_switch X HIB leg VDD sg13_hv_pmos w=400u l=0.45u ng=80 as=120p ad=120p ps=800.6u pd=800.6u ; about 0.35 V at 3.2 mA when on, which leaves the step copy 0.3 V at ss_cold
 
 * mirror

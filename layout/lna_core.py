@@ -402,11 +402,19 @@ label("m3", "HIB", XA + 1.0, buses["HIB"] - 0.2, XA + 3.0, buses["HIB"] + 0.2)
 y = row_top + 2.3
 
 # step copy and line diode, line units spread for a common centroid
+# the line diode is fifteen units, so one middle row holds a dummy in the line's place
 unit4 = pcell("pmosHV", w="16u", l="1u", ng="4")
 line_column = [8, 4, 12, 6, 10, 2, 14, 8, 8, 14, 2, 10, 6, 12, 4, 8]
+spare_row = 7
 for row, column in enumerate(line_column):
     units = [(unit4, 4, None, None)]
-    units += [(unit4, 4, "step_gate" if k == column else "leg", "step_gate") for k in range(17)]
+    for k in range(17):
+        if k != column:
+            units.append((unit4, 4, "leg", "step_gate"))
+        elif row == spare_row:
+            units.append((unit4, 4, None, None))
+        else:
+            units.append((unit4, 4, "step_gate", "step_gate"))
     units += [(unit4, 4, None, None)]
     right, buses, row_top = mos_row(XA + 2.0, y, units, 1.0, 4.0, ["step_gate", "leg"], "n")
     for net, yb in buses.items():
