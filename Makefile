@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim layout netlist crossings clean
+.PHONY: all test unit signoff sim layout netlist rules crossings clean
 
 all: test
 
@@ -12,10 +13,14 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# signoff's status is kept, so that pending is printed on a failure too
-test: unit
-	@signoff run $(CONFIG); status=$$?; \
+# every configuration is run and pending is printed, whatever the status of each
+test: unit netlist rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# stands in for the rules rows of signoff/lna_core.toml, which signoff cannot judge
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds --cell lna_core --check
 
 sim:
 	@for bench in $(TT_BENCHES); do \
