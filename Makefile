@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim clean
+.PHONY: all test unit signoff sim layout netlist rules crossings clean
 
 all: test
 
@@ -12,16 +13,33 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# signoff's status is kept, so that pending is printed on a failure too
-test: unit
-	@signoff run $(CONFIG); status=$$?; \
+# every configuration is run and pending is printed, whatever the status of each
+test: unit netlist rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# stands in for the rules rows of signoff/lna_core.toml, which signoff cannot judge
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds --cell lna_core --check
 
 sim:
 	@for bench in $(TT_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 		cat build/signoff/lna.sim.$$bench/spec/table.md 2>/dev/null; echo; \
 	done
+
+# outside CI: short benches at the specification's crossings, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) crossings/run.py --jobs 3 --output doc/crossings.rst
+
+# the kit's PCells load from KLAYOUT_PATH; the picture is drawn with -rd png=1
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+
+# magic gives a device a finger, which slows the transients some 37 times, so the fingers are merged
+netlist: layout
+	signoff extract layout/extract.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/netlist/lna_core.spice
 
 clean:
 	rm -rf build
