@@ -27,6 +27,7 @@ BENCHES = [
     ("lna_det", "det"),
     ("lna_det", "kick"),
     ("lna_cmp", "cmp"),
+    ("lna_det and lna_cmp", "window"),
     ("loop", "startup"),
     ("loop", "startup_high"),
 ]
@@ -126,7 +127,7 @@ def table(bench, block, results):
                 row_names.append(name)
 
     lines = [f"``{bench}`` ({block})", "-" * (len(bench) + len(block) + 7), ""]
-    lines += [f"{results[0]['netlist']}.", ""]
+    lines += [f"``signoff sim`` printed: {results[0]['netlist']}.", ""]
     lines += [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure")
     for result in results:
@@ -138,7 +139,7 @@ def table(bench, block, results):
             if name in result["rows"]:
                 verdict, value, unit, _ = result["rows"][name]
                 word = "missed" if "missed" in verdict else ("met" if "met" in verdict else verdict)
-                lines.append(f"     - {value} {unit} {word}".replace("  ", " "))
+                lines.append("     - " + " ".join(part for part in (value, unit, word) if part))
             else:
                 lines.append("     - not run")
     for name in names:
@@ -166,9 +167,10 @@ def main(argv=None):
                             text=True).stdout.strip() or "an unknown tree"
     lines = ["Crossings", "=========", ""]
     lines += [
-        "Each block's short benches were run once at the crossings that the",
-        "specification's ranges allow, on the schematic and on the extracted core",
-        f"where the configuration gives it, by ``make crossings`` on {commit}.",
+        "Each block's short benches were run once, without mismatch, at the",
+        "crossings that the specification's ranges allow, by ``make crossings``",
+        f"on {commit}. Every bench that holds lna_core simulates its extracted",
+        "netlist, and ``signoff sim`` names the blocks that stay schematic.",
         "This file is written by ``crossings/run.py``. The corners of passives",
         "against transistors are in ``crossings/lna.toml``. A row's verdict is",
         "the one that ``signoff sim`` printed, and a row missed here is either",
