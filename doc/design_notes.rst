@@ -353,3 +353,153 @@ the four shorted npn13G2 dummies, which carry no current while their
 self-heating is on. With them deleted from the netlist the message and
 the gmin stepping went away (first 0.2 us of the tt ``loop_step`` deck).
 Every run converged, and the dummies stay in the layout.
+
+Detector and comparator with mismatch
+-------------------------------------
+
+The detector rests below REF by the threshold drop, and the comparator
+must see that rest below its down-trip point in every part, so that the
+loop settles low with no input. The rise that the detector needs before
+switch-up is the same margin plus the comparator's hysteresis, and it
+sets where switch-up falls in the -38 to -26 dBm window. Three sigma of
+the combined detector and comparator offset must fit in the no-tone
+margin at every corner and at the crossings.
+
+The ``window`` bench measures both in the path. It holds the core at low
+bias, puts a swept differential shift between DET, REF and a comparator
+instance, and reads the shift at which HI rises (the rise needed for
+switch-up) and falls (the no-tone margin). It then steps an 860 MHz tone
+at RFIN through -36, -32, -28 and -24 dBm and finds the input power at
+which DET - REF has risen by the up-trip shift. A sampled run holds every
+block's mismatch draw, the core's included.
+
+No-tone margin at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's comparator had a centre offset sigma of 1.73 mV and a
+hysteresis sigma of 1.49 mV (``signoff sim signoff/lna.toml cmp --corner
+tt --samples 30``), and the 960 ohm drop left a margin of 3.0 mV at
+ss_hot (``window``, nominal, schematic core). In the path the detector's
+offset sigma was 1.24 mV at tt and 1.5 mV at ss_hot (``window``, 30
+samples), close to the square root of two times an eight-unit
+follower's Vbe sigma (0.92 mV at 27 C), so the combined sigma was near
+2 mV. The single ``startup_high`` sample that stayed high at ss_hot was
+not rerun here.
+
+Runs with the mismatch turned off in all but one group of comparator
+devices (``mm_ok=0`` on the others, 30 samples at tt) gave these centre
+offset sigmas: preamp 0.95 mV (its pair alone 0.74 mV, its loads
+0.16 mV), hysteretic stage input pair, tails and resistor 0.78 mV, its
+NMOS loads 0.99 mV. The NMOS loads also gave nearly all of the
+hysteresis spread (1.32 mV).
+
+The comparator now has a preamp pair of 160/1 um (gain 5.9 at tt) and a
+hysteretic stage at four times the current, 100 uA a side, with NMOS
+loads of four times the width at the same length and a 750 ohm resistor.
+Its centre offset sigma is 0.8 to 1.1 mV and its hysteresis sigma 0.6 to
+0.8 mV (``cmp``, 30 samples at each corner). The threshold drop was then
+raised to 1.58 kohm (10 mV at ss_hot). The detector keeps eight units a
+side: sixteen lowered S21 at low bias by 0.13 dB at tt and at ss_hot
+(``sparam``, schematic core, with 600 fF couplings to hold the coupled
+amplitude).
+
+Comparator window at the crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hysteresis fell to 3.10 mV at ff, 1.62 V and 85 C (``signoff sim
+signoff/lna.toml cmp --corner ff_cold --at temp=85 --at vdd=1.62``)
+against 5.66 mV at tt. The cause was the 0.5 um input pair of the
+hysteretic stage, whose output conductance sets part of the window. With
+a length of 0.7 um or more the window tracks temperature instead, and
+at 0.7 um the crossing gives 7.65 mV, between the cold corners (6.0 mV)
+and ss_hot (9.0 mV). The cross-coupled to diode ratio is 1.18.
+
+Delay of the larger hysteretic stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first larger stage kept 25 uA a side and took four times the area at
+the same W/L (16/1 um inputs, 8/2 um and 9.3/2 um loads). Its delay from
+a 10 mV overdrive was 31 ns at tt and 36 ns at ss_hot (``cmp``, a trial
+copy of the cell without junction areas), against the 30 ns row, because
+the slow step is the charge of the load gates by the overdrive current.
+Four times the current at the same lengths and densities halves the
+loads' offset without lengthening that step, and the delay is now
+27.1 ns at ss_hot and 20.2 to 25.1 ns elsewhere (``cmp``, nominal).
+
+Window bench stalls at 20 ns steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first 30-sample ``window`` run at ss_hot, two samples stopped
+with "timestep too small" on the core's Q1, at the moment the comparator
+flipped on the slow sweep. A separate supply for the comparator did not
+cure it. With ``trtol`` at 1 no sample of 150 stopped. The bench keeps
+``trtol`` at 1 for its tone steps too, which costs about 31 s a run at
+tt. A trial with the default on the tone steps and three steps (-34, -30
+and -26 dBm) took 16 s and read switch-up 0.13 to 0.15 dB high against
+``trtol`` at 1 (tt and ss_hot), but it was not run through CI and is not
+in the bench.
+
+Kick through the threshold drop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Raising the drop from 960 ohm to 1.58 kohm raised the ``kick`` figure
+from 1.17 to 1.77 mV at tt and from 1.41 to 2.13 mV at ff_cold
+(schematic core), because the step of the collector reaches the
+replica's emitter, changes the feed current, and that change flows
+through the drop. With the core of the present main branch (extracted,
+switched collector shunt) the kick is 0.75 to 0.78 mV at every corner.
+
+Results with mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff sim signoff/lna.toml window det cmp
+kick startup startup_high`` with each row's own corners and 30 fixed
+samples, on the schematic of lna_det and lna_cmp and the extracted
+lna_core of the main branch. Each cell gives the nominal figure and the
+least and largest sample. The crossing is ff_cold at 85 C and 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - crossing
+   * - no-tone margin, mV
+     - 9.65 (7.15 to 12.93)
+     - 5.68 (2.85 to 9.19)
+     - 12.96 (10.81 to 15.89)
+     - 14.16 (12.05 to 17.16)
+     - 7.52 (4.76 to 11.08)
+   * - margin less three sigma, mV
+     - 5.27
+     - 0.81
+     - 9.13
+     - 10.32
+     - 2.65
+   * - switch-up, dBm
+     - -31.34 (-32.20 to -30.30)
+     - -29.44 (-30.50 to -28.21)
+     - -31.74 (-32.43 to -30.78)
+     - -33.61 (-34.40 to -32.57)
+     - -31.30 (-32.42 to -30.13)
+   * - comparator hysteresis, mV
+     - 7.72 (6.28 to 9.13)
+     - 9.04 (7.58 to 10.45)
+     - 5.98 (4.75 to 7.19)
+     - 6.04 (4.68 to 7.38)
+     - 7.65 (6.18 to 9.23)
+   * - kick, mV
+     - 0.78 (0.71 to 0.84)
+     - 0.75 (0.69 to 0.80)
+     - 0.75 (0.68 to 0.81)
+     - 0.77 (0.69 to 0.84)
+     - 0.76 (0.69 to 0.81)
+
+``startup`` and ``startup_high`` settled low in all 120 samples. The
+``loop_ramp`` run gave a switch-up of -31.15 dBm and a hysteresis of
+7.6 dB at tt, and -29.17 dBm and 10.0 dB at ss_hot, about 0.2 dB above
+the ``window`` bench's static figure, which is the ramp's readout lag.
