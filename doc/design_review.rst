@@ -4,8 +4,10 @@ Design review
 Cases DR1 to DR9 were found when the plan was reviewed before design
 started, and the plan was corrected for each. Cases R1 to R3 were found
 later by reading the plan and the specification, and no simulation was
-made to find them. The last column names the row or run that now holds
-each case. Rows are in ``signoff/lna.toml`` or, for the specification's
+made to find them. Cases F1 to F5 were found by reading the first
+transistor-level cut, and each was reproduced with ``signoff sim`` on the
+schematic before it was fixed. The last column names the row or run that
+now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
 
 .. list-table::
@@ -115,9 +117,11 @@ own limits, in ``signoff/lna.limits.toml``.
      - Rows that the specification takes from the extracted core would be
        judged on the schematic core.
      - high
-     - Rows stay pending until the drawn core is extracted and
-       simulated in ``lna_path``.
-     - ``signoff/pending`` (extracted core).
+     - lna_core is drawn, and every bench that holds it simulates its
+       extracted netlist (capacitance only, gate fingers merged).
+     - ``signoff/lna_core.toml`` (DRC, LVS, extraction); rows
+       ``s21_low``, ``nf_low``, ``s11_low`` and ``s11_high`` in
+       ``signoff run signoff/lna.toml`` on the extracted core.
    * - R3
      - The 1.25 V stress row ran at 1.98 V only at -40 C, where Q1 sees
        about 0.2 V less than at 85 C.
@@ -126,3 +130,57 @@ own limits, in ``signoff/lna.limits.toml``.
      - Row ``stress_hot`` (``loop_step`` at ff_cold, 85 C). In
        ``signoff run signoff/lna.toml`` (schematic), Q1 reached 1.228 V
        there, against 1.109 V at ff_cold's own -40 C.
+   * - F1
+     - At ss_hot the resting DET - REF sat 3.2 mV below the comparator's
+       down-trip point, against a combined offset sigma near 2.1 mV, and
+       one of 30 ``startup_high`` samples stayed high.
+     - high
+     - Comparator offset halved (hysteretic stage at four times the
+       current, preamp pair doubled), threshold drop raised from 960 ohm
+       to 1.58 kohm.
+     - Rows ``no_tone_margin`` (every sample), ``no_tone_margin_3sigma``
+       and ``no_tone_margin_crossing`` (``window`` bench), ``det_offset``,
+       ``cmp_trip_down``, ``startup_mismatch`` and
+       ``startup_high_mismatch``, 30 samples at every corner. In the
+       clean-clone ``.ci/run`` of this cut the least margin was 2.85 mV
+       and the margin less three sigma 0.81 mV, both at ss_hot, and every
+       start-up sample settled low.
+   * - F2
+     - The hysteresis fell to 3.10 mV at ff, 1.62 V and 85 C, and to
+       2.0 mV in a 30-sample run at ff_cold.
+     - medium
+     - Latch loads at four times the current, input pair lengthened to
+       0.7 um so the window tracks temperature.
+     - Rows ``cmp_hysteresis_mismatch`` and ``kick_mismatch`` (30 samples
+       at every corner) and ``cmp_hysteresis_crossing`` and
+       ``kick_crossing`` at the crossing. In the same run the least
+       hysteresis was 4.68 mV (ff_cold) and the largest kick 0.84 mV.
+   * - F3
+     - Qref was one npn13G2, so the core current had a 7 % sigma, and S21
+       at ss_hot ran down to 9.64 dB over 30 samples.
+     - high
+     - Qref as four units with the reference scaled, the step copy on its
+       own gate line, a 250 ohm collector shunt with a second shunt
+       switched in at high bias, drawn and extracted core.
+     - Rows ``s21_low_mismatch`` (30 samples at ss_hot, extracted core)
+       and ``mirror_ratio_mismatch`` (30 samples at ss_cold and ff_cold).
+       In the same run S21 was at least 11.24 dB and the ratio 4.71 to
+       5.18.
+   * - F4
+     - Three sigma of combined offset moved switch-up by about 3 dB, and
+       the extreme corners with mismatch were unjudged.
+     - medium
+     - The offset reductions of F1 and F2, and a short ``window`` bench
+       that finds switch-up from the detector's rise in the path against
+       the comparator's up-trip.
+     - Row ``switch_up_window`` (30 samples at every corner), with
+       ``det_slope`` and ``cmp_trip_up``. In the same run the static
+       switch-up ran from -34.44 to -28.41 dBm.
+   * - F5
+     - ``settle_down`` passed in the sample where the loop never switched
+       down.
+     - medium
+     - The settling figures are given only when HI made the edge they
+       time, so a stuck loop leaves the row without a value, and it fails.
+     - ``tests/test_measure.py`` (a step that never switches down and one
+       that never switches up).

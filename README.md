@@ -14,40 +14,56 @@ SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP
                         VSS
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from the schematic (transistor level, kit models, estimated wire loads), simulated at tt, 1.8 V and 27 C by `signoff sim signoff/lna.toml BENCH --corner tt`. None comes from an extracted layout or from the model, which do not exist yet. CPU time is the user and system time of one ngspice run on one thread (`set num_threads=1`) of the deck that `signoff sim` wrote, timed with `/usr/bin/time` on this project's 8-core machine; the post-processing in Python is not counted. The `det` bench (the detector's transfer on its own, not in this table) takes 19 s.
+Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut, on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_det and lna_cmp are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. None of these figures comes from the model, which does not exist yet.
 
-| Figure | Value | Limit | Bench | CPU time |
+| Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
-| S21, low bias | 12.1 dB | at least 10 dB | sparam | 0.3 s |
-| S21, high bias | 17.1 dB | | sparam | |
-| S11, low / high bias | -14.9 / -13.3 dB | at most -8 / -6 dB | sparam | |
-| Re Zin, low / high bias | 36.4 / 76.1 ohm | | sparam | |
-| least mu, 50 MHz to 20 GHz, low / high bias | 1.001 / 1.001 | at least 1 | sparam | |
-| NF, low bias | 2.35 dB | at most 4.0 dB | noise | 0.1 s |
-| IIP3 of the transistors, high bias | 0.3 dBm | at least -10 dBm (model row) | twotone | 33 s |
-| IM3 slope, -35 to -30 dBm per tone | 2.92 dB/dB | 2.5 to 3.5 | twotone | |
-| switch-up input power | -32.0 dBm | -38 to -26 dBm | loop_ramp | 185 s |
-| switch-down input power | -41.2 dBm | | loop_ramp | |
-| switch hysteresis | 9.2 dB | at least 3 dB | loop_ramp | |
-| HI edges on the ramp, up / down | 1 / 1 | exactly 1 / 1 | loop_ramp | |
-| gain error 300 ns after -50 to -20 dBm | 0.029 dB | at most 0.5 dB | loop_step | 81 s |
-| gain error 300 ns after -20 to -50 dBm | 0.016 dB | at most 0.5 dB | loop_step | |
-| loop switched once each way | 1 | 1 | loop_step | |
-| largest npn13G2 Vce in the step | 1.152 V | at most 1.25 V | loop_step | |
-| settles low after power-up, no input | 1 | 1 | startup | 1.0 s |
-| supply power, low bias | 4.36 mW | at most 10 mW | startup | |
-| falls back low from a high preset | 1 | 1 | startup_high | 0.7 s |
-| core current, low / high bias | 1.94 / 9.24 mA | ratio 4.5 to 5.5 | mirror | 2.1 s |
-| DET - REF kick of a bias step, no tone | 1.17 mV | at most 3 mV | kick | 2.9 s |
-| comparator hysteresis | 5.66 mV | at least 4 mV | cmp | 5.4 s |
-| comparator delay, up / down | 18.4 / 18.3 ns | at most 30 ns | cmp | |
-| npn13G2 unit gm at 0.2 / 1 mA | 5.84 / 15.8 mS | at least 4.7 / 12.7 mS | gm_unit | 0.2 s |
+| S21, low bias | 13.46 dB | 11.83 dB (ss_hot) | at least 10 dB | sparam |
+| S21, low bias, 30 samples | | 11.24 dB (ss_hot) | at least 10 dB | sparam |
+| S11, low bias | -14.93 dB | -12.09 dB (ss_hot) | at most -8 dB | sparam |
+| S11, high bias | -13.13 dB | -8.97 dB (ff_cold) | at most -6 dB | sparam |
+| least mu, 50 MHz to 20 GHz, both states | 1.001 | 1.0008 (ff_cold) | at least 1 | sparam |
+| NF, low bias | 2.27 dB | 3.10 dB (ss_hot) | at most 4.0 dB | noise |
+| IIP3 of the transistors, high bias | 0.71 dBm | | at least -10 dBm (model row) | twotone |
+| IM3 slope, -35 to -30 dBm per tone | 2.90 | | 2.5 to 3.5 | twotone |
+| switch-up input power | -31.15 dBm | -29.17 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
+| switch-up, 20 samples at tt | | -30.00 dBm | -38 to -26 dBm | loop_ramp |
+| switch hysteresis | 7.59 dB | 5.56 dB (ff_cold) | at least 3 dB | loop_ramp |
+| static switch-up, 30 samples at each corner | | -34.44 to -28.41 dBm | -38 to -26 dBm | window |
+| gain error 300 ns after -50 to -20 dBm | 0.029 dB | 0.048 dB (ss_cold) | at most 0.5 dB | loop_step |
+| gain error 300 ns after -20 to -50 dBm | 0.019 dB | 0.036 dB (ss_cold) | at most 0.5 dB | loop_step |
+| largest npn13G2 Vce in the step | 1.159 V | 1.236 V (ff_cold), 1.226 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
+| supply power, low bias | 6.45 mW | | at most 10 mW | startup |
+| core current ratio, high over low | 5.07 | 4.93 (ss_cold), 4.71 (30 samples) | 4.5 to 5.5 | mirror |
+| no-tone margin to the down-trip, 30 samples | | 2.85 mV (ss_hot), 0.81 mV less three sigma | at least 0 | window |
+| comparator hysteresis, 30 samples | | 4.68 mV (ff_cold) | at least 4 mV | cmp |
+| DET - REF kick of a bias step, 30 samples | | 0.84 mV (ff_cold) | at most 3 mV | kick |
+| comparator delay, up / down | 23.5 / 23.4 ns | 27.1 / 26.9 ns (ss_hot) | at most 30 ns | cmp |
 
-The corners, the mismatch samples and the rows not yet met are in `signoff/pending`, which `make test` prints.
+Start-up, the fall back from a high preset and the single-edge count of the ramp hold at every corner and, for start-up, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
 
-The specification's two stretch goals gate nothing, and `signoff run` prints them as notes rather than as failures, so they are not in `signoff/pending`. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.19 dB (noise bench, schematic, in the `signoff run signoff/lna.toml` of this cut); it is met at the other three corners. IIP3 at least -5 dBm from the model is not measured until the model exists.
+The figures that the specification takes from the extracted core moved little from the schematic. Each pair below comes from `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, with and without `--schematic`, at the row's worst corner.
+
+| Row | Schematic | Extracted | Margin, extracted |
+|---|---|---|---|
+| s21_low (ss_hot) | 11.92 dB | 11.83 dB | 1.83 dB |
+| nf_low (ss_hot) | 3.06 dB | 3.10 dB | 0.90 dB |
+| s11_low (ss_hot) | -12.48 dB | -12.09 dB | 4.09 dB |
+| s11_high (ff_cold) | -8.65 dB | -8.97 dB | 2.97 dB |
+
+The specification's two stretch goals gate nothing, and `signoff run` prints them as notes. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.10 dB on the extracted core, and met at the other three corners. IIP3 at least -5 dBm from the model is not measured until the model exists.
+
+## Layout
+
+lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the kit's fixed npn13G2 cell and its PCells and draws every wire. Q1 and Qref share one row of sixteen units (a dummy, Q1 Q1 Qref four times, Q1 Q1, a dummy), Q2 is a row of ten with a dummy at each end, Rref and Rb are interleaved in one rppd array, and the PMOS reference copies and the step copy are arrays of unit devices with their diodes spread through them. `signoff run signoff/lna_core.toml` finds no DRC violation, matches LVS and gives an area of 73,305 um2. The picture below is drawn by the same script (`-rd png=1`).
+
+![lna_core layout](layout/lna_core.png)
+
+Magic extracts every gate finger as a device, and on that netlist the whole-loop transients ran about 37 times slower than on the schematic. `make netlist` therefore merges the fingers of each transistor and drops the shorted dummies (`layout/merge_fingers.py`), and both configurations simulate that netlist through their `extracted` key. The wiring capacitance is kept whole.
+
+The kit's LU.b and wide-line spacing rules are measured a second time by `layout/rules.py`. On the drawn core the farthest N+ point lies 4.65 um from a substrate tie (at most 20 um), and the least space beside a wide line is 0.015 um above its rule. signoff takes no figure from a command that reads no netlist, so these two rows stand in `signoff/pending` with a `tool:` reason, and `make rules` fails CI in their place.
 
 ## Pins
 
@@ -66,10 +82,10 @@ The coils Lg (16 nH), Le (1 nH) and Lload (20 nH) stay outside the drawn core. I
 
 | File | Contents |
 |---|---|
-| `cells/lna_core.sp` | Q1 and Q2 (ten npn13G2 units each), Cbe, cascode base bias and decoupling, Qref, Rb and Rref, the PMOS reference mirror and its switch |
+| `cells/lna_core.sp` | Q1 and Q2 (ten npn13G2 units each), Cbe, cascode base bias and decoupling, Qref (four units), Rb and Rref, the PMOS reference mirror, the step copy with its own gate line, and the switch |
 | `cells/lna_det.sp` | detector and replica emitter followers, their couplings, base bias, collector rail, bleed resistors, threshold drop and RC filters |
 | `cells/lna_cmp.sp` | PMOS-input preamp, hysteretic stage, differential-to-single-ended stage and output inverters |
-| `cells/lna_path.sp` | RF path: input and output match, supply decoupling, core and detector, with the switch control as a pin |
+| `cells/lna_path.sp` | RF path: input and output match, the collector shunts (one switched in with the high state), supply decoupling, core and detector, with the switch control as a pin |
 | `cells/lna_top.sp` | `lna_path` with the comparator, loop closed |
 | `cells/coil.sp` | lumped coil model |
 
@@ -77,14 +93,19 @@ The benches are plain ngspice decks under `benches/`, and each states its maxste
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Python 3 with the packages in `requirements.txt` (numpy, pytest, klayout), and `signoff`, the project's sign-off tool. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make sim     # typical-corner benches, one at a time, with their figures
-    make test    # unit tests, then signoff run signoff/lna.toml, then signoff/pending
+    make layout     # build/gds/lna_core.gds
+    make netlist    # Magic's extraction, fingers merged, in build/netlist/lna_core.spice
+    make rules      # LU.b and wide-line spacing of the drawn core, own measurement
+    make sim        # typical-corner benches, one at a time, with their figures
+    make test       # unit tests, netlist, rules, signoff run on every configuration, then signoff/pending
+    make crossings  # short benches at the specification's crossings, into doc/crossings.rst (outside CI)
 
-`make test` runs every bench at the four corners of the specification and the whole-loop ramp over 20 fixed-seed mismatch samples. `.ci/run` installs what it needs and runs `make test`.
+`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine while another simulation ran beside it, the spec group of `signoff/lna.toml` took 3,134 s and the whole `.ci/run` 53 minutes, against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
 
 ## Documents
 
 - `doc/design_review.rst`: faults found in the plan, and the row or run that covers each
 - `doc/design_notes.rst`: failures met during design, with cause and fix
+- `doc/crossings.rst`: the short benches at the specification's crossings, written by `make crossings`
