@@ -47,8 +47,8 @@ def merge(lines):
     """Merged lines of one netlist, with counts of fingers in and devices out."""
     out = []
     groups = {}
-    order = []
     fingers = 0
+    devices = 0
     dropped = 0
     inside = False
     for number, line in enumerate(lines, start=1):
@@ -61,8 +61,10 @@ def merge(lines):
             inside = True
         elif head == ".ends":
             inside = False
-            out.extend(_merged(groups, order))
-            groups, order = {}, []
+            merged = _merged(groups)
+            devices += len(merged)
+            out.extend(merged)
+            groups = {}
         elif head.startswith("+"):
             raise NetlistError(f"line {number}: continuation lines are not read")
 
@@ -80,10 +82,7 @@ def merge(lines):
             ends = tuple(sorted((drain, source)))
             others = {name: text for name, text in found.items() if name not in SUMMED + ("ng",)}
             key = (ends, gate, bulk, model, tuple(sorted(others.items())))
-            group = groups.get(key)
-            if group is None:
-                group = groups[key] = {"w": 0.0, "ng": 0, "area": {}, "perimeter": {}}
-                order.append(key)
+            group = groups.setdefault(key, {"w": 0.0, "ng": 0, "area": {}, "perimeter": {}})
             group["w"] += value(found["w"])
             group["ng"] += int(found.get("ng", "1"))
             for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
@@ -97,15 +96,13 @@ def merge(lines):
         out.append(line)
     if inside:
         raise NetlistError("the netlist ends inside a subcircuit")
-    devices = sum(1 for line in out if line.startswith(MERGED))
     return out, fingers, devices, dropped
 
 
-def _merged(groups, order):
+def _merged(groups):
     lines = []
-    for index, key in enumerate(order):
+    for index, (key, group) in enumerate(groups.items()):
         (drain, source), gate, bulk, model, others = key
-        group = groups[key]
         if drain == source:
             areas = f"ad={group['area'][drain] / 2:.6g} as={group['area'][drain] / 2:.6g} " \
                     f"pd={group['perimeter'][drain] / 2:.6g} ps={group['perimeter'][drain] / 2:.6g}"
