@@ -3,7 +3,7 @@ CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim layout netlist rules crossings clean
+.PHONY: all test unit signoff sim layout netlist rules crossings model records clean
 
 all: test
 
@@ -14,7 +14,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # every configuration is run and pending is printed, whatever the status of each
-test: unit netlist rules
+test: unit netlist rules build/model/lna.osdi
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -40,6 +40,12 @@ layout:
 netlist: layout
 	signoff extract layout/extract.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/netlist/lna_core.spice
+
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
 
 clean:
 	rm -rf build
