@@ -47,5 +47,16 @@ build/model/lna.osdi: model/lna.va
 	mkdir -p build/model
 	openvaf model/lna.va -o $@
 
+# outside CI: one agreement run at tt extracts the parameters and gives the transistor two-tone points
+AGREEMENT := build/signoff/lna.sim.agreement/spec/agreement/tt
+records: build/model/lna.osdi
+	@status=0; \
+	signoff sim $(CONFIG) agreement --corner tt --samples 0 || status=1; \
+	$(PYTHON) -m model.records.twotone $(AGREEMENT)/extraction/parameters.json --agreement $(AGREEMENT)/agreement.json || status=1; \
+	$(PYTHON) -m model.records.ramp $(AGREEMENT)/extraction/parameters.json || status=1; \
+	$(PYTHON) -m model.records.step $(AGREEMENT)/extraction/parameters.json || status=1; \
+	$(MAKE) record-iip3-current || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build

@@ -249,7 +249,7 @@ analog begin
   else begin
     target = (1 + z) / 2;
     tau = tau_down + (tau_up - tau_down) * target;
-    I(state) <+ (tau * ddt(s) + s - target) / rscale;
+    I(state) <+ cscale * (ddt(s) - (target - s) / tau);
   end
 
   // supply and reference pin
