@@ -6,6 +6,9 @@ import numpy as np
 
 UNBOUNDED = {"cblk", "rb", "x_capacitance"}
 
+# a fitted power-series coefficient may take either sign
+SIGNED = {"g2", "g3"}
+
 
 def _check(record, positive=()):
     for item in fields(record):
@@ -18,7 +21,7 @@ def _check(record, positive=()):
         value = float(value)
         if math.isnan(value):
             raise ValueError(f"{name} is NaN")
-        if value < 0 or (name in positive and value == 0):
+        if (value < 0 and name not in SIGNED) or (name in positive and value == 0):
             raise ValueError(f"{name} is out of range: {value!r}")
         if math.isinf(value) and name not in UNBOUNDED:
             raise ValueError(f"{name} is infinite")

@@ -195,12 +195,25 @@ NETWORK = dict(source_resistance=50.0, cblk=10e-12, lg=16e-9, lg_resistance=8.6,
 
 
 @pytest.mark.parametrize("bad", [-1.0, math.nan, "5", 1 + 2j, None, True, math.inf])
-@pytest.mark.parametrize("name", ["g3", "beta", "rbb", "source_resistance", "le"])
+@pytest.mark.parametrize("name", ["g1", "beta", "rbb", "source_resistance", "le"])
 def test_bad_parameter_is_named(name, bad):
     device, network = dict(DEVICE), dict(NETWORK)
     (device if name in device else network)[name] = bad
     with pytest.raises(ValueError, match=name):
         iip3(Device(**device), Network(**network), F1, F2)
+
+
+@pytest.mark.parametrize("bad", [math.nan, "5", 1 + 2j, None, True, math.inf])
+def test_bad_coefficient_is_named(bad):
+    with pytest.raises(ValueError, match="g3"):
+        iip3(Device(**{**DEVICE, "g3": bad}), Network(**NETWORK), F1, F2)
+
+
+def test_negative_coefficients_are_accepted():
+    plain = iip3(Device(**{**DEVICE, "g2": 0.0}), Network(**NETWORK), F1, F2).iip3_dbm
+    flipped = iip3(Device(**{**DEVICE, "g2": 0.0, "g3": -DEVICE["g3"]}), Network(**NETWORK), F1, F2).iip3_dbm
+    assert flipped == pytest.approx(plain, abs=1e-9)
+    assert math.isfinite(iip3(Device(**{**DEVICE, "g2": -1.0}), Network(**NETWORK), F1, F2).iip3_dbm)
 
 
 @pytest.mark.parametrize("name", ["g1", "cbe", "cblk", "rb", "le_resistance"])
