@@ -1,0 +1,158 @@
+"""IIP3 of the model against Q1's collector current at tt, with the high state's network.
+
+    python3 model/records/iip3_current.py RUN_FOLDER [--csv build/records/iip3_current.csv]
+        [--output doc/records/iip3_current.rst]
+
+RUN_FOLDER is the model bench's folder at tt, which holds parameters.json and the corner's header.
+"""
+import argparse
+import csv
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model.extract import (Q1_UNITS, ExtractionError, fill, law_run, read_columns, simulate,  # noqa: E402
+                           unit_device)
+from model.volterra import Device, Network, iip3  # noqa: E402
+
+CURRENTS_MA = list(range(1, 13))
+TEMPERATURE = 27.0
+COLUMNS = ["current_ma", "vbe_v", "junction_rise_k", "g1_ms", "g2", "g3", "beta", "rbb_ohm", "re_ohm",
+           "cbe_ff", "iip3_dbm", "status"]
+
+
+def operating_points(header, vce, workdir):
+    """Outer vbe and junction rise of one self-heated unit at each current of the record."""
+    text = fill("current_sweep.sp", header=header, vce=vce, start=0.70, stop=1.10, step=0.5e-3,
+                sweep="current_sweep.txt")
+    simulate("current_sweep", text, workdir)
+    data = read_columns(workdir / "current_sweep.txt", 3)
+    vbe, current, rise = data[:, 0], data[:, 1], data[:, 2]
+    if np.any(np.diff(current) <= 0):
+        raise ExtractionError("self-heated sweep current does not rise throughout")
+    points = []
+    for current_ma in CURRENTS_MA:
+        target = current_ma * 1e-3 / Q1_UNITS
+        if not current[0] <= target <= current[-1]:
+            raise ExtractionError(f"{current_ma} mA lies outside the self-heated sweep")
+        points.append((current_ma, float(np.interp(target, current, vbe)), float(np.interp(target, current, rise))))
+    return points
+
+
+def record_row(header, network, vce, current_ma, vbe, rise, workdir):
+    row = {"current_ma": current_ma, "vbe_v": vbe, "junction_rise_k": rise}
+    try:
+        law, data = law_run(header, f"{current_ma}ma", vbe, vce, rise, workdir)
+        device, _ = unit_device(law, data, vbe, current_ma * 1e-3 / Q1_UNITS, rise, TEMPERATURE)
+        result = iip3(Device(g1=device["g1"], g2=device["g2"], g3=device["g3"], beta=device["beta"],
+                             rbb=device["rbb_ohm"], re=device["re_ohm"], cbe=device["cbe_f"]),
+                      Network(**network), f1=840e6, f2=880e6)
+    except (ExtractionError, ValueError) as error:
+        row["status"] = f"failed: {error}"
+        return row
+    row.update(g1_ms=1e3 * device["g1"], g2=device["g2"], g3=device["g3"], beta=device["beta"],
+               rbb_ohm=device["rbb_ohm"], re_ohm=device["re_ohm"], cbe_ff=1e15 * device["cbe_f"],
+               iip3_dbm=result.iip3_dbm, status="ok")
+    return row
+
+
+def revision():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown revision"
+    return head + (" with local changes" if dirty else "")
+
+
+def cell(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def write_summary(path, rows, parameters, run):
+    high = parameters["high"]
+    lines = [
+        "IIP3 against collector current",
+        "==============================",
+        "",
+        "This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,",
+        f"run on {run}. The model bench was run at tt on the extracted core, and its",
+        "high-state network and Q1's collector-emitter voltage "
+        f"({high['vce_v']:.3f} V) are held while Q1's current is stepped.",
+        "At each current one npn13G2 unit is swept with self-heating to find its outer vbe and",
+        "junction rise, then swept again with the junction held at that rise, and the power series",
+        "is fitted as in the model bench. The IIP3 is the Volterra routine's, tones at 840 and",
+        "880 MHz, model figures only.",
+        "",
+        f"At the high state's own current ({1e3 * high['ic_a']:.2f} mA) the model bench gave",
+        f"{high['iip3_dbm']:.2f} dBm.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Current (mA)",
+        "     - Vbe (V)",
+        "     - Rise (K)",
+        "     - g1 (mS)",
+        "     - beta",
+        "     - IIP3 (dBm)",
+        "     - Status",
+    ]
+    for row in rows:
+        lines += [
+            f"   * - {row['current_ma']}",
+            f"     - {cell(row.get('vbe_v'), 4)}",
+            f"     - {cell(row.get('junction_rise_k'), 2)}",
+            f"     - {cell(row.get('g1_ms'), 1)}",
+            f"     - {cell(row.get('beta'), 0)}",
+            f"     - {cell(row.get('iip3_dbm'), 2)}",
+            f"     - {row['status']}",
+        ]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="iip3_current")
+    parser.add_argument("run_folder", type=Path)
+    parser.add_argument("--csv", type=Path, default=Path("build/records/iip3_current.csv"))
+    parser.add_argument("--output", type=Path, default=Path("doc/records/iip3_current.rst"))
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.run_folder.resolve()
+    workdir = arguments.csv.resolve().parent / "iip3_current"
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        parameters = json.loads((folder / "parameters.json").read_text())
+        if parameters.get("corner") != "tt":
+            raise ExtractionError(f"{folder}: parameters are from {parameters.get('corner')!r}, not tt")
+        header = folder / "header.spice"
+        if not header.is_file():
+            raise ExtractionError(f"{header}: no such file")
+        high = parameters["high"]
+        points = operating_points(header, high["vce_v"], workdir)
+    except (OSError, KeyError, ValueError, ExtractionError) as error:
+        print(f"iip3_current: {error}", file=sys.stderr)
+        return 1
+
+    rows = [record_row(header, high["network"], high["vce_v"], *point, workdir) for point in points]
+    with arguments.csv.open("w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow(row)
+    write_summary(arguments.output, rows, parameters, revision())
+    for row in rows:
+        print(f"{row['current_ma']:>3} mA  {cell(row.get('iip3_dbm'), 2):>7} dBm  {row['status']}")
+    return 1 if any(row["status"] != "ok" for row in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
