@@ -43,3 +43,9 @@ netlist: layout
 
 clean:
 	rm -rf build
+
+# outside CI: the model's IIP3 against Q1's current at tt, recorded in doc/records/iip3_current.rst
+.PHONY: record-iip3-current
+record-iip3-current:
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/records/iip3_current.py build/signoff/lna.sim.model/spec/model/tt

@@ -503,3 +503,175 @@ least and largest sample. The crossing is ff_cold at 85 C and 1.62 V.
 ``loop_ramp`` run gave a switch-up of -31.15 dBm and a hysteresis of
 7.6 dB at tt, and -29.17 dBm and 10.0 dB at ss_hot, about 0.2 dB above
 the ``window`` bench's static figure, which is the ramp's readout lag.
+
+Model extraction
+----------------
+
+The ``model`` bench extracts the Volterra routine's parameters and the
+behavioural model's figures at each corner from short ngspice runs of the
+blocks, through the corner's header and the extracted lna_core (lna_det
+and lna_cmp stay schematic). It writes ``parameters.json`` in its run
+folder and prints the IIP3 of both states. Every figure below is from
+``signoff sim signoff/lna.toml model --corner CORNER``, one run per
+corner, and is a model figure with parameters taken from the extracted
+core.
+
+Q1's bias comes from the operating point of lna_path in both states,
+with the switch control held through 1 kohm. One npn13G2 unit, driven at
+Q1's outer Vbe and Vce with self-heating on, carries the path's emitter
+current to within 0.002 % when multiplied by ten, so the unit stands for
+one tenth of Q1. The junction rise is read from the kit's thermal node.
+A second unit with ``selft=0`` and ``dtemp`` at that rise is swept in
+Vbe, and the collector current is fitted as a power series of degree 7
+in the intrinsic B'E' voltage over plus and minus one thermal voltage,
+centred where the held sweep carries the self-heated current. Four other
+windows and degrees (0.75 to 1.5 thermal voltages, degrees 6 and 7) move
+g1 to g3 by at most 0.02 % at tt and 3.4 % at ss_hot, high state. The
+other device figures are taken as follows.
+
+- beta is ``[gm]/[gpi]`` at the bias point.
+- ``[gx]`` holds the intrinsic base alone (1/gx is 73 ohm at 0.6 V and
+  58 ohm at 0.85 V against the kit's rbi of 82 ohm), so r_bb' is 1/gx
+  plus the kit's rbx from ``showmod``, scaled to the junction
+  temperature by the kit's xrb law.
+- r_e is the outer less the intrinsic Vbe, less ib/gx, over the emitter
+  current. At tt it gives 28.5 ohm a unit in the low state, the kit's
+  own re, and 28.2 ohm in the high state, whose junction is 9 K warmer.
+- The input capacitance is ``[cbe]``. ``[cbc]`` and ``[cbep]`` (10 to
+  17 fF for ten units) are left out. With the cascode holding the
+  collector they load the intrinsic base to ground, and they are under
+  1 % of the external Cbe.
+
+Cblk, Cbe and the Rb chain are read from the netlists and measured at
+the corner by short runs of the same kit devices, and the coils by a run
+of the coil subcircuit. The extracted core's wire capacitance between B
+and E (12 fF) is added to Cbe. Node X is held by Qref through its bypass
+capacitor, and a test current into X gives 16 ohm at 40 MHz in the high
+state and 43 ohm in the low state, so the network takes X as AC ground.
+The 8 pF decoupling alone would have put about 500 ohm there, and
+changes the routine's IIP3 by 0.01 dB.
+
+The routine's first-order transconductance times the path's own
+transfer from Q1's collector current to RFOUT gives S21 within 0.13 to
+0.27 dB and 3.5 to 5.1 degrees of the path's S21 at every corner, model
+above. The network has no capacitance from B to ground (22 fF of wire to
+VSS, 12 fF to Qref's base and the b-c capacitance above), which is the
+likely remainder. The output network's transfer changes by less than
+0.09 dB from 800 to 840 MHz, so the routine's use of the collector
+current as output costs under 0.05 dB of IIP3.
+
+At tt the model gives 1.35 dBm at high bias against 0.71 dBm from the
+``twotone`` bench on the extracted core (IM3 slope 2.90), 0.64 dB above
+the transistors. This came from the first complete extraction, and the
+fixes below moved it by less than 0.01 dB. The diffusion charge, which
+the routine holds linear, and the missing capacitance from B to ground
+were not examined further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - IIP3 high, dBm
+     - 1.35
+     - 2.01
+     - 0.99
+     - 0.26
+   * - IIP3 low, dBm
+     - -7.47
+     - -6.58
+     - -3.45
+     - -8.24
+   * - Q1 current high, mA
+     - 9.88
+     - 9.79
+     - 9.37
+     - 9.86
+   * - Q1 current low, mA
+     - 1.95
+     - 1.94
+     - 1.90
+     - 1.96
+   * - junction rise high, K
+     - 9.2
+     - 7.1
+     - 6.2
+     - 11.0
+   * - S21 low, dB
+     - 13.46
+     - 11.83
+     - 13.85
+     - 15.16
+   * - Zin high, ohm
+     - 76.9 - j7.8
+     - 63.1 + j2.3
+     - 67.1 - j0.0
+     - 100.3 - j19.7
+   * - DET - REF at rest, mV
+     - -13.4
+     - -10.1
+     - -15.8
+     - -17.0
+   * - detector slope at 66 mV, mV/dB
+     - 3.76
+     - 3.48
+     - 4.33
+     - 4.06
+   * - comparator trip up and down, mV
+     - 4.17, -4.18
+     - 4.86, -4.82
+     - 3.28, -3.26
+     - 3.28, -3.32
+   * - comparator delay, ns
+     - 24.9
+     - 29.6
+     - 25.1
+     - 21.0
+   * - settling up and down, ns
+     - 23.1, 19.9
+     - 27.5, 25.4
+     - 29.3, 24.9
+     - 18.7, 15.7
+   * - CPU of the bench, s
+     - 20
+     - 28
+     - 21
+     - 21
+
+The detector's rise is taken with lna_det alone, its input driven at the
+supply level through 40 ohm and the comparator's preamp as load, and its
+rest from the path's operating point. The comparator is swept with a
+triangle of 4 us a side, and loaded with the core's switch and the
+collector shunt's switch. The settling time constants are the time for
+Q1's emitter current to cover 1 - 1/e of its change after the switch
+control steps.
+
+The own row ``model_ic_high`` holds Q1's high-state current to at least
+9 mA, which is the mirror ratio's floor of 4.5 on the 2 mA state. No row
+is set on the IIP3 step between the states, because the specification
+gives the low state no IIP3 and the step follows from the current
+ratio, which the mirror rows already hold. The fault
+``rref_equal_rb_model`` reuses the Rref fault, rebuilt through the
+extracted netlist. At ss_hot it lowers Q1's high-state current from 9.79
+to 6.90 mA and the high-state IIP3 from 2.01 to 0.10 dBm, and fails the
+row.
+
+The first extraction attempts failed in three ways.
+
+- With a fit window of plus and minus two thermal voltages, g3 of the
+  high state at ss_cold moved by 98.6 % between windows (0.18 against
+  4.67 A/V^3), because the sweep's upper end runs deep into high
+  injection. The window is now one thermal voltage with degree 7, which
+  still returns an exponential's g1 to g3 within 0.01 %.
+- At ff_cold the held unit carried 1.09 % less current than the
+  self-heated one at the same Vbe, with ``dtemp`` equal to the thermal
+  node's rise. The fit is now centred on the self-heated current, about
+  0.3 mV away, and a difference above 3 % stops the bench.
+- At ss_hot a sweep starting 80 mV below the bias did not reach the
+  lower end of the widest check window. It now starts 150 mV below.
+
+``parameters.json`` writes the infinite X capacitance as ``Infinity``,
+which Python's reader takes and a strict JSON reader rejects.

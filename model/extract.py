@@ -453,7 +453,7 @@ def unit_device(law, data, vbe, current, rise, temperature):
     }, {
         "fit_spread": spread,
         "held_current_error": held,
-        "cbc_f": Q1_UNITS * (law["cbc"] + law["cbep"]),
+        "cbc_ff": 1e15 * Q1_UNITS * (law["cbc"] + law["cbep"]),
         "gm_over_g1": law["gm"] / g1 - 1,
     }
 
@@ -590,6 +590,8 @@ def run(corner_env, workdir):
         checks[state]["zt_840_800_db"] = db(
             complex(path[f"zt_{state}_840_re"], path[f"zt_{state}_840_im"])
             / complex(path[f"zt_{state}_800_re"], path[f"zt_{state}_800_im"]))
+
+    checks["high"]["x_decoupling_pf"] = 1e12 * passives["x"]
 
     parameters["detector"] = detector_run(header, netlist, path, workdir)
     parameters["comparator"] = comparator_run(header, netlist, path, workdir)
