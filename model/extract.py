@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -272,7 +273,7 @@ def simulate(name, text, workdir):
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                                text=True, timeout=600)
+                                text=True, timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except (OSError, subprocess.TimeoutExpired) as error:
         raise ExtractionError(f"{name}: ngspice did not run: {error}") from None
     output = result.stdout + result.stderr
