@@ -675,3 +675,163 @@ The first extraction attempts failed in three ways.
 
 ``parameters.json`` writes the infinite X capacitance as ``Infinity``,
 which Python's reader takes and a strict JSON reader rejects.
+
+Behavioural model
+-----------------
+
+``model/lna.va`` describes the IP at its pins (RFIN, RFOUT, VDD, VSS,
+IBIAS, HI) in continuous time, so OpenVAF compiles it and ngspice loads
+it with the ``osdi`` command. ``make model`` builds
+``build/model/lna.osdi``. The model takes the figures of the parameters
+file in both bias states and blends every element of the signal path
+linearly with the bias state s, which is 0 in the low state and 1 in the
+high state.
+
+The input is a series resonance of the real part ``rin``, the 16 nH base
+coil and a capacitor whose reactance makes the input reactance at
+860 MHz equal to ``xin``. The voltage v across that capacitor stands for
+Q1's control voltage and drives the collector current
+i = isat tanh(gm v / isat). gm is set so that S21 at 860 MHz equals the
+gain parameter. The cubic coefficient of the tanh is gm^3 / (3 isat^2),
+and isat is set so that the two-tone intercept at 840 and 880 MHz equals
+the IIP3 parameter, taken as the transistor measurement takes it (the
+smaller output tone against the larger product). The tanh keeps large
+tones bounded. The collector current flows into a shunt of a conductance,
+a capacitance and the 20 nH load coil, and then through a series
+resistance and capacitor into RFOUT. With a load RL the shunt admittance
+is RL / (zt (zout + RL)) and the series impedance is zout less the
+shunt's impedance, so the four values follow from the extracted output
+impedance and transfer at 860 MHz. The extracted zt is taken with the
+sign that gives a passive shunt.
+
+The detector multiplies the collector voltage by a coupling k and
+charges a hold node through an exponential law against a constant
+bleed, so its mean rise for a collector amplitude a is
+vt ln I0(k a / vt). An 8 ns RC filter follows, and DET - REF is
+``det_offset`` plus the filtered rise. k is solved from ``det_slope``
+at the 66 mV envelope, and vt is fitted to the extracted rise curve. The
+comparator is the bistable state equation
+dz/dt = (tanh(g (v - c) + 2 z) - z) / tau. With a feedback of 2 its
+branches fold at z = 0.707, which places the trips at c plus and minus
+0.533 / g, so c and g follow from ``trip_up`` and ``trip_down``. tau is
+half the extracted comparator delay, and HI is VDD (1 + z) / 2 through
+1 kohm. The bias state follows ds/dt = ((1 + z) / 2 - s) / tau_s, with
+tau_s moving from ``tau_down`` to ``tau_up`` with z. ``hold_state``
+holds the state low (0) or high (1) for characterisation, and the
+default (-1) runs the loop. The supply draws Q1's collector current of
+the state, and IBIAS sees 18 kohm to VDD.
+
+The instance parameters are written from the parameters file by
+``model/va_parameters.py``. At tt, from the extraction of the agreement
+run on the extracted lna_core, they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Low
+     - High
+   * - gain (S21 at 860 MHz), dB
+     - 13.46
+     - 17.31
+   * - Zin at 860 MHz (rin, xin), ohm
+     - 36.1, -6.9
+     - 76.9, -7.8
+   * - Zout at 860 MHz (rout, xout), ohm
+     - 61.2, 20.5
+     - 60.0, -0.3
+   * - output transfer zt (rt, xt), ohm
+     - 33.8, 30.0
+     - 27.6, 27.5
+   * - iip3 (Volterra routine), dBm
+     - -7.47
+     - 1.35
+   * - Q1 collector current, mA
+     - 1.95
+     - 9.88
+   * - det_offset, det_slope, det_vt
+     - -13.4 mV, 3.76 mV/dB, 24.8 mV
+     -
+   * - trip_up, trip_down, cmp_delay
+     - 4.17 mV, -4.18 mV, 24.9 ns
+     -
+   * - tau_up, tau_down
+     - 23.1 ns, 19.9 ns
+     -
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``agreement`` command bench (``python3 -m model.agreement``) runs the
+extraction at the corner, then the deck of the ``twotone`` bench twice.
+The deck is read from the bench itself, once with the corner's cells and
+once with lna_path replaced by the model held high, and both runs are
+measured with the ``twotone`` bench's own window and tones. Its figures
+at tt, from ``signoff sim signoff/lna.toml agreement --corner tt``, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors (extracted lna_core)
+   * - IIP3 at -35 dBm per tone, dBm
+     - 1.14
+     - 0.71
+   * - IM3 slope from -35 to -30 dBm
+     - 2.90
+     - 2.90
+   * - CPU, s
+     - 0.7
+     - 59.2
+
+The error (model less transistors) is 0.43 dB against the
+specification's 2 dB. The whole bench took 85 s of CPU, of which the
+extraction took about 25 s.
+
+The records of ``make records`` (outside CI) take one agreement run at
+tt, use its parameters and its transistor two-tone points, and write
+``doc/records/twotone.rst``, ``doc/records/ramp.rst`` and
+``doc/records/step.rst``. In that run the model's loop switched up at
+-31.4 dBm and down at -38.4 dBm (7.0 dB of hysteresis), and its gain was
+within 0.06 dB of final 300 ns after each step.
+
+Bias state stalled the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model wrote the bias state as tau(z) ddt(s) + s - target,
+with the time constant taken from the comparator state. Once the loop
+had switched high under a -18 dBm tone, ngspice stopped advancing and
+never returned (the 20 us model ramp was stopped after several minutes
+of CPU). The equation is now ddt(s) = (target - s) / tau(z), with ddt
+on the node alone, and the same ramp takes 6 s.
+
+Operating point of the series capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge nodes of the input and output series capacitors had no DC
+path, and the operating point fell back to gmin and source stepping and
+then to a transient operating point. Each charge node now has a leak of
+1 nS, far below the 5 mS of its capacitance at 860 MHz, and the
+operating point converges directly.
+
+Floor of the two-tone products
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tt parameters the model's IIP3 at high bias read 1.37, 1.46,
+1.14, 1.49 and 1.49 dBm at -36 to -34 dBm per tone in 0.5 dB steps,
+against 1.35 dBm set, while the transient and the window were those of
+the ``twotone`` bench. The products lie near -90 dBm there, and their
+scatter is the numerical floor of the 5 ps transient, not the model's
+law. The -35 dBm point sits 0.21 dB low, and the agreement error carries
+that scatter.
+
+Trip readout on a ramp
+~~~~~~~~~~~~~~~~~~~~~~
+
+The unit test reads DET - REF at HI's edges on a slow 860 MHz ramp with
+the bias held low. At 12.5 dB/us the readings lay 1.35 and 1.13 mV
+beyond the trips of the test parameters. An estimate puts most of that
+in the comparator's slow passage near its fold and about 0.2 mV in the
+8 ns filter. At 3 dB/us they lie 0.63 and 0.52 mV beyond, inside the
+test's 1 mV, while swapped trips would be 5.2 mV off.

@@ -10,7 +10,10 @@ from measure import MeasurementError
 from measure.twotone import twotone_figures, twotone_point
 from measure.waveform import column, read_table
 
+from .bench import device_of
+from .extract import ExtractionError, extract
 from .va_parameters import ParameterError, load, model_card
+from .volterra import Network, iip3
 from .va_spice import ROOT, SimulationError, prepare, run
 
 TWOTONE_DECK = ROOT / "benches" / "twotone.sp"
@@ -98,9 +101,16 @@ def run_transistors(folder, setup):
     return points, figures, cpu
 
 
-def extract_parameters(folder):
-    from model.extract import extract
+def extract_parameters(folder, setup):
     parameters = extract(dict(os.environ), folder)
+
+    # the extraction leaves the intercepts to the volterra routine, as the model bench does
+    for state in ("low", "high"):
+        figures = parameters[state]
+        result = iip3(device_of(figures), Network(**figures["network"]), f1=setup.f1, f2=setup.f2)
+        figures["iip3_dbm"] = result.iip3_dbm
+        figures["iip3_amplitude_v"] = result.amplitude_v
+
     (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
     return load(Path(folder) / "parameters.json")
 
@@ -113,15 +123,17 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "agreement"))
     try:
         setup = twotone_setup()
+        prepare(folder / "model")
         if arguments.parameters:
             parameters = load(arguments.parameters)
             source = arguments.parameters
         else:
-            parameters = extract_parameters(folder / "extraction")
+            parameters = extract_parameters(folder / "extraction", setup)
             source = "extraction"
         model_points, model, model_cpu = run_model(parameters, folder / "model", setup)
         transistor_points, transistors, transistor_cpu = run_transistors(folder / "transistors", setup)
-    except (ImportError, KeyError, OSError, ParameterError, SimulationError, MeasurementError) as error:
+    except (ExtractionError, ValueError, KeyError, OSError, ParameterError, SimulationError,
+            MeasurementError) as error:
         print(f"model.agreement: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 

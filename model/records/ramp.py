@@ -30,6 +30,11 @@ def measure(parameters, options):
     write_csv("ramp", ["time_s", "input_dbm", "gain_db", "hi_v"],
               [[f"{t:.4e}", f"{p:.3f}", f"{g:.3f}", f"{h:.3f}"] for t, p, g, h in zip(centres, inputs, gains, levels)])
 
+    rising = centres < TURN
+
+    def rising_gain(power):
+        return gains[rising][np.argmin(np.abs(np.array(inputs)[rising] - power))]
+
     return [
         "The loop runs with the tone ramped from -45 to -15 dBm in 10 us and back in another 10 us. "
         "Gain, input power and HI against time are in build/records/ramp.csv.",
@@ -39,8 +44,8 @@ def measure(parameters, options):
             ["switch-down, dBm", f"{figures['down_dbm']:.2f}"],
             ["hysteresis, dB", f"{figures['hysteresis_db']:.2f}"],
             ["one edge each way", "yes" if figures["single_edges"] else "no"],
-            ["gain below switch-up, dB", f"{gains[np.argmin(np.abs(np.array(inputs) - (figures['up_dbm'] - 3)))]:.2f}"],
-            ["gain above switch-up, dB", f"{gains[np.argmin(np.abs(np.array(inputs) - (figures['up_dbm'] + 3)))]:.2f}"],
+            ["gain 3 dB below switch-up, dB", f"{rising_gain(figures['up_dbm'] - 3):.2f}"],
+            ["gain 3 dB above switch-up, dB", f"{rising_gain(figures['up_dbm'] + 3):.2f}"],
             ["CPU, s", f"{cpu:.1f}"],
         ]),
         "",
