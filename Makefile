@@ -58,6 +58,11 @@ records: build/model/lna.osdi
 	$(MAKE) record-iip3-current || status=1; \
 	exit $$status
 
+# outside CI: the datasheet's own runs and plots, with the figures of a whole `make test` in FULL_RUN
+FULL_RUN ?= build/signoff
+datasheet: records
+	$(PYTHON) datasheet/build.py --full-run $(FULL_RUN)
+
 clean:
 	rm -rf build
 

@@ -6,7 +6,8 @@ started, and the plan was corrected for each. Cases R1 to R3 were found
 later by reading the plan and the specification, and no simulation was
 made to find them. Cases F1 to F5 were found by reading the first
 transistor-level cut, and each was reproduced with ``signoff sim`` on the
-schematic before it was fixed. The last column names the row or run that
+schematic before it was fixed. Cases M1 to M6 were met while the model
+was built, each in a ``signoff sim`` run or a unit test. The last column names the row or run that
 now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
 
@@ -48,8 +49,14 @@ own limits, in ``signoff/lna.limits.toml``.
      - Power-series coefficients fitted at the bias point with the
        junction temperature held, emitter impedance re + Le, base source
        impedance at every mixing frequency.
-     - Not built yet (``signoff/pending``). The own ``twotone`` row
-       measures the transistors' IIP3 meanwhile.
+     - ``tests/test_volterra.py`` (sqrt(8) V_T with the exponential law,
+       the closed form of resistive degeneration, r_bb' and r_e with a
+       finite beta, a harmonic-balance check); locked rows ``iip3_high``
+       (``model`` bench, every corner) and ``iip3_agreement``
+       (``agreement`` bench, tt) with the own row
+       ``agreement_im3_slope``. In ``signoff sim`` at tt the model read
+       1.14 dBm against 0.71 dBm from the transistors (extracted core),
+       with an IM3 slope of 2.90.
    * - DR4
      - Under a -20 dBm tone at high bias Q2 reached 1.27 to 1.67 V and the
        detector followers up to 1.68 V; Q1 had 23 mV of margin at 1.98 V
@@ -68,7 +75,7 @@ own limits, in ``signoff/lna.limits.toml``.
        drives the inverters.
      - ``cmp`` bench with the switch gate as load: rows ``cmp_low_level``,
        ``cmp_high_level``, ``cmp_hysteresis``, ``cmp_delay_up`` and
-       ``cmp_delay_down``. Mismatch rows are not built yet.
+       ``cmp_delay_down``, and the mismatch rows of F2.
    * - DR6
      - A bleed-ratio threshold is proportional to absolute temperature,
        and with the gain's drift switch-up reached -38.2 dBm at ff_cold
@@ -77,8 +84,8 @@ own limits, in ``signoff/lna.limits.toml``.
      - A threshold set by an rppd drop whose current falls with
        temperature.
      - Locked rows ``switch_up`` and ``switch_up_mismatch``; the ``det``
-       bench runs at every corner. The detector runs at -40, 27 and 85 C
-       outside CI are not made yet.
+       bench runs at every corner, and ``doc/crossings.rst`` records it at
+       the specification's crossings.
    * - DR7
      - After the step back to -50 dBm, DET had to fall 0.4 V at
        3.3 mV/ns, and settle_down reached 345 ns.
@@ -184,3 +191,52 @@ own limits, in ``signoff/lna.limits.toml``.
        time, so a stuck loop leaves the row without a value, and it fails.
      - ``tests/test_measure.py`` (a step that never switches down and one
        that never switches up).
+   * - M1
+     - The power series was fitted over plus and minus two thermal
+       voltages, which reach deep into high injection, and g3 of the high
+       state at ss_cold moved by 98.6 % with the window.
+     - high
+     - A window of one thermal voltage with degree 7, compared in every
+       run with four other windows and degrees, and the bench stops when
+       g1 to g3 move by more than 5 %.
+     - ``model`` bench at every corner (locked row ``iip3_high``);
+       ``tests/test_extract.py`` (an exponential and a polynomial with
+       known coefficients).
+   * - M2
+     - At ff_cold the unit held at the junction's rise (``selft=0``,
+       ``dtemp``) carried 1.09 % less current than the self-heated unit
+       at the same Vbe.
+     - medium
+     - The fit is centred where the held sweep carries the self-heated
+       current, and the bench stops when the two differ by more than 3 %.
+     - ``model`` bench at every corner.
+   * - M3
+     - At ss_hot the device sweep started too close to the bias point to
+       cover the widest check window.
+     - medium
+     - The sweep starts 150 mV below the bias, and a sweep that does not
+       cover a window stops the bench.
+     - ``model`` bench at ss_hot; ``tests/test_extract.py``.
+   * - M4
+     - The behavioural model's bias state, written as tau(z) ddt(s) + s =
+       target, stalled ngspice once the loop had switched high.
+     - medium
+     - ddt on the state node alone, ddt(s) = (target - s) / tau(z).
+     - ``tests/test_va.py`` (slow ramp through both trips) and the
+       ``make records`` ramp and step.
+   * - M5
+     - The charge nodes of the model's series capacitors had no DC path,
+       and the operating point fell back to a transient one.
+     - low
+     - A 1 nS leak on each charge node, far below its 5 mS at 860 MHz.
+     - ``tests/test_va.py`` (S21 and Zin of each held state against the
+       parameters).
+   * - M6
+     - At -35 dBm per tone the two-tone products lie near -90 dBm, and
+       the model's IIP3 scattered by about 0.2 dB from step to step of
+       the tone power, the numerical floor of the 5 ps transient.
+     - low
+     - None. The scatter stays well inside the 2 dB agreement limit, and
+       the IM3 slope is checked on the transistors.
+     - ``agreement`` bench at tt (locked row ``iip3_agreement``, own row
+       ``agreement_im3_slope``).

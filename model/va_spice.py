@@ -4,6 +4,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+from model.extract import ExtractionError, parse_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 DECKS = ROOT / "model" / "decks"
@@ -11,7 +13,6 @@ KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 FAILURES = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such file|"
                       r".*could not find|.*unknown model|.*fatal)", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(Exception):
@@ -56,22 +57,7 @@ def run(deck, folder, name="deck.sp"):
 
 def figures(output, names):
     """The figures printed as name = number, each exactly once."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise SimulationError(f"{name} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"{name} = {text!r} is not a number") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise SimulationError(f"{name} = {text} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"no figure {', '.join(missing)}")
-    return found
+    try:
+        return parse_figures(output, names)
+    except ExtractionError as error:
+        raise SimulationError(str(error)) from None

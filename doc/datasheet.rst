@@ -1,0 +1,187 @@
+SisDynBiasLNA
+=============
+
+SisDynBiasLNA is an 860 MHz low-noise amplifier for the receiver of a
+sub-GHz radio on IHP SG13G2. A cascode npn13G2 stage with inductive
+degeneration runs at 2 mA for a low noise figure. When a strong signal
+arrives, an envelope detector on the cascode collector trips a
+hysteretic comparator, which steps the bias mirror's reference 1:5, and
+the stage runs near 10 mA, where its IIP3 is higher. The input match is
+centred between the two states, so it needs no retuning. The bias loop
+is continuous time and has no clock and no logic cells.
+
+.. code-block:: text
+
+    RFIN ─ Cblk ─ Lg ─┐                      VDD ─ Lload ─┬─ Rc ─ VDD
+                      B ┌────── lna_core ──────────┐      C ─── Cout ─── RFOUT
+                        │ Q1 + Cbe, Q2 cascode     ├──────┤
+                        │ Qref mirror, Rb, Rref    │      └── lna_det ── DET, REF ── lna_cmp ── HI
+                        │ PMOS reference + switch  │                                   │
+                        └──┬──────────┬────────────┘                                   │
+                           E          IBIAS, PB ◄──────────────── HIB ─────────────────┘
+                           Le
+                           VSS
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - RF input from a 50 ohm source, DC blocked inside
+   * - RFOUT
+     - output
+     - RF output into 50 ohm, DC blocked by the L-match capacitor
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - IBIAS
+     - input
+     - 50 uA reference current drawn out of the pin, constant over temperature
+   * - HI
+     - output
+     - bias state, high in the 10 mA state, CMOS levels on VDD
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V, fed through 1 ohm in every testbench
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 50 uA out of IBIAS
+   * - Source and load
+     - 50 ohm
+   * - External coils
+     - Lg 16 nH, Le 1 nH, Lload 20 nH, each with a Q of 10 at 860 MHz
+
+The coils stay outside the drawn core. The testbenches model each one as
+an inductor in series with the resistance that gives its Q, so the
+resistance carries the DC current and makes thermal noise.
+
+Operation
+---------
+
+With no input, DET rests below REF by the threshold drop of the
+replica, the comparator holds HI low, and Q1 carries 2 mA. The detector
+follows the collector's envelope, and DET rises by about V_T ln I0(A/V_T)
+for a collector amplitude A. Once DET - REF passes the comparator's
+up-trip, HI rises, the PMOS switch adds 0.8 mA to the 0.2 mA reference,
+and Q1 settles at 10 mA. A second PMOS switch lowers the collector
+shunt in the high state, so the cascode's swing under a strong tone
+stays within the npn13G2's 1.25 V. The gain rises by about 4 dB, so the
+loop holds itself high, and it falls back only when the input drops
+below the switch-down power, which lies lower by the gain step plus the
+comparator's hysteresis. After power-up with no input the loop settles
+low at every corner and mismatch sample.
+
+Electrical characteristics
+--------------------------
+
+Each figure below names its testbench and says whether it comes from
+the transistors or from the model. Every testbench that holds lna_core
+simulates its extracted layout (capacitance only, gate fingers merged),
+and lna_det and lna_cmp stay schematic. The corners are tt (1.8 V,
+27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold
+(1.98 V, -40 C), with the kit's worst- or best-case resistors,
+capacitors and HBTs as the specification's corners set them. Mismatch
+samples use the kit's statistical models with fixed seeds.
+
+.. include:: datasheet_tables.rst
+
+Curves
+------
+
+.. image:: plots/sparam.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/twotone.png
+
+.. image:: plots/iip3_current.png
+
+.. image:: plots/step.png
+
+.. image:: plots/ramp.png
+
+Behavioural model
+-----------------
+
+``model/lna.va`` is the IP's behavioural model for OpenVAF, continuous
+time only, with the IP's pins. ``make model`` compiles it into
+``build/model/lna.osdi``, and ngspice loads it with the ``osdi`` command
+and takes it on an ``N`` instance line:
+
+.. code-block:: text
+
+    osdi build/model/lna.osdi
+    .model lna_model lna gain_low=13.46 gain_high=17.31 ...
+    nlna rfin rfout vdd 0 ibias hi lna_model
+
+``model/va_parameters.py`` writes the ``.model`` card from the
+``parameters.json`` that the ``model`` testbench leaves in its run
+folder at each corner. The testbench takes the figures from short runs
+of the blocks through the corner's models and the extracted lna_core,
+and the IIP3 of each state from the Volterra routine
+(``model/volterra.py``), which solves the degenerated stage with its
+base and emitter networks at every mixing frequency of the two tones.
+The model blends every element of the signal path with the bias state
+s, which is 0 in the low state and 1 in the high state.
+
+.. list-table:: Model parameters (suffix ``_low`` or ``_high`` for each bias state)
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``gain``
+     - S21 at 860 MHz, dB
+   * - ``rin``, ``xin``
+     - input impedance at 860 MHz, ohm, as a series resonance with ``lg``
+   * - ``rout``, ``xout``
+     - output impedance at 860 MHz, ohm
+   * - ``rt``, ``xt``
+     - RFOUT voltage over the collector current at 860 MHz, ohm
+   * - ``iip3``
+     - IIP3 at 840 and 880 MHz, dBm, set by the cubic term of a tanh law
+   * - ``current``
+     - Q1's current, A, drawn from VDD
+   * - ``det_offset``, ``det_slope``, ``det_vt``
+     - DET - REF at rest (V), its slope at a 66 mV collector envelope
+       (V/dB) and the rectifier's voltage scale (V)
+   * - ``trip_up``, ``trip_down``, ``cmp_delay``
+     - comparator trip points on DET - REF (V) and its delay (s)
+   * - ``tau_up``, ``tau_down``
+     - time constants of the bias state after HI rises and falls (s)
+   * - ``hold_state``
+     - -1 runs the loop, 0 and 1 hold the low and the high state
+
+The model has no noise, no temperature dependence of its own (a corner
+is a parameter set) and no phase of S21. Its IIP3 at high bias agrees
+with the two-tone transient of the transistors to the figure in the
+linearity table, and the records of ``make records`` (``doc/records/``)
+give its two-tone sweep, loop ramp and step response at tt.
+
+Layout
+------
+
+lna_core is drawn by ``layout/lna_core.py`` from the kit's fixed npn13G2
+cell and its PCells, and is clean in DRC and LVS. Its area is given
+above. Q1 and Qref share one common-centroid row with a dummy at each
+end, Rref and Rb are interleaved units of one rppd array, and the PMOS
+mirrors are arrays of unit devices.
+
+.. image:: ../layout/lna_core.png

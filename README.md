@@ -16,7 +16,7 @@ SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut, on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_det and lna_cmp are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. None of these figures comes from the model, which does not exist yet.
+Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut, on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_det and lna_cmp are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
@@ -26,8 +26,12 @@ Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.
 | S11, high bias | -13.13 dB | -8.97 dB (ff_cold) | at most -6 dB | sparam |
 | least mu, 50 MHz to 20 GHz, both states | 1.001 | 1.0008 (ff_cold) | at least 1 | sparam |
 | NF, low bias | 2.27 dB | 3.10 dB (ss_hot) | at most 4.0 dB | noise |
-| IIP3 of the transistors, high bias | 0.71 dBm | | at least -10 dBm (model row) | twotone |
-| IM3 slope, -35 to -30 dBm per tone | 2.90 | | 2.5 to 3.5 | twotone |
+| IIP3, high bias, model | 1.35 dBm | 0.26 dBm (ff_cold) | at least -10 dBm | model |
+| IIP3, low bias, model | -7.47 dBm | -8.24 dBm (ff_cold) | none | model |
+| Q1 current, high bias, model extraction | 9.88 mA | 9.37 mA (ss_cold) | at least 9 mA | model |
+| IIP3 of the transistors, high bias | 0.71 dBm | | none (reference) | twotone |
+| model IIP3 less the transistors' | 0.43 dB | | -2 to 2 dB | agreement |
+| IM3 slope, -35 to -30 dBm per tone | 2.90 | | 2.5 to 3.5 | agreement |
 | switch-up input power | -31.15 dBm | -29.17 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
 | switch-up, 20 samples at tt | | -30.00 dBm | -38 to -26 dBm | loop_ramp |
 | switch hysteresis | 7.59 dB | 5.56 dB (ff_cold) | at least 3 dB | loop_ramp |
@@ -53,7 +57,7 @@ The figures that the specification takes from the extracted core moved little fr
 | s11_low (ss_hot) | -12.48 dB | -12.09 dB | 4.09 dB |
 | s11_high (ff_cold) | -8.65 dB | -8.97 dB | 2.97 dB |
 
-The specification's two stretch goals gate nothing, and `signoff run` prints them as notes. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.10 dB on the extracted core, and met at the other three corners. IIP3 at least -5 dBm from the model is not measured until the model exists.
+The specification's two stretch goals gate nothing, and `signoff run` prints them as notes. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.10 dB on the extracted core, and met at the other three corners. IIP3 at least -5 dBm at high bias from the model is met at every corner, the least being 0.26 dBm at ff_cold.
 
 ## Layout
 
@@ -91,16 +95,25 @@ The coils Lg (16 nH), Le (1 nH) and Lload (20 nH) stay outside the drawn core. I
 
 The benches are plain ngspice decks under `benches/`, and each states its maxstep and reltol. Waveform figures that ngspice cannot measure directly (switch points, settling, IM3) come from the `measure` package, which reads the tables that the decks write.
 
+## Model
+
+`model/volterra.py` computes the third-order Volterra IIP3 of the degenerated stage from the power series of Q1's collector current, r_bb', beta, the intrinsic and external base-emitter capacitances, the emitter network and the base source network at every mixing frequency of the two tones. The `model` bench (`python3 -m model.bench`) makes its own short runs of the blocks at each corner, through the corner's header and the extracted lna_core. It fits the device law of one npn13G2 unit at Q1's bias with the junction temperature held at its self-heated value, measures the passives, the path's S-parameters, the detector's rest and slope, the comparator's trip points and the bias settling, and writes them to `parameters.json` with the Volterra IIP3 of each state.
+
+`model/lna.va` is the behavioural model of the whole IP for OpenVAF, continuous time only. It holds the input impedance and gain of each state with the cubic term from the Volterra routine, the output network, the detector's envelope and filter, the comparator's hysteresis as a state equation and the bias state's settling. The `agreement` bench runs the `twotone` deck on the transistors and on the model with the parameters it extracts, and prints the difference. `doc/datasheet.rst` describes the IP for an integrator, with its tables and curves in both bias states.
+
 ## Use
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Python 3 with the packages in `requirements.txt` (numpy, pytest, klayout), and `signoff`, the project's sign-off tool. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, OpenVAF, Python 3 with the packages in `requirements.txt` (numpy, matplotlib, pytest, klayout), and `signoff`, the project's sign-off tool. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
     make layout     # build/gds/lna_core.gds
     make netlist    # Magic's extraction, fingers merged, in build/netlist/lna_core.spice
     make rules      # LU.b and wide-line spacing of the drawn core, own measurement
     make sim        # typical-corner benches, one at a time, with their figures
     make test       # unit tests, netlist, rules, signoff run on every configuration, then signoff/pending
+    make model      # the behavioural model, build/model/lna.osdi
     make crossings  # short benches at the specification's crossings, into doc/crossings.rst (outside CI)
+    make records    # model records at tt: two tones, loop ramp, step, IIP3 against current, into doc/records/ (outside CI)
+    make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
 `.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine while another simulation ran beside it, the spec group of `signoff/lna.toml` took 3,134 s and the whole `.ci/run` 53 minutes, against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
 
@@ -109,3 +122,5 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic 
 - `doc/design_review.rst`: faults found in the plan, and the row or run that covers each
 - `doc/design_notes.rst`: failures met during design, with cause and fix
 - `doc/crossings.rst`: the short benches at the specification's crossings, written by `make crossings`
+- `doc/datasheet.rst`: the datasheet, with tables written by `datasheet/build.py` into `doc/datasheet_tables.rst` and plots in `doc/plots/`
+- `doc/records/`: the model records of `make records`
