@@ -26,9 +26,15 @@ bdiff diff 0 v=v(inp)-v(inn)
 
 xcomparator inp inn hi hib vdd_cmp 0 pb lna_cmp
 
-* loads: core switch gate and wire on hib, 50 ff on hi
-xswitch vdd hib vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
-xwire_hib hib 0 cparasitic c=20f
+* hib load: core switch, collector shunt switch and their wires
+* Both switches have source and drain on vdd, which gives the IP's gate capacitance in both states, as the core
+* switch's leg rests at vdd when it is off. In the IP the leg falls with the gate, so the bench asks a little more charge.
+xswitch vdd hib vdd vdd sg13_hv_pmos w=400u l=0.45u ng=80 as=120p ad=120p ps=800.6u pd=800.6u
+xshunt vdd hib vdd vdd sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u
+xwire_switch hib 0 cparasitic c=20f
+xwire_shunt hib 0 cparasitic c=20f
+
+* hi load
 xload_hi hi 0 cparasitic c=50f
 
 .control

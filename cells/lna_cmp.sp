@@ -19,18 +19,18 @@ xlatch_cross_p latch_p latch_n VSS VSS sg13_hv_nmos w=18.9u l=1u ng=4 as=5.67p a
 xlatch_cross_n latch_n latch_p VSS VSS sg13_hv_nmos w=18.9u l=1u ng=4 as=5.67p ad=5.67p ps=38.4u pd=38.4u $ 1.18 times the diode sets the window
 
 * differential to single ended
-xconvert_sense_p mirror latch_p VSS VSS sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ an eighth of the latch diode
-xconvert_sense_n decision latch_n VSS VSS sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ an eighth of the latch diode
-xconvert_diode mirror mirror VDD VDD sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 12 uA at low overdrive
-xconvert_output decision mirror VDD VDD sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 12 uA at low overdrive
+xconvert_sense_p mirror latch_p VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.5 um doubles the current on half the latch load
+xconvert_sense_n decision latch_n VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.5 um doubles the current on half the latch load
+xconvert_diode mirror mirror VDD VDD sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ near 30 uA with hi high, none with hi low
+xconvert_output decision mirror VDD VDD sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ near 30 uA with hi high, none with hi low
 
 * output inverters
 xdecision_bar_n decision_bar decision VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small gate on the mirror output
 xdecision_bar_p decision_bar decision VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ small gate on the mirror output
-xhigh_n HI decision_bar VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 50 ff load plus the next gate
-xhigh_p HI decision_bar VDD VDD sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 50 ff load plus the next gate
-xhigh_bar_n HIB HI VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ switch gate and wire, about 100 ff
-xhigh_bar_p HIB HI VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ switch gate and wire, about 100 ff
+xhigh_n HI decision_bar VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 50 ff load and the hib stage's gates, about 170 ff
+xhigh_p HI decision_bar VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 50 ff load and the hib stage's gates, about 170 ff
+xhigh_bar_n HIB HI VSS VSS sg13_hv_nmos w=24u l=0.45u ng=6 as=7.2p ad=7.2p ps=48.6u pd=48.6u $ both switch gates and wire, about 1 pf
+xhigh_bar_p HIB HI VDD VDD sg13_hv_pmos w=48u l=0.45u ng=12 as=14.4p ad=14.4p ps=96.6u pd=96.6u $ both switch gates and wire, about 1 pf
 
 * wire loads
 xwire_preamp_p preamp_p VSS cparasitic c=10f

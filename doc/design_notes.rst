@@ -675,3 +675,94 @@ The first extraction attempts failed in three ways.
 
 ``parameters.json`` writes the infinite X capacitance as ``Infinity``,
 which Python's reader takes and a strict JSON reader rejects.
+
+Comparator load
+---------------
+
+In the IP, HIB drives the gates of the core's step switch (400/0.45 um,
+80 fingers) and of the collector shunt's switch (200/0.45 um, 40
+fingers). The ``cmp`` bench now loads HIB with copies of both devices
+and 20 fF of wire to each. Their sources and drains sit on VDD. When the
+switches are off, the core switch's leg rests at VDD as in the IP, and
+when they are on, both channels are inverted, so the gate capacitance is
+the IP's in both states. In the IP the leg falls with the gate as the
+switch turns on, so the bench's fixed terminals ask slightly more charge
+than the IP does. A transient of the two copies alone, their gate ramped
+over the full swing at ss_hot, took 1.57 pC, about 0.97 pF. The earlier
+stand-in was one 20/0.5 um gate and 20 fF, near a fifteenth of that.
+
+Output stage against the real load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the real load and the old output stage, ``cmp_delay_down`` was
+missed at ss_hot, 31.13 ns nominal and 30.82 to 31.49 ns over 30 samples
+(``signoff sim signoff/lna.toml cmp --corner ss_hot --samples 30``,
+schematic). The HIB inverter (4/8 um) had been sized for about 100 fF.
+A trial deck that timed each internal node after the input crossed the
+up-trip point at ss_hot put the latch's crossing at 22.3 ns, the
+mirror output 2.5 to 2.9 ns later, HI 1.5 ns after that, and HIB 2.1 ns
+(falling) and 4.8 ns (rising) after HI.
+
+The HIB inverter is now 24/48 um and the HI inverter 4/8 um. In the
+differential to single-ended stage the sense and mirror devices keep
+their widths and go from 1 to 0.5 um, which doubles the current into the
+mirror output (about 29 uA with HI high at ss_hot, against 14 uA) on half
+the gate area at the latch nodes. Doubling the widths instead gave the
+same current, but its extra gate load slowed the latch by 0.3 ns and the
+mirror output gained only 0.1 ns. The same trial deck now gives 1.3 to
+1.5 ns from the latch's crossing to the mirror output. That stage draws no
+current with HI low, so the low-state supply power stays 6.45 mW at tt
+(``startup``).
+
+The delays below are from ``signoff sim signoff/lna.toml cmp --corner
+CORNER --samples 0``, with the 30-sample range at ss_hot, all on the
+schematic of lna_cmp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay up and down, ns
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot, 30 samples
+   * - stand-in load, old stage
+     - 23.48, 23.39
+     - 27.08, 26.86
+     - 22.73, 22.55
+     - 20.24, 20.27
+     - 26.56 to 27.42, 26.45 to 27.19
+   * - real load, old stage
+     - 24.54, 26.23
+     - 28.70, 31.13
+     - 23.78, 26.37
+     - 20.99, 22.16
+     - 28.13 to 29.06, 30.82 to 31.49
+   * - real load, new stage
+     - 22.40, 22.57
+     - 26.09, 26.26
+     - 21.75, 21.96
+     - 19.12, 19.29
+     - 25.60 to 26.44, 25.91 to 26.58
+
+The least sampled margin at ss_hot is 3.4 ns. The rows
+``cmp_delay_up_mismatch`` and ``cmp_delay_down_mismatch`` hold the
+30-sample delays at ss_hot, where the other sampled comparator rows
+already run. The nominal hysteresis moved by at most 0.15 mV at any
+corner. Its least sample is 4.63 mV at ff_cold and 6.15 mV at the
+crossing of ff, 1.62 V and 85 C, from 30-sample ``cmp`` runs at each
+corner with the new stage, against 4.68 and 6.18 mV in the results with
+mismatch above. The supply current with HI high rose by 14 uA at ss_hot
+and 38 uA at ff_cold.
+
+With the new stage, ``startup`` and ``startup_high`` settled low at tt
+and ss_hot (``signoff sim signoff/lna.toml BENCH --corner CORNER
+--samples 0``, schematic comparator and detector, extracted core).
+``loop_step`` switched once each way, with gain errors after 300 ns of
+0.024 dB up and 0.020 dB down at tt and 0.011 and 0.033 dB at ss_hot, and
+a largest Vce of 1.159 V at tt and 1.116 V at ss_hot. A 30-sample
+``window`` run at ss_hot gave a least no-tone margin of 2.85 mV, 0.81 mV
+less three sigma, as in the results with mismatch above, and a switch-up
+from -30.61 to -28.41 dBm. The ``window`` bench still loads its comparator's HIB with the
+20/0.5 um stand-in, which its slow sweep of the trip points barely feels.
