@@ -25,8 +25,12 @@ xpath rfin rfout vdd 0 ibias hib det ref pb lna_path
 vshift_p inp det pwl(0 {-6m*sweep} 1u {-6m*sweep} 33u {14m*sweep} 65u {-6m*sweep})
 vshift_n inn ref pwl(0 {6m*sweep} 1u {6m*sweep} 33u {-14m*sweep} 65u {6m*sweep})
 xcomparator inp inn hi hi_bar vdd 0 pb lna_cmp
-xswitch vdd hi_bar vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
-xwire_hi_bar hi_bar 0 cparasitic c=20f
+
+* hi_bar load as in the cmp bench: core switch, collector shunt switch and their wires
+xswitch vdd hi_bar vdd vdd sg13_hv_pmos w=400u l=0.45u ng=80 as=120p ad=120p ps=800.6u pd=800.6u
+xshunt vdd hi_bar vdd vdd sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u
+xwire_switch hi_bar 0 cparasitic c=20f
+xwire_shunt hi_bar 0 cparasitic c=20f
 xload_hi hi 0 cparasitic c=50f
 
 * trtol 1, because at the default a comparator flip on the slow sweep stalled the core's npn13G2 model (timestep too small) in some samples

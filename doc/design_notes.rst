@@ -926,3 +926,9 @@ a largest Vce of 1.159 V at tt and 1.116 V at ss_hot. A 30-sample
 less three sigma, as in the results with mismatch above, and a switch-up
 from -30.61 to -28.41 dBm. The ``window`` bench still loads its comparator's HIB with the
 20/0.5 um stand-in, which its slow sweep of the trip points barely feels.
+
+The ``window`` bench's comparator now drives the same two switch gates
+on its HIB output. With that load, ``signoff sim -j 8 signoff/lna.toml
+window --corner tt,ss_hot,ss_cold,ff_cold --samples 30`` gave the same
+least no-tone margin (2.85 mV, 0.81 mV less three sigma, ss_hot) and
+static switch-up (-34.44 to -28.41 dBm) as with the 20 um stand-in.
