@@ -33,8 +33,11 @@ crossings:
 	$(PYTHON) crossings/run.py --jobs 3 --output doc/crossings.rst
 
 # the kit's PCells load from KLAYOUT_PATH; the picture is drawn with -rd png=1
+# The kit's PCell library writes and deletes a fixed file in the temporary folder, so two layouts built at
+# once (two faults' copies) break each other. Each build gets its own temporary folder.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
 
 # magic gives a device a finger, which slows the transients some 37 times, so the fingers are merged
 netlist: layout
