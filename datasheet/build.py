@@ -97,7 +97,7 @@ def parse_figures(output, bench, corner):
 def printed(folder, names):
     """Figures that a run printed as `name = value` in its logs, each exactly once."""
     folder = Path(folder)
-    logs = [log for log in (folder / "run.log", folder / "post.log") if log.is_file()]
+    logs = [log for log in (folder / "run.log", folder / "post.log", folder / "command.log") if log.is_file()]
     if not logs:
         raise DatasheetError(f"{folder}: no run log")
     try:
@@ -263,12 +263,16 @@ def full_run_tables(root):
               "     - not run", "     - ``agreement``", ""]
 
     lines += [".. list-table:: Bias loop, whole IP on transistors, extracted core",
-              "   :header-rows: 1", "", "   * - Figure", "     - tt", "     - Worst corner",
+              "   :header-rows: 1", "", "   * - Figure", "     - tt", "     - Worst corner or range",
               "     - Spread with mismatch", "     - Bench"]
-    for label, name, direction in (("switch-up (dBm)", "up_dbm", "max"), ("switch-down (dBm)", "down_dbm", "min"),
+    for label, name, direction in (("switch-up (dBm)", "up_dbm", None), ("switch-down (dBm)", "down_dbm", None),
                                    ("hysteresis (dB)", "hysteresis_db", "min")):
-        where, value = worst([(corner, loop[corner][name]) for corner in CORNERS], direction)
-        lines += [f"   * - {label}", f"     - {loop['tt'][name]:.2f}", f"     - {value:.2f} ({where})",
+        if direction is None:
+            corners = f"{span([loop[corner][name] for corner in CORNERS])} (every corner)"
+        else:
+            where, value = worst([(corner, loop[corner][name]) for corner in CORNERS], direction)
+            corners = f"{value:.2f} ({where})"
+        lines += [f"   * - {label}", f"     - {loop['tt'][name]:.2f}", f"     - {corners}",
                   f"     - {span([sample[name] for sample in sampled])} ({len(sampled)} samples at tt)",
                   "     - ``loop_ramp``"]
     every = [value for values in window.values() for value in values]

@@ -101,6 +101,14 @@ and lna_det and lna_cmp stay schematic. The corners are tt (1.8 V,
 capacitors and HBTs as the specification's corners set them. Mismatch
 samples use the kit's statistical models with fixed seeds.
 
+``make datasheet`` writes the tables below with ``datasheet/build.py``.
+The small-signal and stress tables come from its own runs of
+``datasheet/lna.toml``. The linearity, loop and area figures are read
+from the folders of a whole ``signoff run`` of both configurations, here
+the clean-clone ``.ci/run`` of commit 6e63b11, whose circuits, layout
+and testbenches are those of this datasheet. The model's records at tt
+are in ``doc/records/``.
+
 .. include:: datasheet_tables.rst
 
 Curves

@@ -79,3 +79,8 @@ def test_printed_figure_missing_or_garbled():
         build.printed(CASES / "datasheet_garbled_run", ["down_dbm"])
     with pytest.raises(build.DatasheetError, match="no run log"):
         build.printed(CASES / "no_such_run", ["up_dbm"])
+
+
+def test_command_bench_log():
+    values = build.printed(CASES / "datasheet_command", ["iip3_error_db", "iip3_model_dbm"])
+    assert values == {"iip3_error_db": 0.427048, "iip3_model_dbm": 1.13986}

@@ -2,7 +2,7 @@ IIP3 against collector current
 ==============================
 
 This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,
-run on 7afca55. The model bench was run at tt on the extracted core, and its
+run on 62fb8d7 with local changes. The model bench was run at tt on the extracted core, and its
 high-state network and Q1's collector-emitter voltage (0.822 V) are held while Q1's current is stepped.
 At each current one npn13G2 unit is swept with self-heating to find its outer vbe and
 junction rise, then swept again with the junction held at that rise, and the power series

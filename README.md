@@ -32,19 +32,19 @@ Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.
 | IIP3 of the transistors, high bias | 0.71 dBm | | none (reference) | twotone |
 | model IIP3 less the transistors' | 0.43 dB | | -2 to 2 dB | agreement |
 | IM3 slope, -35 to -30 dBm per tone | 2.90 | | 2.5 to 3.5 | agreement |
-| switch-up input power | -31.15 dBm | -29.17 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
-| switch-up, 20 samples at tt | | -30.00 dBm | -38 to -26 dBm | loop_ramp |
-| switch hysteresis | 7.59 dB | 5.56 dB (ff_cold) | at least 3 dB | loop_ramp |
+| switch-up input power | -31.16 dBm | -29.20 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
+| switch-up, 20 samples at tt | | -30.02 dBm | -38 to -26 dBm | loop_ramp |
+| switch hysteresis | 7.55 dB | 5.54 dB (ff_cold) | at least 3 dB | loop_ramp |
 | static switch-up, 30 samples at each corner | | -34.44 to -28.41 dBm | -38 to -26 dBm | window |
-| gain error 300 ns after -50 to -20 dBm | 0.029 dB | 0.048 dB (ss_cold) | at most 0.5 dB | loop_step |
-| gain error 300 ns after -20 to -50 dBm | 0.019 dB | 0.036 dB (ss_cold) | at most 0.5 dB | loop_step |
-| largest npn13G2 Vce in the step | 1.159 V | 1.236 V (ff_cold), 1.226 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
+| gain error 300 ns after -50 to -20 dBm | 0.024 dB | 0.049 dB (ss_cold) | at most 0.5 dB | loop_step |
+| gain error 300 ns after -20 to -50 dBm | 0.020 dB | 0.038 dB (ss_cold) | at most 0.5 dB | loop_step |
+| largest npn13G2 Vce in the step | 1.158 V | 1.236 V (ff_cold), 1.226 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
 | supply power, low bias | 6.45 mW | | at most 10 mW | startup |
 | core current ratio, high over low | 5.07 | 4.93 (ss_cold), 4.71 (30 samples) | 4.5 to 5.5 | mirror |
 | no-tone margin to the down-trip, 30 samples | | 2.85 mV (ss_hot), 0.81 mV less three sigma | at least 0 | window |
-| comparator hysteresis, 30 samples | | 4.68 mV (ff_cold) | at least 4 mV | cmp |
+| comparator hysteresis, 30 samples | | 4.63 mV (ff_cold) | at least 4 mV | cmp |
 | DET - REF kick of a bias step, 30 samples | | 0.84 mV (ff_cold) | at most 3 mV | kick |
-| comparator delay, up / down | 23.5 / 23.4 ns | 27.1 / 26.9 ns (ss_hot) | at most 30 ns | cmp |
+| comparator delay, up / down, both switch gates as load | 22.4 / 22.6 ns | 26.1 / 26.3 ns (ss_hot), 26.4 / 26.6 ns (30 samples) | at most 30 ns | cmp |
 
 Start-up, the fall back from a high preset and the single-edge count of the ramp hold at every corner and, for start-up, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
 
@@ -115,7 +115,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make records    # model records at tt: two tones, loop ramp, step, IIP3 against current, into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
-`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine while another simulation ran beside it, the spec group of `signoff/lna.toml` took 3,134 s and the whole `.ci/run` 53 minutes, against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
+`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine, the whole `.ci/run` took 32.5 minutes (251 minutes of CPU), against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
 
 ## Documents
 
