@@ -932,3 +932,16 @@ on its HIB output. With that load, ``signoff sim -j 8 signoff/lna.toml
 window --corner tt,ss_hot,ss_cold,ff_cold --samples 30`` gave the same
 least no-tone margin (2.85 mV, 0.81 mV less three sigma, ss_hot) and
 static switch-up (-34.44 to -28.41 dBm) as with the 20 um stand-in.
+
+Two layouts built at once
+-------------------------
+
+In the clean-clone ``.ci/run`` of 6e63b11 the fault ``rref_equal_rb_model``
+failed in its build, which is no catch. Both Rref faults rebuild the
+layout with ``make netlist``, and signoff built them at the same time.
+The kit's PCell library writes each preprocessed module to a fixed name
+in the temporary folder (``via_stack_code_pre.py``) and deletes it after
+loading, so one KLayout run deleted the file while the other was reading
+it. ``make layout`` now gives KLayout a temporary folder inside the
+copy's own build folder (``TMPDIR``), so parallel builds no longer share
+the file. The kit itself is unchanged.

@@ -115,7 +115,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make records    # model records at tt: two tones, loop ramp, step, IIP3 against current, into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
-`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine, the whole `.ci/run` took 32.5 minutes (251 minutes of CPU), against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
+`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine, the whole `.ci/run` took 32.6 minutes (248 minutes of CPU), against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
 
 ## Documents
 
