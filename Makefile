@@ -3,7 +3,7 @@ CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim layout netlist rules crossings model records clean
+.PHONY: all test unit signoff sim layout netlist rules crossings model records datasheet clean
 
 all: test
 

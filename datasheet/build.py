@@ -30,8 +30,16 @@ PLOTS = Path("doc/plots")
 RECORDS = Path("build/records")
 OUTPUT = Path("doc/datasheet_tables.rst")
 
-SMALL_SIGNAL_NAMES = [f"{stem}_{state}_{unit}" for stem, unit in
-                      (("s21", "db"), ("s11", "db"), ("s22", "db"), ("nf", "db"), ("core", "ma"), ("supply", "ma"))
+SMALL_SIGNAL = [
+    # label, figure stem, unit, worst direction
+    ("S21", "s21", "dB", "min"),
+    ("S11", "s11", "dB", "max"),
+    ("S22", "s22", "dB", "max"),
+    ("NF", "nf", "dB", "max"),
+    ("Q1 emitter current", "core", "mA", None),
+    ("supply current of lna_path", "supply", "mA", None),
+]
+SMALL_SIGNAL_NAMES = [f"{stem}_{state}_{unit.lower()}" for _, stem, unit, _ in SMALL_SIGNAL
                       for state in ("low", "high")]
 STRESS_NAMES = ["largest_tone_low_dbm", "largest_tone_high_dbm"]
 
@@ -172,17 +180,6 @@ def run_all(jobs):
         return [((run[0], run[1], tuple(run[2]), run[3]), simulate(run)) for run in runs]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return {key: value for results in pool.map(sequence, RUNS.values()) for key, value in results}
-
-
-SMALL_SIGNAL = [
-    # label, figure stem, unit, worst direction
-    ("S21", "s21", "dB", "min"),
-    ("S11", "s11", "dB", "max"),
-    ("S22", "s22", "dB", "max"),
-    ("NF", "nf", "dB", "max"),
-    ("Q1 emitter current", "core", "mA", None),
-    ("supply current of lna_path", "supply", "mA", None),
-]
 
 
 def small_signal_table(results):

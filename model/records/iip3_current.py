@@ -18,7 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.extract import (Q1_UNITS, ExtractionError, fill, law_run, read_columns, simulate,  # noqa: E402
                            unit_device)
-from model.volterra import Device, Network, iip3  # noqa: E402
+from model.bench import device_of  # noqa: E402
+from model.volterra import Network, iip3  # noqa: E402
 
 CURRENTS_MA = list(range(1, 13))
 TEMPERATURE = 27.0
@@ -49,9 +50,7 @@ def record_row(header, network, vce, current_ma, vbe, rise, workdir):
     try:
         law, data = law_run(header, f"{current_ma}ma", vbe, vce, rise, workdir)
         device, _ = unit_device(law, data, vbe, current_ma * 1e-3 / Q1_UNITS, rise, TEMPERATURE)
-        result = iip3(Device(g1=device["g1"], g2=device["g2"], g3=device["g3"], beta=device["beta"],
-                             rbb=device["rbb_ohm"], re=device["re_ohm"], cbe=device["cbe_f"]),
-                      Network(**network), f1=840e6, f2=880e6)
+        result = iip3(device_of(device), Network(**network), f1=840e6, f2=880e6)
     except (ExtractionError, ValueError) as error:
         row["status"] = f"failed: {error}"
         return row
