@@ -397,7 +397,11 @@ def plot_current(path):
     rows = [row for row in read_csv(path) if row["status"] == "ok"]
     figure, axes = _axes("IIP3 against Q1's collector current at tt, model", "collector current (mA)",
                          "IIP3 (dBm)")
-    axes.plot([float(row["current_ma"]) for row in rows], [float(row["iip3_dbm"]) for row in rows], "o-")
+    current = [float(row["current_ma"]) for row in rows]
+    axes.plot(current, [float(row["iip3_dbm"]) for row in rows], "o-", markersize=4, label="IIP3")
+    axes.plot(current, [float(row["iip3_cubic_dbm"]) for row in rows], "--", label="g3 term alone")
+    axes.plot(current, [float(row["iip3_second_order_dbm"]) for row in rows], ":", label="g2 term alone")
+    axes.legend(fontsize=8)
     _save(figure, "iip3_current.png")
 
 

@@ -122,6 +122,13 @@ Curves
 
 .. image:: plots/iip3_current.png
 
+The IIP3 against Q1's current is the model's at tt with the high
+state's network held (``make record-iip3-current``). Its two
+third-order terms, g3 acting directly and g2 mixing through the
+impedances at the difference and sum frequencies, nearly cancel near
+3 mA, so the IIP3 is flat from 3 to 5 mA and steep at the low state's
+2 mA.
+
 .. image:: plots/step.png
 
 .. image:: plots/ramp.png

@@ -676,6 +676,27 @@ The first extraction attempts failed in three ways.
 ``parameters.json`` writes the infinite X capacitance as ``Infinity``,
 which Python's reader takes and a strict JSON reader rejects.
 
+IIP3 against current: two third-order terms that cancel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first record of the model's IIP3 against Q1's current, in 1 mA
+steps, rose by 5.2 dB from 2 to 3 mA and by 0.1 dB from 3 to 4 mA. The
+record now steps by 0.5 mA and also gives the IIP3 of each third-order
+term of the Volterra routine with the other set to zero
+(``make record-iip3-current``, model, tt, high-state network held). The
+direct g3 term and the term of g2 mixing through the impedances at
+40 MHz and 1.7 GHz are of nearly opposite phase. Both alone give
+-9.2 and -9.3 dBm at 3 mA. There they cancel best, and the whole IIP3 is
+-1.97 dBm. Below 3 mA the g3 term is the larger and falls fast with
+current. Above it the g2 term is the larger. The whole IIP3 is flat
+within 0.3 dB from 3 to 5 mA, then follows the g2 term up to 1.43 dBm
+at 10 mA. The step is a cancellation of the model, not an extraction
+failure: every point fits with status ok. One thing follows for the low
+state. At 2 mA the IIP3 moves by about 6.5 dB per mA, so the low state's
+IIP3 spreads more with its current than the high state's does. No
+transistor two-tone run has been made at 3 mA to confirm the
+cancellation there. The agreement bench runs only the high state.
+
 Behavioural model
 -----------------
 

@@ -2,12 +2,16 @@ IIP3 against collector current
 ==============================
 
 This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,
-run on 62fb8d7 with local changes. The model bench was run at tt on the extracted core, and its
+run on ee6a65d with local changes. The model bench was run at tt on the extracted core, and its
 high-state network and Q1's collector-emitter voltage (0.822 V) are held while Q1's current is stepped.
 At each current one npn13G2 unit is swept with self-heating to find its outer vbe and
 junction rise, then swept again with the junction held at that rise, and the power series
 is fitted as in the model bench. The IIP3 is the Volterra routine's, tones at 840 and
-880 MHz, model figures only.
+880 MHz, model figures only. The last two figures keep one third-order term of the routine
+and drop the other: g3 alone (g2 set to zero), and g2 alone, mixing the fundamental with the
+second-order response at the 40 MHz difference and the sum frequencies (g3 set to zero).
+Where the two give nearly the same figure their currents are of one size, and the whole
+IIP3 then shows whether they add or cancel.
 
 At the high state's own current (9.88 mA) the model bench gave
 1.35 dBm.
@@ -22,100 +26,236 @@ At the high state's own current (9.88 mA) the model bench gave
      - g3 (A/V^3)
      - beta
      - IIP3 (dBm)
+     - g3 alone (dBm)
+     - g2 alone (dBm)
      - Status
-   * - 1
+   * - 1.0
      - 0.7902
      - 0.93
      - 36.3
      - 6.95
      - 805
      - -13.74
+     - -15.86
+     - -11.85
      - ok
-   * - 2
+   * - 1.5
+     - 0.8024
+     - 1.40
+     - 53.5
+     - 9.30
+     - 788
+     - -10.43
+     - -13.88
+     - -11.45
+     - ok
+   * - 2.0
      - 0.8116
      - 1.87
      - 70.1
      - 11.15
      - 769
      - -7.14
+     - -12.15
+     - -10.80
      - ok
-   * - 3
+   * - 2.5
+     - 0.8190
+     - 2.34
+     - 86.2
+     - 12.63
+     - 749
+     - -3.98
+     - -10.61
+     - -10.06
+     - ok
+   * - 3.0
      - 0.8253
      - 2.80
      - 101.8
      - 13.84
      - 729
      - -1.97
+     - -9.22
+     - -9.31
      - ok
-   * - 4
+   * - 3.5
+     - 0.8309
+     - 3.27
+     - 117.0
+     - 14.84
+     - 710
+     - -1.70
+     - -7.97
+     - -8.56
+     - ok
+   * - 4.0
      - 0.8360
      - 3.74
      - 131.8
      - 15.68
      - 691
      - -1.85
+     - -6.82
+     - -7.85
      - ok
-   * - 5
+   * - 4.5
+     - 0.8406
+     - 4.20
+     - 146.3
+     - 16.40
+     - 673
+     - -1.88
+     - -5.77
+     - -7.16
+     - ok
+   * - 5.0
      - 0.8449
      - 4.67
      - 160.4
      - 17.03
      - 655
      - -1.76
+     - -4.81
+     - -6.50
      - ok
-   * - 6
+   * - 5.5
+     - 0.8489
+     - 5.14
+     - 174.2
+     - 17.60
+     - 639
+     - -1.55
+     - -3.91
+     - -5.87
+     - ok
+   * - 6.0
      - 0.8527
      - 5.61
      - 187.7
      - 18.11
      - 622
      - -1.30
+     - -3.08
+     - -5.27
      - ok
-   * - 7
+   * - 6.5
+     - 0.8563
+     - 6.07
+     - 200.9
+     - 18.59
+     - 607
+     - -1.00
+     - -2.31
+     - -4.69
+     - ok
+   * - 7.0
      - 0.8598
      - 6.54
      - 213.9
      - 19.03
      - 592
      - -0.67
+     - -1.59
+     - -4.15
      - ok
-   * - 8
+   * - 7.5
+     - 0.8631
+     - 7.01
+     - 226.6
+     - 19.45
+     - 578
+     - -0.33
+     - -0.91
+     - -3.62
+     - ok
+   * - 8.0
      - 0.8663
      - 7.48
      - 239.2
      - 19.86
      - 564
      - 0.02
+     - -0.27
+     - -3.12
      - ok
-   * - 9
+   * - 8.5
+     - 0.8694
+     - 7.94
+     - 251.5
+     - 20.25
+     - 551
+     - 0.38
+     - 0.33
+     - -2.64
+     - ok
+   * - 9.0
      - 0.8724
      - 8.41
      - 263.6
      - 20.64
      - 538
      - 0.73
+     - 0.90
+     - -2.18
      - ok
-   * - 10
+   * - 9.5
+     - 0.8753
+     - 8.88
+     - 275.6
+     - 21.01
+     - 526
+     - 1.09
+     - 1.44
+     - -1.74
+     - ok
+   * - 10.0
      - 0.8781
      - 9.35
      - 287.4
      - 21.39
      - 514
      - 1.43
+     - 1.95
+     - -1.32
      - ok
-   * - 11
+   * - 10.5
+     - 0.8809
+     - 9.81
+     - 299.0
+     - 21.76
+     - 503
+     - 1.78
+     - 2.44
+     - -0.91
+     - ok
+   * - 11.0
      - 0.8835
      - 10.28
      - 310.4
      - 22.12
      - 492
      - 2.11
+     - 2.90
+     - -0.52
      - ok
-   * - 12
+   * - 11.5
+     - 0.8862
+     - 10.75
+     - 321.8
+     - 22.48
+     - 482
+     - 2.44
+     - 3.34
+     - -0.14
+     - ok
+   * - 12.0
      - 0.8888
      - 11.22
      - 332.9
      - 22.85
      - 472
      - 2.76
+     - 3.77
+     - 0.23
      - ok

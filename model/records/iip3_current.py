@@ -21,10 +21,11 @@ from model.extract import (Q1_UNITS, ExtractionError, fill, law_run, read_column
 from model.bench import device_of  # noqa: E402
 from model.volterra import Network, iip3  # noqa: E402
 
-CURRENTS_MA = list(range(1, 13))
+# half-milliampere steps resolve the cancellation between the two third-order terms near 3 mA
+CURRENTS_MA = [0.5 * step for step in range(2, 25)]
 TEMPERATURE = 27.0
 COLUMNS = ["current_ma", "vbe_v", "junction_rise_k", "g1_ms", "g2", "g3", "beta", "rbb_ohm", "re_ohm",
-           "cbe_ff", "iip3_dbm", "status"]
+           "cbe_ff", "iip3_dbm", "iip3_cubic_dbm", "iip3_second_order_dbm", "status"]
 
 
 def operating_points(header, vce, workdir):
@@ -51,12 +52,17 @@ def record_row(header, network, vce, current_ma, vbe, rise, workdir):
         law, data = law_run(header, f"{current_ma}ma", vbe, vce, rise, workdir)
         device, _ = unit_device(law, data, vbe, current_ma * 1e-3 / Q1_UNITS, rise, TEMPERATURE)
         result = iip3(device_of(device), Network(**network), f1=840e6, f2=880e6)
+        # each third-order term alone: g3 acting directly, and g2 mixing with the fundamental through the
+        # impedances at the sum and difference frequencies
+        cubic = iip3(device_of({**device, "g2": 0.0}), Network(**network), f1=840e6, f2=880e6)
+        second_order = iip3(device_of({**device, "g3": 0.0}), Network(**network), f1=840e6, f2=880e6)
     except (ExtractionError, ValueError) as error:
         row["status"] = f"failed: {error}"
         return row
     row.update(g1_ms=1e3 * device["g1"], g2=device["g2"], g3=device["g3"], beta=device["beta"],
                rbb_ohm=device["rbb_ohm"], re_ohm=device["re_ohm"], cbe_ff=1e15 * device["cbe_f"],
-               iip3_dbm=result.iip3_dbm, status="ok")
+               iip3_dbm=result.iip3_dbm, iip3_cubic_dbm=cubic.iip3_dbm,
+               iip3_second_order_dbm=second_order.iip3_dbm, status="ok")
     return row
 
 
@@ -88,7 +94,11 @@ def write_summary(path, rows, parameters, run):
         "At each current one npn13G2 unit is swept with self-heating to find its outer vbe and",
         "junction rise, then swept again with the junction held at that rise, and the power series",
         "is fitted as in the model bench. The IIP3 is the Volterra routine's, tones at 840 and",
-        "880 MHz, model figures only.",
+        "880 MHz, model figures only. The last two figures keep one third-order term of the routine",
+        "and drop the other: g3 alone (g2 set to zero), and g2 alone, mixing the fundamental with the",
+        "second-order response at the 40 MHz difference and the sum frequencies (g3 set to zero).",
+        "Where the two give nearly the same figure their currents are of one size, and the whole",
+        "IIP3 then shows whether they add or cancel.",
         "",
         f"At the high state's own current ({1e3 * high['ic_a']:.2f} mA) the model bench gave",
         f"{high['iip3_dbm']:.2f} dBm.",
@@ -103,6 +113,8 @@ def write_summary(path, rows, parameters, run):
         "     - g3 (A/V^3)",
         "     - beta",
         "     - IIP3 (dBm)",
+        "     - g3 alone (dBm)",
+        "     - g2 alone (dBm)",
         "     - Status",
     ]
     for row in rows:
@@ -114,6 +126,8 @@ def write_summary(path, rows, parameters, run):
             f"     - {cell(row.get('g3'), 2)}",
             f"     - {cell(row.get('beta'), 0)}",
             f"     - {cell(row.get('iip3_dbm'), 2)}",
+            f"     - {cell(row.get('iip3_cubic_dbm'), 2)}",
+            f"     - {cell(row.get('iip3_second_order_dbm'), 2)}",
             f"     - {row['status']}",
         ]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -151,7 +165,7 @@ def main(argv=None):
             writer.writerow(row)
     write_summary(arguments.output, rows, parameters, revision())
     for row in rows:
-        print(f"{row['current_ma']:>3} mA  {cell(row.get('iip3_dbm'), 2):>7} dBm  {row['status']}")
+        print(f"{row['current_ma']:>4} mA  {cell(row.get('iip3_dbm'), 2):>7} dBm  {row['status']}")
     return 1 if any(row["status"] != "ok" for row in rows) else 0
 
 
