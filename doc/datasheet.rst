@@ -100,6 +100,11 @@ and lna_det and lna_cmp stay schematic. The corners are tt (1.8 V,
 (1.98 V, -40 C), with the kit's worst- or best-case resistors,
 capacitors and HBTs as the specification's corners set them. Mismatch
 samples use the kit's statistical models with fixed seeds.
+The noise figure takes the source at 290 K and counts the 50 ohm load's
+own noise at RFOUT, which the usual two-port definition leaves out. At
+ss_hot the load adds 0.25 dB (``noise`` bench, extracted core, read
+with ``print all``; see the design notes, "Noise at ss_hot against the
+3.0 dB stretch goal").
 
 ``make datasheet`` writes the tables below with ``datasheet/build.py``.
 The small-signal and stress tables come from its own runs of

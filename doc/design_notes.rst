@@ -171,6 +171,34 @@ schematic). ``loop_step`` gave a largest Vce of 1.232 V (Q2, ff_cold) and
 states fell from 5.0 to 3.7 dB, which lowers the switch hysteresis by
 about 1.3 dB.
 
+Noise at ss_hot against the 3.0 dB stretch goal
+-----------------------------------------------
+
+The stretch goal of at most 3.0 dB is missed at ss_hot: the ``noise``
+bench gives 3.10 dB on the extracted core, and 3.19 dB in the worst of
+30 mismatch samples. The contributions below were read from the same
+deck at ss_hot with ``print all`` added after the noise analysis, as
+shares of the output noise power at 85 C:
+
+- the 50 ohm source, 54.2 % (43.9 % once rescaled to 290 K)
+- Q1, ten npn13G2 units, 23.3 %, of which the collector shot noise is
+  7.9 %
+- the loss of Lg, 9.4 %
+- the 50 ohm load at RFOUT, 5.0 %
+- Rb, two rppd units, 4.0 %
+- the collector rppd, 2.3 %
+- Le, the load coil and the rest, under 1.5 %
+
+The bench counts the load's own noise at RFOUT, which the usual
+two-port definition leaves out. Without that 5.0 % the same run gives
+2.85 dB, so the row is read on the safe side and the bench is left as
+it is. Of the parts inside the IP, doubling Rb (and Rref with it, so
+the mirror ratio holds) would take about 0.1 dB off, and a larger Q1
+would lower its r_bb' but move the input match that both states share.
+Neither was drawn, because the stretch row gates nothing and each
+would mean a new layout of lna_core. No attempt at the stretch goal
+has been made.
+
 Layout rules that the kit's deck lets pass
 ------------------------------------------
 
