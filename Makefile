@@ -69,8 +69,11 @@ datasheet: records
 clean:
 	rm -rf build
 
-# outside CI: the model's IIP3 against Q1's current at tt, recorded in doc/records/iip3_current.rst
+# outside CI: the model's IIP3 against Q1's current at tt, with the transistors' two-tone points at scaled
+# reference currents, recorded in doc/records/iip3_current.rst
 .PHONY: record-iip3-current
 record-iip3-current:
 	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) model/records/iip3_current.py build/signoff/lna.sim.model/spec/model/tt
+	signoff sim datasheet/lna.toml twotone_current --corner tt
+	$(PYTHON) model/records/iip3_current.py build/signoff/lna.sim.model/spec/model/tt \
+		--transistors build/signoff/lna_datasheet.sim.twotone_current/spec/twotone_current/tt

@@ -395,12 +395,16 @@ def plot_ramp(path):
 
 def plot_current(path):
     rows = [row for row in read_csv(path) if row["status"] == "ok"]
-    figure, axes = _axes("IIP3 against Q1's collector current at tt, model", "collector current (mA)",
+    figure, axes = _axes("IIP3 against Q1's collector current at tt, high-state network",
+                         "collector current (mA)",
                          "IIP3 (dBm)")
     current = [float(row["current_ma"]) for row in rows]
-    axes.plot(current, [float(row["iip3_dbm"]) for row in rows], "o-", markersize=4, label="IIP3")
-    axes.plot(current, [float(row["iip3_cubic_dbm"]) for row in rows], "--", label="g3 term alone")
-    axes.plot(current, [float(row["iip3_second_order_dbm"]) for row in rows], ":", label="g2 term alone")
+    axes.plot(current, [float(row["iip3_dbm"]) for row in rows], "o-", markersize=4, label="model")
+    axes.plot(current, [float(row["iip3_cubic_dbm"]) for row in rows], "--", label="model, g3 term alone")
+    axes.plot(current, [float(row["iip3_second_order_dbm"]) for row in rows], ":", label="model, g2 term alone")
+    points = [row for row in read_csv(path.with_name(path.stem + "_transistors.csv")) if row["status"] == "ok"]
+    axes.plot([float(row["current_ma"]) for row in points], [float(row["iip3_dbm"]) for row in points], "s",
+              label="transistors, two-tone transient")
     axes.legend(fontsize=8)
     _save(figure, "iip3_current.png")
 

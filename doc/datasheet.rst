@@ -127,12 +127,15 @@ Curves
 
 .. image:: plots/iip3_current.png
 
-The IIP3 against Q1's current is the model's at tt with the high
-state's network held (``make record-iip3-current``). Its two
-third-order terms, g3 acting directly and g2 mixing through the
-impedances at the difference and sum frequencies, nearly cancel near
-3 mA, so the IIP3 is flat from 3 to 5 mA and steep at the low state's
-2 mA.
+The IIP3 against Q1's current is taken at tt with the high state's
+network held (``make record-iip3-current``): the model at each current,
+and the transistors' two-tone transient on the extracted core with
+IBIAS stepped from 10 to 50 uA. The model's two third-order terms, g3
+acting directly and g2 mixing through the impedances at the difference
+and sum frequencies, nearly cancel near 3 mA. Both the model and the
+transistors peak there (-1.70 dBm at 3.5 mA, -0.69 dBm at 3.17 mA), dip
+towards 5 mA and rise again to the high state, and both are steep at
+the low state's 2 mA.
 
 .. image:: plots/step.png
 

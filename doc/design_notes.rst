@@ -718,12 +718,20 @@ direct g3 term and the term of g2 mixing through the impedances at
 -1.97 dBm. Below 3 mA the g3 term is the larger and falls fast with
 current. Above it the g2 term is the larger. The whole IIP3 is flat
 within 0.3 dB from 3 to 5 mA, then follows the g2 term up to 1.43 dBm
-at 10 mA. The step is a cancellation of the model, not an extraction
-failure: every point fits with status ok. One thing follows for the low
-state. At 2 mA the IIP3 moves by about 6.5 dB per mA, so the low state's
-IIP3 spreads more with its current than the high state's does. No
-transistor two-tone run has been made at 3 mA to confirm the
-cancellation there. The agreement bench runs only the high state.
+at 10 mA. Every point of the fit has status ok.
+
+The same target now also runs the datasheet's ``twotone_current``
+bench: the twotone bench's transient on the extracted core at tt, HIB
+held low, with IBIAS stepped from 10 to 50 uA. The transistors show the
+same shape. Their IIP3 is -5.75 dBm at 2.16 mA, peaks at -0.69 dBm at
+3.17 mA, falls to -1.77 dBm at 5.14 mA and rises to 0.71 dBm at 9.90 mA.
+The peak is about 1 dB higher than the model's and lies near the same
+current. One thing follows for the low state. At 2 mA the IIP3 moves by
+about 6.5 dB per mA (model) and 7.0 dB per mA (transistors, 2.16 to
+2.57 mA), so the low state's IIP3 spreads more with its current than the
+high state's does. The tones also raise Q1's current: at 2.16 mA by
+2.6 % at -35 dBm and 8.2 % at -30 dBm per tone, at 9.90 mA by 0.1 % and
+0.3 %.
 
 Behavioural model
 -----------------

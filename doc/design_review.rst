@@ -6,7 +6,7 @@ started, and the plan was corrected for each. Cases R1 to R3 were found
 later by reading the plan and the specification, and no simulation was
 made to find them. Cases F1 to F5 were found by reading the first
 transistor-level cut, and each was reproduced with ``signoff sim`` on the
-schematic before it was fixed. Cases M1 to M6 were met while the model
+schematic before it was fixed. Cases M1 to M7 were met while the model
 was built, each in a ``signoff sim`` run or a unit test. The last column names the row or run that
 now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
@@ -240,3 +240,14 @@ own limits, in ``signoff/lna.limits.toml``.
        the IM3 slope is checked on the transistors.
      - ``agreement`` bench at tt (locked row ``iip3_agreement``, own row
        ``agreement_im3_slope``).
+   * - M7
+     - The model's IIP3 against Q1's current, in 1 mA steps, rose by
+       5.2 dB from 2 to 3 mA and by 0.1 dB from 3 to 4 mA, which could
+       have been a fit failing at one current.
+     - low
+     - None in the circuit. The record now steps by 0.5 mA and gives each
+       third-order term alone: the g3 and g2 terms cancel near 3 mA. The
+       transistors' two-tone transient with IBIAS stepped shows the same
+       peak (-0.69 dBm at 3.17 mA) and dip.
+     - ``make record-iip3-current`` (model and ``twotone_current`` bench
+       at tt, outside CI), recorded in ``doc/records/iip3_current.rst``.

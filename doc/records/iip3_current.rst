@@ -2,7 +2,7 @@ IIP3 against collector current
 ==============================
 
 This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,
-run on ee6a65d with local changes. The model bench was run at tt on the extracted core, and its
+run on 8a372ff with local changes. The model bench was run at tt on the extracted core, and its
 high-state network and Q1's collector-emitter voltage (0.822 V) are held while Q1's current is stepped.
 At each current one npn13G2 unit is swept with self-heating to find its outer vbe and
 junction rise, then swept again with the junction held at that rise, and the power series
@@ -258,4 +258,77 @@ At the high state's own current (9.88 mA) the model bench gave
      - 2.76
      - 3.77
      - 0.23
+     - ok
+
+Transistors
+-----------
+
+The datasheet's ``twotone_current`` bench (``datasheet/lna.toml``, tt, extracted core) holds HIB low,
+so the high state's network stays, and steps IBIAS so that Q1's current scales with it. At each step
+it runs the twotone bench's transient at -35 and -30 dBm per tone, and the IIP3 is read at -35 dBm as
+the twotone bench reads it. Q1's current is taken from the DC drop on Le's series resistance, at the
+operating point and averaged over the -35 dBm transient's measuring window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS (uA)
+     - Current, DC (mA)
+     - Current, two tones (mA)
+     - IIP3 (dBm)
+     - IM3 slope
+     - Status
+   * - 10
+     - 2.16
+     - 2.22
+     - -5.75
+     - 2.96
+     - ok
+   * - 12
+     - 2.57
+     - 2.62
+     - -2.88
+     - 3.03
+     - ok
+   * - 15
+     - 3.17
+     - 3.22
+     - -0.69
+     - 2.89
+     - ok
+   * - 18
+     - 3.77
+     - 3.81
+     - -1.27
+     - 2.84
+     - ok
+   * - 20
+     - 4.16
+     - 4.20
+     - -1.58
+     - 2.86
+     - ok
+   * - 25
+     - 5.14
+     - 5.17
+     - -1.77
+     - 2.93
+     - ok
+   * - 30
+     - 6.10
+     - 6.12
+     - -1.38
+     - 2.97
+     - ok
+   * - 40
+     - 8.01
+     - 8.02
+     - -0.23
+     - 3.01
+     - ok
+   * - 50
+     - 9.90
+     - 9.91
+     - 0.71
+     - 2.90
      - ok

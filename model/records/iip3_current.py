@@ -1,13 +1,17 @@
 """IIP3 of the model against Q1's collector current at tt, with the high state's network.
 
-    python3 model/records/iip3_current.py RUN_FOLDER [--csv build/records/iip3_current.csv]
-        [--output doc/records/iip3_current.rst]
+    python3 model/records/iip3_current.py RUN_FOLDER [--transistors TWOTONE_FOLDER]
+        [--csv build/records/iip3_current.csv] [--output doc/records/iip3_current.rst]
 
 RUN_FOLDER is the model bench's folder at tt, which holds parameters.json and the corner's header.
+TWOTONE_FOLDER is the folder of the datasheet's twotone_current bench at tt, whose two-tone transients of the
+transistors at scaled reference currents are written beside the model's points
+(build/records/iip3_current_transistors.csv).
 """
 import argparse
 import csv
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,11 +23,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.extract import (Q1_UNITS, ExtractionError, fill, law_run, read_columns, simulate,  # noqa: E402
                            unit_device)
 from model.bench import device_of  # noqa: E402
+from model.agreement import twotone_setup  # noqa: E402
 from model.volterra import Network, iip3  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from measure.twotone import twotone_figures, twotone_point  # noqa: E402
+from measure.waveform import column, read_table  # noqa: E402
 
 # half-milliampere steps resolve the cancellation between the two third-order terms near 3 mA
 CURRENTS_MA = [0.5 * step for step in range(2, 25)]
 TEMPERATURE = 27.0
+# current_tran_ma: averaged over the -35 dBm transient's measuring window, where the IIP3 is read
+TRANSISTOR_COLUMNS = ["ibias_ua", "current_ma", "current_tran_ma", "iip3_dbm", "im3_slope", "gain_db", "status"]
+# tone files of the twotone_current bench, with the per-tone power in dBm
+TONES = (("tone_35", -35), ("tone_30", -30))
+EMITTER = re.compile(r"^(emitter_ma|emitter_tran_ma_(?:35|30))_(\d+) = (\S+)\s*$")
 COLUMNS = ["current_ma", "vbe_v", "junction_rise_k", "g1_ms", "g2", "g3", "beta", "rbb_ohm", "re_ohm",
            "cbe_ff", "iip3_dbm", "iip3_cubic_dbm", "iip3_second_order_dbm", "status"]
 
@@ -66,6 +79,61 @@ def record_row(header, network, vce, current_ma, vbe, rise, workdir):
     return row
 
 
+def emitter_currents(log_text):
+    """Q1's emitter current per IBIAS step, in mA, from the bench's echo lines: operating point and transients."""
+    steps = {}
+    for number, line in enumerate(log_text.splitlines(), start=1):
+        # ngspice's own meas lines (emitter_drop = ...) are not the bench's
+        if not line.startswith(("emitter_ma_", "emitter_tran_ma_")):
+            continue
+        match = EMITTER.match(line)
+        if not match:
+            raise MeasurementError(f"line {number}: cannot read {line!r}")
+        name, step, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"line {number}: {text!r} is not a number") from None
+        if not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"line {number}: emitter current {value!r} is not a positive number")
+        entry = steps.setdefault(int(step), {})
+        if name in entry:
+            raise MeasurementError(f"line {number}: {name} of {step} uA given twice")
+        entry[name] = value
+    if not steps:
+        raise MeasurementError("no emitter current lines")
+    for step, entry in steps.items():
+        if "emitter_ma" not in entry:
+            raise MeasurementError(f"{step} uA: no operating-point emitter current")
+    return dict(sorted(steps.items()))
+
+
+def transistor_rows(folder, setup):
+    """Two-tone IIP3 of the transistors at each IBIAS step of the twotone_current bench."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file")
+    rows = []
+    for step, currents in emitter_currents(log.read_text(errors="replace")).items():
+        row = {"ibias_ua": step, "current_ma": currents["emitter_ma"],
+               "current_tran_ma": currents.get("emitter_tran_ma_35")}
+        try:
+            points = []
+            for stem, _ in TONES:
+                table = read_table(folder / f"{stem}_{step}.txt")
+                points.append(twotone_point(column(table, "time"), column(table, "v(src)"),
+                                            column(table, "v(rfout)"), setup.f1, setup.f2, setup.start, setup.stop))
+            figures = twotone_figures(points)
+        except MeasurementError as error:
+            row["status"] = f"failed: {error}"
+            rows.append(row)
+            continue
+        row.update(iip3_dbm=figures["iip3_dbm"], im3_slope=figures["im3_slope"], gain_db=figures["gain_db"],
+                   status="ok")
+        rows.append(row)
+    return rows
+
+
 def revision():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -81,7 +149,41 @@ def cell(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def write_summary(path, rows, parameters, run):
+def transistor_table(rows):
+    lines = [
+        "",
+        "Transistors",
+        "-----------",
+        "",
+        "The datasheet's ``twotone_current`` bench (``datasheet/lna.toml``, tt, extracted core) holds HIB low,",
+        "so the high state's network stays, and steps IBIAS so that Q1's current scales with it. At each step",
+        "it runs the twotone bench's transient at -35 and -30 dBm per tone, and the IIP3 is read at -35 dBm as",
+        "the twotone bench reads it. Q1's current is taken from the DC drop on Le's series resistance, at the",
+        "operating point and averaged over the -35 dBm transient's measuring window.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - IBIAS (uA)",
+        "     - Current, DC (mA)",
+        "     - Current, two tones (mA)",
+        "     - IIP3 (dBm)",
+        "     - IM3 slope",
+        "     - Status",
+    ]
+    for row in rows:
+        lines += [
+            f"   * - {row['ibias_ua']}",
+            f"     - {cell(row.get('current_ma'), 2)}",
+            f"     - {cell(row.get('current_tran_ma'), 2)}",
+            f"     - {cell(row.get('iip3_dbm'), 2)}",
+            f"     - {cell(row.get('im3_slope'), 2)}",
+            f"     - {row['status']}",
+        ]
+    return lines
+
+
+def write_summary(path, rows, parameters, run, transistors=None):
     high = parameters["high"]
     lines = [
         "IIP3 against collector current",
@@ -130,6 +232,8 @@ def write_summary(path, rows, parameters, run):
             f"     - {cell(row.get('iip3_second_order_dbm'), 2)}",
             f"     - {row['status']}",
         ]
+    if transistors is not None:
+        lines += transistor_table(transistors)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -137,6 +241,7 @@ def write_summary(path, rows, parameters, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="iip3_current")
     parser.add_argument("run_folder", type=Path)
+    parser.add_argument("--transistors", type=Path, help="the twotone_current bench's folder at tt")
     parser.add_argument("--csv", type=Path, default=Path("build/records/iip3_current.csv"))
     parser.add_argument("--output", type=Path, default=Path("doc/records/iip3_current.rst"))
     arguments = parser.parse_args(argv)
@@ -158,15 +263,34 @@ def main(argv=None):
         return 1
 
     rows = [record_row(header, high["network"], high["vce_v"], *point, workdir) for point in points]
-    with arguments.csv.open("w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
+    write_csv(arguments.csv, COLUMNS, rows)
+
+    transistors = None
+    if arguments.transistors:
+        try:
+            transistors = transistor_rows(arguments.transistors.resolve(), twotone_setup())
+        except (OSError, MeasurementError) as error:
+            print(f"iip3_current: transistors: {error}", file=sys.stderr)
+            return 1
+        write_csv(arguments.csv.with_name(arguments.csv.stem + "_transistors.csv"), TRANSISTOR_COLUMNS, transistors)
+
+    write_summary(arguments.output, rows, parameters, revision(), transistors)
+    for row in rows:
+        print(f"model {row['current_ma']:>4} mA  {cell(row.get('iip3_dbm'), 2):>7} dBm  {row['status']}")
+    for row in transistors or []:
+        print(f"transistors {row['ibias_ua']:>3} uA {cell(row.get('current_ma'), 2):>6} mA  "
+              f"{cell(row.get('iip3_dbm'), 2):>7} dBm  {row['status']}")
+    failed = [row for row in rows + (transistors or []) if row["status"] != "ok"]
+    return 1 if failed else 0
+
+
+def write_csv(path, columns, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=columns)
         writer.writeheader()
         for row in rows:
             writer.writerow(row)
-    write_summary(arguments.output, rows, parameters, revision())
-    for row in rows:
-        print(f"{row['current_ma']:>4} mA  {cell(row.get('iip3_dbm'), 2):>7} dBm  {row['status']}")
-    return 1 if any(row["status"] != "ok" for row in rows) else 0
 
 
 if __name__ == "__main__":

@@ -112,7 +112,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make test       # unit tests, netlist, rules, signoff run on every configuration, then signoff/pending
     make model      # the behavioural model, build/model/lna.osdi
     make crossings  # short benches at the specification's crossings, into doc/crossings.rst (outside CI)
-    make records    # model records at tt: two tones, loop ramp, step, IIP3 against current, into doc/records/ (outside CI)
+    make records    # model records at tt: two tones, loop ramp, step, IIP3 against current (model, and the transistors at stepped IBIAS), into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
 `.ci/run` installs what it needs and runs `make test`. In the clean-clone run of this cut, on this project's 8-core machine, the whole `.ci/run` took 32.6 minutes (248 minutes of CPU), against an aim of 30. Most of that time is the 30-sample rows of the short benches (the `window` bench alone runs 150 times at about 31 s).
