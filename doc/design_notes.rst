@@ -119,6 +119,17 @@ the current through the degeneration coil carries the 860 MHz signal, and
 its ripple never stays inside a 2 % band. The measurement now takes a
 running mean over one RF period before it looks for the band.
 
+The datasheet's ``twotone_current`` bench steps IBIAS in a ``foreach``
+loop. Its first cut set IBIAS with ``alter``, but each transient follows
+a ``reset``, and ngspice's ``reset`` reads the deck again and drops
+every ``alter`` (seen in a small deck: the source kept its deck value
+after the reset). IBIAS is now a parameter set with ``alterparam``,
+which a ``reset`` keeps, and the deck prints Q1's current averaged over
+each transient's window, so a lost setting would show. Its first full
+run wrote no tone files: ngspice read ``tone_35_$ib.txt`` as the
+variable ``ib.txt``. The file names are now written
+``tone_35_{$ib}.txt``.
+
 Core current spread from a single Qref unit
 -------------------------------------------
 
