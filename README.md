@@ -115,7 +115,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make records    # model records at tt: two tones, loop ramp, step, IIP3 against current (model, and the transistors at stepped IBIAS), into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
-`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of f7e4278, on this project's 8-core machine with nothing else running, the whole `.ci/run` took 40.0 minutes (304 minutes of CPU), against an aim of 30; an earlier clean-clone run of the same circuits (46778c5) took 32.6 minutes (248 minutes of CPU). The spec group is bound by CPU. Summed over its runs in f7e4278, the 24 `loop_ramp` runs (four corners and the 20 locked mismatch samples, about 343 s each) took 137 minutes, the 150 `window` runs (about 32 s each) 80 minutes, `cmp` 24, `kick` 17, `loop_step` 15 and `det` 12 minutes, and the rest under 20 minutes together.
+`.ci/run` installs what it needs and runs `make test`. In the clean-clone run of f7e4278, on this project's 8-core machine with no other simulation started beside it, the whole `.ci/run` took 40.0 minutes (304 minutes of CPU), against an aim of 30; an earlier clean-clone run of the same circuits (46778c5) took 32.6 minutes (248 minutes of CPU). The spec group is bound by CPU. Summed over its runs in f7e4278, the 24 `loop_ramp` runs (four corners and the 20 locked mismatch samples, about 343 s each) took 137 minutes, the 150 `window` runs (about 32 s each) 80 minutes, `cmp` 24, `kick` 17, `loop_step` 15 and `det` 12 minutes, and the rest under 20 minutes together.
 
 ## Documents
 
