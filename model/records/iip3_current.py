@@ -15,6 +15,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -23,19 +24,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.extract import (Q1_UNITS, ExtractionError, fill, law_run, read_columns, simulate,  # noqa: E402
                            unit_device)
 from model.bench import device_of  # noqa: E402
-from model.agreement import twotone_setup  # noqa: E402
+from model.agreement import measure, twotone_setup  # noqa: E402
 from model.volterra import Network, iip3  # noqa: E402
 from measure import MeasurementError  # noqa: E402
-from measure.twotone import twotone_figures, twotone_point  # noqa: E402
-from measure.waveform import column, read_table  # noqa: E402
 
 # half-milliampere steps resolve the cancellation between the two third-order terms near 3 mA
 CURRENTS_MA = [0.5 * step for step in range(2, 25)]
 TEMPERATURE = 27.0
 # current_tran_ma: averaged over the -35 dBm transient's measuring window, where the IIP3 is read
 TRANSISTOR_COLUMNS = ["ibias_ua", "current_ma", "current_tran_ma", "iip3_dbm", "im3_slope", "gain_db", "status"]
-# tone files of the twotone_current bench, with the per-tone power in dBm
-TONES = (("tone_35", -35), ("tone_30", -30))
+# tone files of the twotone_current bench, -35 and -30 dBm per tone
+TONES = ("tone_35", "tone_30")
 EMITTER = re.compile(r"^(emitter_ma|emitter_tran_ma_(?:35|30))_(\d+) = (\S+)\s*$")
 COLUMNS = ["current_ma", "vbe_v", "junction_rise_k", "g1_ms", "g2", "g3", "beta", "rbb_ohm", "re_ohm",
            "cbe_ff", "iip3_dbm", "iip3_cubic_dbm", "iip3_second_order_dbm", "status"]
@@ -64,11 +63,12 @@ def record_row(header, network, vce, current_ma, vbe, rise, workdir):
     try:
         law, data = law_run(header, f"{current_ma}ma", vbe, vce, rise, workdir)
         device, _ = unit_device(law, data, vbe, current_ma * 1e-3 / Q1_UNITS, rise, TEMPERATURE)
-        result = iip3(device_of(device), Network(**network), f1=840e6, f2=880e6)
+        circuit = Network(**network)
+        result = iip3(device_of(device), circuit, f1=840e6, f2=880e6)
         # each third-order term alone: g3 acting directly, and g2 mixing with the fundamental through the
         # impedances at the sum and difference frequencies
-        cubic = iip3(device_of({**device, "g2": 0.0}), Network(**network), f1=840e6, f2=880e6)
-        second_order = iip3(device_of({**device, "g3": 0.0}), Network(**network), f1=840e6, f2=880e6)
+        cubic = iip3(device_of({**device, "g2": 0.0}), circuit, f1=840e6, f2=880e6)
+        second_order = iip3(device_of({**device, "g3": 0.0}), circuit, f1=840e6, f2=880e6)
     except (ExtractionError, ValueError) as error:
         row["status"] = f"failed: {error}"
         return row
@@ -117,13 +117,10 @@ def transistor_rows(folder, setup):
     for step, currents in emitter_currents(log.read_text(errors="replace")).items():
         row = {"ibias_ua": step, "current_ma": currents["emitter_ma"],
                "current_tran_ma": currents.get("emitter_tran_ma_35")}
+        # the agreement bench's reading of the twotone files, on this step's files
+        files = [f"{stem}_{step}.txt" for stem in TONES]
         try:
-            points = []
-            for stem, _ in TONES:
-                table = read_table(folder / f"{stem}_{step}.txt")
-                points.append(twotone_point(column(table, "time"), column(table, "v(src)"),
-                                            column(table, "v(rfout)"), setup.f1, setup.f2, setup.start, setup.stop))
-            figures = twotone_figures(points)
+            _, figures = measure(folder, SimpleNamespace(**{**vars(setup), "files": files}))
         except MeasurementError as error:
             row["status"] = f"failed: {error}"
             rows.append(row)
