@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -24,9 +25,14 @@ def rect(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*LAYERS[layer])).insert(box)
 
 
-def squares(layer, x1, y1, x2, y2, size, space):
+def grid(x1, y1, x2, y2, size, space):
     columns = math.floor((x2 - x1 + space) / (size + space) + 1e-6)
     rows = math.floor((y2 - y1 + space) / (size + space) + 1e-6)
+    return columns, rows
+
+
+def squares(layer, x1, y1, x2, y2, size, space):
+    columns, rows = grid(x1, y1, x2, y2, size, space)
     if columns < 1 or rows < 1:
         raise ValueError(f"no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
     pitch = size + space
@@ -130,6 +136,10 @@ def tie(x1, y1, x2, y2):
     rect("m1", x1, y1, x2, y2)
 
 
+def emitter_pad(xc, y0):
+    return xc - 0.925, y0 - 0.785, xc + 0.925, y0 + 0.77
+
+
 def npn_row(x0, y0, order, nets, buses):
     # The kit cell's p+ ring has no contacts. The ties drawn over it between units and along the
     # row make it a contacted guard, and every unit lies within a few um of a tie.
@@ -151,7 +161,7 @@ def npn_row(x0, y0, order, nets, buses):
             rect("m1", xc - 0.35, y0 - 1.26, xc + 0.35, y0 + 1.25)
             rect("m1", xc - UNIT / 2 + 0.3, y0 - 1.26, xc - 0.975, y0 - 1.02)
             continue
-        collector, base, emitter = nets[kind]
+        collector, base = nets[kind]
         y_bus, width = buses[collector]
         squares("via1", xc - 0.7, y0 + 1.035, xc + 0.7, y0 + 1.225, 0.19, 0.29)
         rect("m2", xc - 0.7, y0 + 1.03, xc + 0.7, y0 + 1.23)
@@ -162,11 +172,7 @@ def npn_row(x0, y0, order, nets, buses):
         rect("m2", xc - 0.7, y0 - 1.24, xc + 0.7, y0 - 1.04)
         rect("m2", xc - 0.2, y_bus - width / 2, xc + 0.2, y0 - 1.04)
         squares("via2", xc - 0.2, y_bus - width / 2, xc + 0.2, y_bus + width / 2, 0.19, 0.29)
-        if emitter == "VSS":
-            rect("m2", xc, y0 - 0.3, xc + UNIT / 2 + 0.3, y0 + 0.3)
-            squares("via1", xc + UNIT / 2 - 0.3, y0 - 0.3, xc + UNIT / 2 + 0.3, y0 + 0.3, 0.19, 0.29)
-        else:
-            stack(xc - 0.925, y0 - 0.785, xc + 0.925, y0 + 0.77, "m2", "m4")
+        stack(*emitter_pad(xc, y0), "m2", "m4")
     return left - 0.7, right + 0.7
 
 
@@ -181,15 +187,96 @@ Y1 = YR + 17.0
 Y2 = Y1 + 15.0
 q1_order = ["dummy"] + ["q1", "q1", "qref"] * 4 + ["q1", "q1", "dummy"]
 q1_buses = {"B": (Y1 - 5.4, 0.4), "ref_base": (Y1 - 6.2, 0.4), "cascode": (Y1 + 5.9, 2.0), "X": (Y1 + 8.0, 1.0)}
-q1_left, q1_right = npn_row(X0, Y1, q1_order, {"q1": ("cascode", "B", "E"), "qref": ("X", "ref_base", "VSS")}, q1_buses)
+q1_left, q1_right = npn_row(X0, Y1, q1_order, {"q1": ("cascode", "B"), "qref": ("X", "ref_base")}, q1_buses)
 q2_x0 = X0 + 2 * UNIT
 q2_order = ["dummy"] + ["q2"] * 10 + ["dummy"]
 q2_buses = {"cascode_base": (Y2 - 5.4, 0.4), "C": (Y2 + 6.0, 2.0)}
-q2_left, q2_right = npn_row(q2_x0, Y2, q2_order, {"q2": ("C", "cascode_base", "cascode")}, q2_buses)
+q2_left, q2_right = npn_row(q2_x0, Y2, q2_order, {"q2": ("C", "cascode_base")}, q2_buses)
 
-# npn buses and the cascode node
-rect("m4", q1_left, Y1 - 0.8, q1_right, Y1 + 0.8)
-label("m4", "E", q1_left, Y1 - 0.8, q1_left + 2.0, Y1 + 0.8)
+# emitter buses, each fed at the row's centre
+# Q1's bus is Metal4 under a wider Metal5, with the Metal4 cut round each Qref unit. Qref's units drop on
+# Metal4 to their own Metal4 and Metal5 bus below it, whose width sets its resistance to 10/4 of Q1's.
+# VSS meets that bus at the centre, beside E, and the rest of the core's VSS reaches it on TopMetal1.
+x_centre = X0 + (len(q1_order) - 1) / 2 * UNIT
+x_q1 = [X0 + k * UNIT for k, kind in enumerate(q1_order) if kind == "q1"]
+x_ref = [X0 + k * UNIT for k, kind in enumerate(q1_order) if kind == "qref"]
+E_BUS = (Y1 - 0.8, Y1 + 3.2)
+E_GAP = 1.325
+REF_BUS = (Y1 - 2.6, Y1 - 1.6)
+e_m4 = []
+x = q1_left
+for xc in x_ref + [None]:
+    end = q1_right if xc is None else xc - E_GAP
+    e_m4.append((x, end))
+    rect("m4", x, Y1 - 0.8, end, Y1 + 0.8)
+    squares("via4", x + 0.06, Y1 - 0.74, end - 0.06, Y1 + 0.74, 0.19, 0.29)
+    if xc is not None:
+        x = xc + E_GAP
+rect("m5", q1_left, E_BUS[0], q1_right, E_BUS[1])
+label("m5", "E", x_centre - 1.0, Y1 - 0.8, x_centre + 1.0, Y1 + 0.8)
+pad_bottom = emitter_pad(0.0, Y1)[1]
+ref_left, ref_right = x_ref[0] - 0.925, x_ref[-1] + 0.925
+for xc in x_ref:
+    rect("m4", xc - 0.925, REF_BUS[1], xc + 0.925, pad_bottom)
+stack(ref_left, REF_BUS[0], ref_right, REF_BUS[1], "m4", "m5")
+label("m5", "VSS", x_centre - 1.0, REF_BUS[0], x_centre + 1.0, REF_BUS[1])
+VSS_STRAP = (Y1 - 3.4, Y1 - 1.2)
+rect("tm1", trunk_x["VSS"][0] - 0.5, VSS_STRAP[0], x_centre + 1.5, VSS_STRAP[1])
+squares("topvia1", x_centre - 1.0, REF_BUS[0] + 0.1, x_centre + 1.0, REF_BUS[1] - 0.1, 0.42, 0.42)
+stack(trunk_x["VSS"][0], VSS_STRAP[0], trunk_x["VSS"][1], VSS_STRAP[1], "m4", "m5")
+squares("topvia1", trunk_x["VSS"][0] + 0.1, VSS_STRAP[0] + 0.1, trunk_x["VSS"][1] - 0.1, VSS_STRAP[1] - 0.1, 0.42, 0.42)
+trunk_y["VSS"] += list(VSS_STRAP)
+
+
+# emitter-side resistances, written beside the GDS
+# Sheet and via resistances are the typical and high-end sets of the kit's Magic extraction rules
+# (libs.tech/magic/ihp-sg13g2-extract.tech, the resist and contact lines of variants () and (hrhc)).
+# Metal2 to Metal5 share one sheet, and Via2 to Via4 one resistance.
+KIT_RESISTANCE = {"typical": {"sheet": 0.088, "via": 9.0}, "high": {"sheet": 0.103, "via": 20.0}}
+
+
+def line_resistance(x_from, x_to, pieces, sheet):
+    low, high = sorted((x_from, x_to))
+    edges = sorted({low, high} | {x for piece in pieces for x in piece[:2] if low < x < high})
+    total = 0.0
+    for a, b in zip(edges, edges[1:]):
+        middle = (a + b) / 2
+        total += (b - a) * sheet / sum(width for x1, x2, width in pieces if x1 <= middle <= x2)
+    return total
+
+
+def effective_resistance(feed, taps, pieces, sheet, unit_ohm):
+    # Each unit carries an equal share of the group's current, so a unit's emitter sits above the feed by the
+    # drops of the segments between them, each carrying the units beyond it. The lumped value is the mean of
+    # those drops over the group's current, which moves the group's current as the spread drops do to first
+    # order. The unit's own via stack and drop add their value over the unit count.
+    drops = []
+    for side in (-1, 1):
+        outward = sorted((x for x in taps if (x - feed) * side > 0), key=lambda x: abs(x - feed))
+        drop, here = 0.0, feed
+        for index, x in enumerate(outward):
+            drop += (len(outward) - index) / len(taps) * line_resistance(here, x, pieces, sheet)
+            drops.append(drop)
+            here = x
+    if len(drops) != len(taps):
+        raise ValueError("a unit sits on the feed")
+    return sum(drops) / len(taps) + unit_ohm / len(taps)
+
+
+pad = emitter_pad(0.0, Y1)
+stack_vias = math.prod(grid(pad[0] + 0.06, pad[1] + 0.06, pad[2] - 0.06, pad[3] - 0.06, 0.19, 0.29))
+e_pieces = [(x1, x2, 1.6) for x1, x2 in e_m4] + [(q1_left, q1_right, E_BUS[1] - E_BUS[0])]
+ref_pieces = [(ref_left, ref_right, REF_BUS[1] - REF_BUS[0])] * 2
+ref_drop_squares = (pad_bottom - (REF_BUS[0] + REF_BUS[1]) / 2) / (pad[2] - pad[0])
+emitter = {"feed": "each bus fed at the row's centre, E for Q1 and the VSS meeting point for Qref",
+           "stack_vias": stack_vias}
+for corner, kit_values in KIT_RESISTANCE.items():
+    stack_ohm = 2 * kit_values["via"] / stack_vias
+    q1_ohm = effective_resistance(x_centre, x_q1, e_pieces, kit_values["sheet"], stack_ohm)
+    ref_ohm = effective_resistance(x_centre, x_ref, ref_pieces, kit_values["sheet"],
+                                   stack_ohm + ref_drop_squares * kit_values["sheet"])
+    emitter[corner] = {"q1_ohm": round(q1_ohm, 5), "qref_ohm": round(ref_ohm, 5),
+                       "qref_over_q1": round(ref_ohm / q1_ohm, 4)}
 y_cascode = q1_buses["cascode"][0]
 bus(y_cascode, q1_left, q1_right, 2.0)
 m3_to_trunk("X", q1_buses["X"][0], q1_right, 1.0)
@@ -452,14 +539,18 @@ for net, ys in trunk_y.items():
     if ys:
         left, right = trunk_x[net]
         rect("m4", left, min(ys) - 0.5, right, max(ys) + 0.5)
-for net in ("VDD", "VSS"):
-    left, right = trunk_x[net]
-    label("m4", net, left, min(trunk_y[net]), right, min(trunk_y[net]) + 2.0)
+left, right = trunk_x["VDD"]
+label("m4", "VDD", left, min(trunk_y["VDD"]), right, min(trunk_y["VDD"]) + 2.0)
+left, right = trunk_x["VSS"]
+label("m4", "VSS", left, min(trunk_y["VSS"]), right, min(trunk_y["VSS"]) + 2.0, port=False)
 label("m4", "X", trunk_x["X"][0], min(trunk_y["X"]), trunk_x["X"][1], min(trunk_y["X"]) + 1.0, port=False)
 label("m4", "leg", trunk_x["leg"][0], min(trunk_y["leg"]), trunk_x["leg"][1], min(trunk_y["leg"]) + 1.0, port=False)
 
 os.makedirs(f"{ROOT}/build/gds", exist_ok=True)
 layout.write(f"{ROOT}/build/gds/lna_core.gds")
+with open(f"{ROOT}/build/gds/lna_core.emitter.json", "w") as output:
+    json.dump(emitter, output, indent=2)
+    output.write("\n")
 
 # picture for the documents: klayout -zz -rd png=1 -r layout/lna_core.py
 if globals().get("png"):
