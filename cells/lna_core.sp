@@ -59,14 +59,9 @@ xq_ref1 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
 xq_ref2 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
 xq_ref3 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
 xq_ref4 X ref_base VSS VSS npn13G2 Nx=1 ; four tenths of q1
-xr_ref1 X ref1 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
-xr_ref2 ref1 ref2 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
-xr_ref3 ref2 ref3 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
-xr_ref4 ref3 ref4 VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
-xr_ref5 ref4 ref_base VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, five make rref
+xr_ref X ref_base VSS rppd w=2u l=5.805u b=4 ; 5 kohm, five 1 kohm unit lengths bent into one resistor, so no node lies between units
 xc_bypass X ref_base cap_cmim w=51.6u l=51.6u ; 4 pf, far above the qref base capacitance
 xc_reference X VSS cap_cmim w=73u l=73u ; 8 pf, holds x against the switch step, scaled with qref
-xr_base1 X base_feed VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, two make rb
-xr_base2 base_feed B VSS rppd w=2u l=7.47u b=0 ; 1 kohm unit, two make rb
+xr_base X B VSS rppd w=2u l=6.43u b=1 ; 2 kohm, two 1 kohm unit lengths bent into one resistor, as rref
 
 .ends lna_core

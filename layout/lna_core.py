@@ -314,51 +314,45 @@ rect("m4", xcb + CBE + 3.0, Y1 - 16.5, xcb + CBE + 4.5, Y1 + 16.5)
 stack(xcb + CBE + 3.0, y_b - 0.2, xcb + CBE + 4.5, y_b + 0.2, "m3", "m4")
 
 
-# rref and rb interleaved, dummies at the ends
-R_PITCH = 3.0
-rppd = pcell("rppd", w="2u", l="7.47u", b="0")
-r_order = ["dummy", "ref1", "base1", "ref2", "ref3", "ref4", "base2", "ref5", "dummy"]
-xr0 = X0
-columns = [xr0 + i * R_PITCH for i in range(len(r_order))]
-for xc in columns:
-    place(rppd, xc, YR)
+# rref and rb, each one bent rppd, dummy units at the ends
+# A node between two rppd units left every operating point singular there, so Rref is drawn as one
+# resistor of five legs and Rb as one of two, each at the resistance of that many 1 kohm units.
+R_GAP = 1.0
+R_LEG = 2.0
+unit = pcell("rppd", w="2u", l="7.47u", b="0")
+rref = pcell("rppd", w="2u", l="5.805u", b="4")
+rb = pcell("rppd", w="2u", l="6.43u", b="1")
+
+
+def poly_width(cell):
+    return cell.dbbox().width() - 0.4
+
+
+x_rref = X0 + R_LEG + R_GAP
+x_rb = x_rref + poly_width(rref) + R_GAP
+columns = [X0, x_rb + poly_width(rb) + R_GAP]
+for cell, xc in ((unit, columns[0]), (rref, x_rref), (rb, x_rb), (unit, columns[1])):
+    place(cell, xc, YR)
 bottom, top_y = YR - 0.28, YR + 7.75
+rref_top = YR + rref.dbbox().top - 0.33
 
 
 def terminal_via(xc, y, low, high):
     stack(xc - 0.2, y - 0.2, xc + 0.2, y + 0.2, low, high)
 
 
-# rref chain: X, ref1 over ref2, then ref2 to ref5 alternating ends
-rect("m1", columns[1], bottom - 0.15, columns[2] + 2.0, bottom + 0.15)
-terminal_via(columns[1] + 1.0, top_y, "m1", "m2")
-terminal_via(columns[3] + 1.0, top_y, "m1", "m2")
-rect("m2", columns[1] + 0.8, top_y, columns[1] + 1.2, top_y + 1.0)
-rect("m2", columns[3] + 0.8, top_y, columns[3] + 1.2, top_y + 1.0)
-rect("m2", columns[1] + 0.8, top_y + 0.6, columns[3] + 1.2, top_y + 1.0)
-rect("m1", columns[3], bottom - 0.15, columns[4] + 2.0, bottom + 0.15)
-rect("m1", columns[4], top_y - 0.15, columns[5] + 2.0, top_y + 0.15)
-terminal_via(columns[5] + 1.0, bottom, "m1", "m2")
-terminal_via(columns[7] + 1.0, bottom, "m1", "m2")
-rect("m2", columns[5] + 0.8, bottom - 1.0, columns[5] + 1.2, bottom)
-rect("m2", columns[7] + 0.8, bottom - 1.0, columns[7] + 1.2, bottom)
-rect("m2", columns[5] + 0.8, bottom - 1.0, columns[7] + 1.2, bottom - 0.6)
+# x to the bottom ends of rref and rb, on metal3 out to the trunk
+terminal_via(x_rref + 1.0, bottom, "m1", "m3")
+terminal_via(x_rb + 1.0, bottom, "m1", "m3")
+m3_to_trunk("X", bottom, x_rb + 1.2)
 
-# rb: base1 top to base2 top on metal3, base2 bottom up to the q1 base bus
-terminal_via(columns[2] + 1.6, top_y, "m1", "m3")
-terminal_via(columns[6] + 1.6, top_y, "m1", "m3")
-rect("m3", columns[2] + 1.4, top_y - 0.2, columns[6] + 1.8, top_y + 0.2)
-terminal_via(columns[6] + 0.4, bottom, "m1", "m2")
-rect("m2", columns[6] + 0.2, bottom, columns[6] + 0.6, y_b + 0.2)
-squares("via2", columns[6] + 0.2, y_b - 0.2, columns[6] + 0.6, y_b + 0.2, 0.19, 0.29)
-
-# ends: X out to the trunk, ref_base up to its bus
-terminal_via(columns[1] + 1.0, bottom, "m1", "m3")
-m3_to_trunk("X", bottom, columns[1] + 1.2)
-terminal_via(columns[7] + 1.0, top_y, "m1", "m2")
+# rref's far end up to the qref base bus, rb's up to the q1 base bus
 y_ref = q1_buses["ref_base"][0]
-rect("m2", columns[7] + 0.8, top_y, columns[7] + 1.2, y_ref + 0.2)
-squares("via2", columns[7] + 0.8, y_ref - 0.2, columns[7] + 1.2, y_ref + 0.2, 0.19, 0.29)
+for x_end, y_from, y_bus in ((x_rref + poly_width(rref) - 1.0, rref_top, y_ref),
+                             (x_rb + poly_width(rb) - 1.0, bottom, y_b)):
+    terminal_via(x_end, y_from, "m1", "m2")
+    rect("m2", x_end - 0.2, y_from, x_end + 0.2, y_bus + 0.2)
+    squares("via2", x_end - 0.2, y_bus - 0.2, x_end + 0.2, y_bus + 0.2, 0.19, 0.29)
 
 # dummies shorted to ties, ties strapped up to the q1 guard
 for xc, side in ((columns[0], -1), (columns[-1], 1)):
