@@ -204,7 +204,9 @@ Layout
 lna_core is drawn by ``layout/lna_core.py`` from the kit's fixed npn13G2
 cell and its PCells, and is clean in DRC and LVS. Its area is given
 above. Q1 and Qref share one common-centroid row with a dummy at each
-end, Rref and Rb are interleaved units of one rppd array, and the PMOS
-mirrors are arrays of unit devices.
+end. Q1's emitters meet on a Metal4 and Metal5 bus fed at the row's
+centre, where the E port lies, and Qref's on a narrower bus that meets
+the VSS port beside it. Rref and Rb are each one bent rppd of five and two
+unit lengths, and the PMOS mirrors are arrays of unit devices.
 
 .. image:: ../layout/lna_core.png

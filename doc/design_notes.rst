@@ -1013,3 +1013,135 @@ loading, so one KLayout run deleted the file while the other was reading
 it. ``make layout`` now gives KLayout a temporary folder inside the
 copy's own build folder (``TMPDIR``), so parallel builds no longer share
 the file. The kit itself is unchanged.
+
+Emitter-side resistance of the drawn mirror
+-------------------------------------------
+
+Extraction keeps capacitance only, so no run saw the resistance of Q1's
+emitter bus. That bus was Metal4, 1.6 um wide and about 108 um long, fed
+from one end at the E label, about 5.3 ohm end to end. Qref's emitters
+returned to VSS through the Metal1 tie strips. Added by hand, these
+resistances took Q1's high-bias current from 9.90 mA to between 8.95 and
+9.54 mA at tt, and S21 at ss_hot down by 0.8 dB (Design review, case F6).
+
+Q1's emitters now meet on Metal4 under a 4 um Metal5 bus, fed at the
+row's centre, where the E port lies. The Metal4 is cut round each Qref
+unit, whose emitter drops on Metal4 to a 1 um Metal4 and Metal5 bus of
+its own. That bus meets VSS at its centre, beside E, where the VSS port
+now lies, and the rest of the core's VSS reaches that point on TopMetal1
+from the trunk. Qref's bus is narrower so that its resistance is 10/4 of
+Q1's, the ratio of the two groups' units and currents.
+
+The layout script computes each group's lumped resistance from the drawn
+geometry and writes it to ``build/gds/lna_core.emitter.json``. Each unit
+carries an equal share of its group's current, a unit's emitter sits above
+the feed by the drops along the bus plus its own Via2 and Via3 stack, and
+the lumped value is the mean of those drops over the group's current.
+The sheet and via resistances are the typical and high-end sets of the
+kit's Magic extraction rules.
+
+.. list-table:: Emitter-side resistances of the drawn core
+   :header-rows: 1
+
+   * - Group
+     - Typical (ohm)
+     - High-end (ohm)
+   * - Q1's emitters to E
+     - 0.288
+     - 0.495
+   * - Qref's emitters to VSS
+     - 0.722
+     - 1.240
+   * - Qref over Q1
+     - 2.506
+     - 2.504
+
+The ``emitter`` bench adds the high-end pair to the extracted core, Q1's
+emitters to E and Qref's to VSS, and runs the ``mirror`` deck with and
+without them. Its rows hold the ratio with the resistances inside 4.5 to
+5.5 and the change of the high-bias current within 1 % either way. The
+figures below are from ``signoff sim signoff/lna.toml emitter --corner
+CORNER -j 2`` on the extracted core, nominal only.
+
+.. list-table:: Mirror with the emitter-side resistances, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Ratio with
+     - Ratio without
+     - High-bias current with (mA)
+     - Change (%)
+   * - tt
+     - 5.080
+     - 5.069
+     - 9.926
+     - +0.26
+   * - ss_hot
+     - 5.058
+     - 5.056
+     - 9.843
+     - +0.07
+   * - ss_cold
+     - 4.936
+     - 4.927
+     - 9.409
+     - +0.31
+   * - ff_cold
+     - 5.074
+     - 5.044
+     - 9.931
+     - +0.70
+
+The RF figures at ss_hot come from ``signoff sim signoff/lna.toml sparam
+--corner ss_hot --samples 0 -j 2`` and the same ``noise`` run on the
+extracted core. The runs with the resistances were made in a scratch copy
+of the project whose ``build/netlist/lna_core.spice`` had the high-end
+pair added by ``model.emitter.with_emitter_resistors``.
+
+.. list-table:: RF figures at ss_hot, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - Without
+     - With the resistances
+   * - S21, low bias (dB)
+     - 11.83
+     - 11.68
+   * - NF, low bias (dB)
+     - 3.10
+     - 3.13
+   * - S11, low bias (dB)
+     - -12.08
+     - -11.86
+   * - S11, high bias (dB)
+     - -18.61
+     - -20.56
+
+Singular matrix between resistor units
+--------------------------------------
+
+Every operating point of the extracted core warned "singular matrix:
+check node" at a node between two rppd units, first at the midpoint of
+Rb and, once the emitter buses were redrawn, at nodes of the Rref chain.
+The warning came from ngspice's first direct Newton solve, which then
+fell back to gmin stepping. It was gone with ``.options noopiter``, and
+with plain resistors in place of the rppd units, and the node it named
+moved with the order of the netlist's elements. Each such node joined
+only two of the kit's rppd (r3_cmc) devices. How the model's
+conductance falls away there during the first solve was not traced.
+
+Rref and Rb are now each one bent rppd, in the schematic and the layout,
+so no node lies between units: Rref has five legs (``b=4``, ``l=5.805u``)
+and Rb two (``b=1``, ``l=6.43u``). The kit's PCell gives 5014.6 and
+2006.2 ohm, against 5016 and 2006.4 ohm for five and two 1 kohm units.
+Magic extracts both with their bends, and LVS matches. No warning from a
+node of the core appeared afterwards in the ``sparam`` (tt, ss_hot,
+ff_cold), ``noise`` (ss_hot), ``mirror`` (ss_cold and ff_cold with 30
+samples) and ``emitter`` (four corners) runs on the extracted core.
+
+The planted fault ``rref_equal_rb`` used a Metal2 strap across three of
+the five Rref units, which the joined resistor no longer has. It now
+draws Rref's five legs short, at Rb's 2 kohm, in the layout and the
+schematic. Applied to a copy and built with ``make netlist``, the
+``mirror`` bench (``--samples 0``) gave a ratio of 4.41 at tt and 4.16 at
+ss_hot.

@@ -61,9 +61,11 @@ The specification's two stretch goals gate nothing, and `signoff run` prints the
 
 ## Layout
 
-lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the kit's fixed npn13G2 cell and its PCells and draws every wire. Q1 and Qref share one row of sixteen units (a dummy, Q1 Q1 Qref four times, Q1 Q1, a dummy), Q2 is a row of ten with a dummy at each end, Rref and Rb are interleaved in one rppd array, and the PMOS reference copies and the step copy are arrays of unit devices with their diodes spread through them. `signoff run signoff/lna_core.toml` finds no DRC violation, matches LVS and gives an area of 73,305 um2. The picture below is drawn by the same script (`-rd png=1`).
+lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the kit's fixed npn13G2 cell and its PCells and draws every wire. Q1 and Qref share one row of sixteen units (a dummy, Q1 Q1 Qref four times, Q1 Q1, a dummy), Q2 is a row of ten with a dummy at each end, Q1's and Qref's emitters meet on stacked Metal4 and Metal5 buses fed at the row's centre (the E and VSS ports), Rref and Rb are each one bent rppd of five and two unit lengths, and the PMOS reference copies and the step copy are arrays of unit devices with their diodes spread through them. `signoff run signoff/lna_core.toml` finds no DRC violation, matches LVS and gives an area of 73,305 um2. The picture below is drawn by the same script (`-rd png=1`).
 
 ![lna_core layout](layout/lna_core.png)
+
+Extraction keeps capacitance only, so the script also computes Q1's and Qref's emitter-side resistances from the drawn buses and via stacks with the kit's sheet and via resistances, and writes them to `build/gds/lna_core.emitter.json`. The `emitter` bench (`python3 -m model.emitter`) adds them to the extracted lna_core at their nodes and runs the mirror bench with and without them at each corner.
 
 Magic extracts every gate finger as a device, and on that netlist the whole-loop transients ran about 37 times slower than on the schematic. `make netlist` therefore merges the fingers of each transistor and drops the shorted dummies (`layout/merge_fingers.py`), and both configurations simulate that netlist through their `extracted` key. The wiring capacitance is kept whole.
 
