@@ -203,6 +203,9 @@ x_ref = [X0 + k * UNIT for k, kind in enumerate(q1_order) if kind == "qref"]
 E_BUS = (Y1 - 0.8, Y1 + 3.2)
 E_GAP = 1.325
 REF_BUS = (Y1 - 2.6, Y1 - 1.6)
+VSS_STRAP = (Y1 - 3.4, Y1 - 1.2)
+
+# q1's bus
 e_m4 = []
 x = q1_left
 for xc in x_ref + [None]:
@@ -214,13 +217,16 @@ for xc in x_ref + [None]:
         x = xc + E_GAP
 rect("m5", q1_left, E_BUS[0], q1_right, E_BUS[1])
 label("m5", "E", x_centre - 1.0, Y1 - 0.8, x_centre + 1.0, Y1 + 0.8)
+
+# qref's drops and bus
 pad_bottom = emitter_pad(0.0, Y1)[1]
 ref_left, ref_right = x_ref[0] - 0.925, x_ref[-1] + 0.925
 for xc in x_ref:
     rect("m4", xc - 0.925, REF_BUS[1], xc + 0.925, pad_bottom)
 stack(ref_left, REF_BUS[0], ref_right, REF_BUS[1], "m4", "m5")
 label("m5", "VSS", x_centre - 1.0, REF_BUS[0], x_centre + 1.0, REF_BUS[1])
-VSS_STRAP = (Y1 - 3.4, Y1 - 1.2)
+
+# vss from the trunk to the meeting point
 rect("tm1", trunk_x["VSS"][0] - 0.5, VSS_STRAP[0], x_centre + 1.5, VSS_STRAP[1])
 squares("topvia1", x_centre - 1.0, REF_BUS[0] + 0.1, x_centre + 1.0, REF_BUS[1] - 0.1, 0.42, 0.42)
 stack(trunk_x["VSS"][0], VSS_STRAP[0], trunk_x["VSS"][1], VSS_STRAP[1], "m4", "m5")
