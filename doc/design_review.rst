@@ -251,3 +251,106 @@ own limits, in ``signoff/lna.limits.toml``.
        peak (-0.69 dBm at 3.17 mA) and dip.
      - ``make record-iip3-current`` (model and ``twotone_current`` bench
        at tt, outside CI), recorded in ``doc/records/iip3_current.rst``.
+   * - F6
+     - Extraction keeps capacitance only, so no run saw the resistance of
+       Q1's emitter bus (Metal4 fed from one end, about 5.3 ohm end to
+       end) or of Qref's return through Metal1 tie strips. Added by hand,
+       it cut Q1's high-bias current by up to 10 % and S21 at ss_hot by
+       0.8 dB.
+     - high
+     - Q1's emitters on a Metal4 and Metal5 bus fed at the row's centre,
+       Qref's on a bus of its own scaled to 10/4 of Q1's resistance,
+       meeting VSS beside E. The layout script writes both resistances
+       from the drawn geometry and the kit's sheet resistances.
+     - Rows ``emitter_bus_ratio`` and ``emitter_bus_change``
+       (``emitter`` bench, every corner), which add the resistances to
+       the extracted core and run the mirror. ``sparam`` and ``noise``
+       at ss_hot with the resistances added are recorded in
+       ``doc/design_notes.rst``.
+   * - F10
+     - The state-2 gain is 3.85 dB above state 1, and Q2 passes 1.25 V
+       above -18 dBm in state 2 (1.305 V at -16 dBm and 1.669 V at
+       -10 dBm at tt) and reaches 1.75 V at 0 dBm in state 1. State 2
+       covers only the 13 dB above switch-up before Q2 is stressed, and
+       no input rating is given.
+     - high
+     - The overload state of the plan for strong signals (N1 to N6): a
+       DC drop in the load feed, an input detector and comparator, load
+       and drive switches with a fast protection.
+     - Not built yet. Once the overload state exists, rows on the
+       largest Vce of every npn13G2 in state 2 at -11 dBm and in state 3
+       at 0 dBm at every corner, and a swept stress run outside CI that
+       gives the input rating.
+   * - N1
+     - A step from -50 to 0 dBm reaches full collector swing in a few RF
+       periods, while the input detector, comparator, decoder and switch
+       take about 60 ns, so Q2 sits near 1.75 V for about 55 ns, above
+       the kit model's vce_max of 1.6 V. EN rising with a strong input
+       present is the same case.
+     - high
+     - A protection that needs no filtered detector (a clamp on the
+       collector, or a fast path from RFIN to the load switch), and the
+       overload switches closed at EN's rise until the input comparator
+       has settled.
+     - Not built yet. Once the overload state exists, a row on the
+       largest Vce at every instant of a -50 to 0 dBm step at ff_cold
+       and tt, at most 1.6 V, and one on EN rising with 0 dBm present.
+   * - N2
+     - At ff, 1.98 V and 85 C Q1's DC Vce is about 1.17 V, and it already
+       reached 1.228 V under -20 dBm (R3). Its excursion comes from the
+       drive and Le, so a load switch does not help it at 0 dBm, and a
+       lower state-3 bias would raise its DC Vce further.
+     - high
+     - Q1's drive attenuated in state 3 by a shunt at B or across its
+       input, and the state-3 bias kept at state 2's.
+     - Not built yet. Once the overload state exists, a row on Q1's
+       largest Vce at 0 dBm settled in state 3 at ff_cold with 85 C and
+       1.98 V, beside ``stress_hot``.
+   * - N3
+     - With state 2's gain held within 1 dB of state 1, the loop's
+       hysteresis would have to come from the comparator window alone,
+       which gives about 2.3 dB at ss_cold against the specification's
+       3 dB once the three-sigma no-tone margin is kept.
+     - high
+     - The gain step of 2 to 4 dB between states 1 and 2 stays as the
+       source of the loop's hysteresis.
+     - Locked rows ``switch_hysteresis`` and
+       ``switch_hysteresis_mismatch``, and the ``no_tone_margin`` rows,
+       unchanged. The gain step is printed by ``sparam``
+       (``s21_low_db`` and ``s21_high_db``) and will get a row of 2 to
+       4 dB at every corner with the overload state.
+   * - N4
+     - A state-3 up-trip window of -24 to -17 dBm holds the locked
+       -20 dBm step, which would end in state 3. Above it state 2 leaves
+       a 3 dB slot before Q2 passes 1.25 V, and a tap at RFIN with a
+       state-3 bias below state 2's lowers the sensed level by more than
+       the comparator's hysteresis, so the IP would cycle between states
+       2 and 3.
+     - high
+     - An RF-bypassed DC drop in the load feed for state-2 headroom to
+       -11 dBm, the state-3 up-trip inside -19 to -12 dBm, the tap at
+       RFIN, and the state-3 bias equal to state 2's.
+     - Not built yet. Once the overload state exists, the input
+       comparator's up-trip and hysteresis from a short block bench with
+       30 samples at every corner, and a row that the locked -20 dBm
+       step of ``loop_step`` makes no OVL edge.
+   * - N5
+     - On leaving state 3 the collector comparator is low, so the IP
+       would fall to state 1 for about 115 ns with the blocker present,
+       and on a ramp from -50 to 0 to -50 dBm the collector comparator
+       would switch three times each way.
+     - medium
+     - The decoder holds the state-2 request while OVL is high and for
+       about 50 ns after it falls.
+     - Not built yet. Once the overload state exists, a ramp from -50 to
+       0 to -50 dBm at tt whose decoded state goes 1, 2, 3, 2, 1, each
+       once.
+   * - N6
+     - The locked ``loop_ramp`` and the own ``window`` rows alone took
+       about 217 of the 304 CPU-minutes of the clean-clone CI run, so
+       the whole CI did not fit a 2-core machine's 120 minutes.
+     - medium
+     - The benches were shortened, with rows, samples and corners
+       unchanged, and every new row with samples uses a short block
+       bench.
+     - CPU time of each bench in the clean-clone run, in the README.
