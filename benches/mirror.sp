@@ -10,7 +10,7 @@ ibias ibias 0 pwl(0 0 1u 50u)
 * core with its coils and the source seen through the input match
 xcore b e c vdd 0 ibias hib pb lna_core
 xle e 0 coil l=1n
-xload vdd c coil l=20n
+xload vdd c coil l=16n
 xgate b gate_feed coil l=16n
 cblock gate_feed source 10p
 rsource source 0 50

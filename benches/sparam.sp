@@ -71,7 +71,39 @@ let mu_low_min = vecmin(mu_low)
 let mu_high_min = vecmin(mu_high)
 echo "mu_low_min = $&mu_low_min"
 echo "mu_high_min = $&mu_high_min"
+
+* mu in band and out of band apart
+let hertz = real(frequency)
+let out_of_band = (hertz lt 0.5e9) or (hertz gt 2e9)
+let mu_low_in_band = vecmin(mu_low + 1e6*out_of_band)
+let mu_high_in_band = vecmin(mu_high + 1e6*out_of_band)
+let mu_low_out_of_band = vecmin(mu_low + 1e6*(1 - out_of_band))
+let mu_high_out_of_band = vecmin(mu_high + 1e6*(1 - out_of_band))
+echo "mu_low_in_band = $&mu_low_in_band"
+echo "mu_high_in_band = $&mu_high_in_band"
+echo "mu_low_out_of_band = $&mu_low_out_of_band"
+echo "mu_high_out_of_band = $&mu_high_out_of_band"
 wrdata mu_trace mu_low mu_high mag(S_1_1) mag(S_2_2) mag(S_2_1) mag(S_1_2)
+
+* centre of the output match
+sp lin 501 600meg 1.1g
+let hertz = real(frequency)
+let s22_low = mag(S_2_2)
+let s22_high = mag(S_4_4)
+let s21_low = mag(S_2_1)
+let s21_high = mag(S_4_3)
+let s22_min_low_mhz = 1e-6*vecmax(hertz*(s22_low eq vecmin(s22_low)))
+let s22_min_high_mhz = 1e-6*vecmax(hertz*(s22_high eq vecmin(s22_high)))
+let s21_peak_low_mhz = 1e-6*vecmax(hertz*(s21_low eq vecmax(s21_low)))
+let s21_peak_high_mhz = 1e-6*vecmax(hertz*(s21_high eq vecmax(s21_high)))
+let s22_min_low_db = db(vecmin(s22_low))
+let s22_min_high_db = db(vecmin(s22_high))
+echo "s22_min_low_mhz = $&s22_min_low_mhz"
+echo "s22_min_high_mhz = $&s22_min_high_mhz"
+echo "s21_peak_low_mhz = $&s21_peak_low_mhz"
+echo "s21_peak_high_mhz = $&s21_peak_high_mhz"
+echo "s22_min_low_db = $&s22_min_low_db"
+echo "s22_min_high_db = $&s22_min_high_db"
 .endc
 
 .end
