@@ -59,7 +59,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, fed through 1 ohm in every testbench
+     - 1.62 to 1.98 V, fed through 1 ohm, or through 1 nH and 0.1 ohm in the bonded-supply testbench
    * - Temperature
      - -40 to 85 C
    * - Reference current
@@ -67,11 +67,21 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - External coils
-     - Lg 16 nH, Le 1 nH, Lload 20 nH, each with a Q of 10 at 860 MHz
+     - Lg 16 nH, Le 1 nH, Lload 16 nH, each with a Q of 10 at 860 MHz
 
 The coils stay outside the drawn core. The testbenches model each one as
 an inductor in series with the resistance that gives its Q, so the
 resistance carries the DC current and makes thermal noise.
+
+Every testbench feeds VDD from an ideal source through 1 ohm, except
+``sparam_bonded``, which feeds it through 1 nH in series with 0.1 ohm
+as a bond wire from a stiff board supply would. The rows of that bench
+hold S11, S21, S22 and mu in both states at every corner to the same
+limits as the unbonded rows, and S22 to at most -10 dB. The IP carries
+120 pF of decoupling from VDD to VSS, 96 pF of it behind 2.5 ohm, which
+places the wire's resonance near 460 MHz and damps it. A supply with
+more inductance than 1 nH lowers that resonance and has not been
+simulated.
 
 Operation
 ---------

@@ -80,7 +80,7 @@ The kit's LU.b and wide-line spacing rules are measured a second time by `layout
 | IBIAS | input | 50 uA reference current drawn out of the pin, constant over temperature |
 | HI | output | bias state, high in the 10 mA state, CMOS levels on VDD |
 
-The coils Lg (16 nH), Le (1 nH) and Lload (20 nH) stay outside the drawn core. In the benches they are the `coil` subcircuit (`cells/coil.sp`), an inductor in series with the resistance that gives a Q of 10 at 860 MHz.
+The coils Lg (16 nH), Le (1 nH) and Lload (16 nH) stay outside the drawn core. In the benches they are the `coil` subcircuit (`cells/coil.sp`), an inductor in series with the resistance that gives a Q of 10 at 860 MHz.
 
 ## Cells
 
