@@ -16,7 +16,9 @@ signoff:
 # every configuration is run and pending is printed, whatever the status of each
 test: unit netlist rules build/model/lna.osdi
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "run time of each bench, summed over its runs:"; $(PYTHON) tools/bench_times.py build/signoff/lna || status=1; \
+	exit $$status
 
 # stands in for the rules rows of signoff/lna_core.toml, which signoff cannot judge
 rules: layout

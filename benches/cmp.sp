@@ -1,10 +1,10 @@
 comparator trip points, hysteresis and delay
-* maxstep 2 ns on the sweep and 0.5 ns on the steps, reltol 1e-4
+* maxstep 10 ns on the sweep and 0.5 ns on the steps, reltol 1e-4
 .options method=gear reltol=1e-4
 
-.param common=0.3 ramp=20u step_low=-12.5m step_high=12.5m
+.param common=0.3 ramp=20u dwell=1u step_low=-12.5m step_high=12.5m
 .param start=2u peak={start+0.1u+ramp} valley={peak+ramp}
-.param low_edge={valley+0.5u} high_edge={low_edge+1u} back_edge={high_edge+1u} finish={back_edge+1u}
+.param low_edge={valley+dwell/2} high_edge={low_edge+dwell} back_edge={high_edge+dwell} finish={back_edge+dwell}
 
 * supply and reference
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -41,7 +41,7 @@ xload_hi hi 0 cparasitic c=50f
 save v(vdd) v(diff) v(hi) v(hib) i(vsense)
 
 * slow triangle, starting from power-up with no signal
-tran 1n 42.4u 0 2n
+tran 1n 42.4u 0 10n
 meas tran supply find v(vdd) at=1.9u
 let half = supply/2
 let settle = 1.5u
@@ -83,12 +83,14 @@ let low_level = trip_down - 10m
 alterparam step_high = $&high_level
 alterparam step_low = $&low_level
 alterparam ramp = 0.2u
+alterparam start = 1.2u
+alterparam dwell = 0.4u
 reset
-tran 0.2n 6u 0 0.5n
-meas tran cross_up when v(diff)=$level_up rise=1 td=4u
-meas tran switch_up when v(hib)=$level_half fall=1 td=4u
-meas tran cross_down when v(diff)=$level_down fall=1 td=5u
-meas tran switch_down when v(hib)=$level_half rise=1 td=5u
+tran 0.2n 3.1u 0 0.5n
+meas tran cross_up when v(diff)=$level_up rise=1 td=2.3u
+meas tran switch_up when v(hib)=$level_half fall=1 td=2.3u
+meas tran cross_down when v(diff)=$level_down fall=1 td=2.7u
+meas tran switch_down when v(hib)=$level_half rise=1 td=2.7u
 let delay_up_ns = 1e9*(switch_up - cross_up)
 let delay_down_ns = 1e9*(switch_down - cross_down)
 echo "delay_up_ns = $&delay_up_ns"

@@ -5,22 +5,28 @@ loop_ramp: tone ramped up through switch-up, then down through switch-down
 .include cells/lna_path.sp
 .include cells/lna_top.sp
 
-vsupply supply 0 pwl(0 0 1u {vdd})
+* supply and bias from the operating point, where with no tone the loop rests low
+vsupply supply 0 {vdd}
 rsupply supply vdd 1
-ibias ibias 0 pwl(0 0 1u 50u)
+ibias ibias 0 50u
 
 * 860 MHz source, power in dBm on node power
-* 6 dB/us keeps the readout lag near 0.3 dB
-vpower power 0 pwl(0 -41 1.5u -41 4.5u -23 8.5u -47)
+* The tone moves at 6 dB/us from -37.2 to -26.4 dBm and from -35.4 to -41.4 dBm, where the loop switches up
+* and down, which keeps the readout lag near 0.3 dB. Between them it moves about 40 dB/us. The post script
+* fails an edge where the tone moved faster than 7 dB/us over the 100 ns either side, so an edge outside the
+* slow stretches, or within about 6 ns of their ends, fails.
+vpower power 0 pwl(0 -45 0.2u -37.2 2u -26.4 2.1u -23 2.4u -35.4 3.4u -41.4)
 bsource src 0 v = sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
 xtop rfin rfout vdd 0 ibias hi lna_top
 
-.options method=gear
+* Trapezoidal integration takes about 100 s a run against 135 s with gear. Over the four corners the
+* switch points of the two differ by at most 0.17 dB, less than the 0.23 dB that gear moves from 40 to 60 ps.
+.options method=trap
 .control
 save v(src) v(hi) v(vdd)
-tran 40p 8.5u 1.5u 40p
+tran 40p 3.4u 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(src) v(hi) v(vdd)

@@ -5,12 +5,13 @@ loop_step: tone steps from -50 to -20 dBm and back, loop closed
 .include cells/lna_path.sp
 .include cells/lna_top.sp
 
-vsupply supply 0 pwl(0 0 1u {vdd})
+* supply and bias from the operating point, where with no tone the loop rests low
+vsupply supply 0 {vdd}
 rsupply supply vdd 1
-ibias ibias 0 pwl(0 0 1u 50u)
+ibias ibias 0 50u
 
 * 860 MHz source, power in dBm on node power
-vpower power 0 pwl(0 -50 2u -50 2.001u -20 3u -20 3.001u -50)
+vpower power 0 pwl(0 -50 0.5u -50 0.501u -20 1.5u -20 1.501u -50)
 bsource src 0 v = sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
@@ -18,17 +19,17 @@ xtop rfin rfout vdd 0 ibias hi lna_top
 
 .options method=gear
 .control
-save v(src) v(rfout) v(hi) v(vdd) v(xtop.det) v(xtop.ref) l.xtop.xpath.xle.l1#branch
+save v(src) v(rfout) v(hi) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
 save v(xtop.xpath.e) v(xtop.xpath.c) v(xtop.xpath.xcore.cascode) v(xtop.xpath.xcore.x)
 save v(xtop.xpath.xdet.rail) v(xtop.xpath.xdet.emitter_det) v(xtop.xpath.xdet.emitter_ref) v(xtop.xpath.xdet.diode)
-tran 40p 4u 1.8u 40p
+tran 40p 2.5u 0 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(src) v(rfout) v(hi) v(vdd) icore
 
 * detector peak under the strong tone
-meas tran det_peak_v max v(xtop.det) from=2u to=3u
+meas tran det_peak_v max v(xtop.det) from=0.5u to=1.5u
 echo "det_peak_v = $&det_peak_v"
 
 * largest vce of every npn13G2, units in parallel share their nodes

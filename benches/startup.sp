@@ -14,7 +14,7 @@ xtop rfin rfout vdd 0 ibias hi lna_top
 
 .options method=gear
 .control
-save v(supply) v(vdd) v(hi) vsupply#branch
+save v(vdd) v(hi) vsupply#branch
 tran 1n 3u 0 2n
 meas tran hi_max max v(hi) from=2u to=3u
 meas tran vdd_level avg v(vdd) from=2u to=3u

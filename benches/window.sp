@@ -22,8 +22,8 @@ rload rfout 0 50
 xpath rfin rfout vdd 0 ibias hib det ref pb lna_path
 
 * differential shift between the detector and the comparator, swept with no tone
-vshift_p inp det pwl(0 {-6m*sweep} 1u {-6m*sweep} 33u {14m*sweep} 65u {-6m*sweep})
-vshift_n inn ref pwl(0 {6m*sweep} 1u {6m*sweep} 33u {-14m*sweep} 65u {6m*sweep})
+vshift_p inp det pwl(0 {-1m*sweep} 1u {-1m*sweep} 25u {14m*sweep} 49u {-1m*sweep})
+vshift_n inn ref pwl(0 {1m*sweep} 1u {1m*sweep} 25u {-14m*sweep} 49u {1m*sweep})
 xcomparator inp inn hi hi_bar vdd 0 pb lna_cmp
 
 * hi_bar load as in the cmp bench: core switch, collector shunt switch and their wires
@@ -39,7 +39,7 @@ xload_hi hi 0 cparasitic c=50f
 save v(det) v(ref) v(inp) v(inn) v(hi) v(vdd)
 
 * shift swept up and down with no tone
-tran 20n 65u 0 20n
+tran 20n 49u 0 20n
 let shift = v(inp) - v(inn) - v(det) + v(ref)
 let resting = v(det) - v(ref)
 meas tran supply avg v(vdd) from=0.5u to=1u
@@ -54,10 +54,25 @@ set up_value = $&shift_up
 set down_value = $&shift_down
 
 * tone steps, shift at zero
+* The -24 dBm step brackets switch-up only when the rise at -28 dBm is still below the up-trip shift, so the
+* steps are run to -28 dBm first and again to -24 dBm only in that case.
+* The tone steps run with trapezoidal integration, which reaches the steps' levels in fewer points than
+* gear: against gear at 20 ps, trapezoidal at 40 ps moves the levels by less than gear at 40 ps does.
 alterparam sweep = 0
 alterparam tone = 1
 reset
-tran 40p 280n 0 40p
+option method=trap
+tran 40p 210n 0 40p
+let difference = v(det) - v(ref)
+meas tran probe_28 avg difference from=186.74n to=210n
+let probe_rise = probe_28 - $rest_value
+set full = 0
+if probe_rise lt $up_value
+  set full = 1
+  reset
+  option method=trap
+  tran 40p 280n 0 40p
+end
 let rest = $rest_value
 let shift_up = $up_value
 let shift_down = $down_value
@@ -65,7 +80,6 @@ let difference = v(det) - v(ref)
 meas tran level_36 avg difference from=46.74n to=70n
 meas tran level_32 avg difference from=116.74n to=140n
 meas tran level_28 avg difference from=186.74n to=210n
-meas tran level_24 avg difference from=256.74n to=280n
 
 * power at which the rise reaches the up-trip shift, log-linear between the bracketing steps
 let power = vector(4)
@@ -77,7 +91,10 @@ let power[3] = -24
 let rise[0] = level_36 - rest
 let rise[1] = level_32 - rest
 let rise[2] = level_28 - rest
-let rise[3] = level_24 - rest
+if $full
+  meas tran level_24 avg difference from=256.74n to=280n
+  let rise[3] = level_24 - rest
+end
 let upper = 1
 while upper lt 3
   if rise[upper] ge shift_up

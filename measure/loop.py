@@ -11,11 +11,15 @@ def _logic_events(time, hi, vdd):
     return transitions(time, hi, 0.3 * vdd, 0.7 * vdd)
 
 
-def ramp_figures(time, source, hi, vdd, frequency, turn):
+def ramp_figures(time, source, hi, vdd, frequency, turn, slow=None, span=100e-9):
     """Switch points of a tone ramped up in dB until `turn`, then down.
 
     The input power at each HI edge is read from the source's own envelope,
-    so the figures do not depend on how the deck wrote its ramp.
+    so the figures do not depend on how the deck wrote its ramp. With `slow`
+    in dB/s, an edge where the tone moved faster over `span` either side
+    fails, because the readout lag grows with the ramp's rate. That rate is
+    read over eight periods at each end, because four periods read the level
+    only to about 0.2 dB at 40 ps steps.
     """
     events = _logic_events(time, hi, vdd)
     rises_up = count(events, 1, stop=turn)
@@ -27,6 +31,14 @@ def ramp_figures(time, source, hi, vdd, frequency, turn):
     down_time = first(events, -1, start=turn)
     up, down = (available_dbm(amplitude) for amplitude in
                 envelope(time, source, frequency, [up_time, down_time], periods=4))
+    if slow is not None:
+        for name, edge in (("switch-up", up_time), ("switch-down", down_time)):
+            before, after = (available_dbm(amplitude) for amplitude in
+                             envelope(time, source, frequency, [edge - span, edge + span], periods=8))
+            rate = abs(after - before) / (2 * span)
+            if rate > slow:
+                raise MeasurementError(f"{name} at {edge:g} s, where the tone moved {rate / 1e6:.3g} dB/us, "
+                                       f"above {slow / 1e6:.3g} dB/us")
     return {
         "up_dbm": up,
         "down_dbm": down,

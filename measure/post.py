@@ -1,6 +1,6 @@
 """Figures from the waveforms that a testbench wrote into $SIGNOFF_DIR.
 
-    python3 -m measure.post ramp FILE --frequency F --turn T
+    python3 -m measure.post ramp FILE --frequency F --turn T [--slow DB_PER_S]
     python3 -m measure.post step FILE --frequency F --on T --off T
     python3 -m measure.post twotone FILE [FILE ...] --f1 F --f2 F --start T --stop T
 """
@@ -31,6 +31,7 @@ def main(argv=None):
     parser.add_argument("files", nargs="+")
     parser.add_argument("--frequency", type=float, default=860e6)
     parser.add_argument("--turn", type=float)
+    parser.add_argument("--slow", type=float)
     parser.add_argument("--on", type=float)
     parser.add_argument("--off", type=float)
     parser.add_argument("--f1", type=float, default=840e6)
@@ -48,7 +49,7 @@ def main(argv=None):
         if arguments.kind == "ramp":
             figures = ramp_figures(time, column(table, "v(src)"), column(table, "v(hi)"),
                                    supply(table), arguments.frequency,
-                                   _need(arguments.turn, "--turn"))
+                                   _need(arguments.turn, "--turn"), arguments.slow)
         elif arguments.kind == "step":
             figures = step_figures(time, column(table, "v(src)"), column(table, "v(rfout)"),
                                    column(table, "v(hi)"), column(table, "icore"),

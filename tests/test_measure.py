@@ -153,6 +153,20 @@ def test_ramp_counts_chatter():
     assert figures["up_edges"] == 3
 
 
+def test_ramp_edges_inside_the_slow_rate_pass():
+    time, source, hi, turn = ramp_record(1.1e-6, 2.9e-6)
+    figures = ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, slow=15e6)
+    assert figures["up_dbm"] == pytest.approx(power_at(1.1e-6, turn), abs=0.05)
+
+
+@pytest.mark.parametrize("slow, edge", [(12.5e6, "switch-down"), (10e6, "switch-up")])
+def test_ramp_edge_on_a_fast_stretch_fails(slow, edge):
+    # the record rises at 11 dB/us and falls at 14 dB/us
+    time, source, hi, turn = ramp_record(1.1e-6, 2.9e-6)
+    with pytest.raises(MeasurementError, match=edge):
+        ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, slow=slow)
+
+
 def test_ramp_without_a_switch_fails():
     time, source, hi, turn = ramp_record(5e-6, 6e-6)
     with pytest.raises(MeasurementError):
