@@ -23,7 +23,7 @@ xc_rail rail VSS cap_cmim w=36.5u l=36.5u ; 2 pf, holds the rail under the tone
 * the feed resistors see the diode's vbe less the 0.3 V bias drop, so the threshold falls steeply at hot
 xr_feed_det diode emitter_det VSS rppd w=0.5u l=84.3u b=0 ; 44 kohm, about 9 uA, matches the replica
 xr_feed_ref diode threshold VSS rppd w=0.5u l=84.3u b=0 ; 44 kohm, about 9 uA through the drop
-xr_threshold threshold emitter_ref VSS rppd w=2u l=12u b=0 ; 1.58 kohm, 10 mV at ss_hot, three sigma of offset below the comparator window with no tone
+xr_threshold threshold emitter_ref VSS rppd w=2u l=14.4u b=0 ; 1.9 kohm, 12 mV at ss_hot, three sigma of offset below the comparator window with no tone
 
 * detector coupling
 xc_couple_det C base_det cap_cmim w=14.1u l=14.1u ; 300 ff, large against the eight bases
