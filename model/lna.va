@@ -25,7 +25,7 @@ parameter real xt_low = -100;
 parameter real rt_high = 0;
 parameter real xt_high = -100;
 parameter real lg = 16e-9 from (0:inf);
-parameter real lload = 20e-9 from (0:inf);
+parameter real lload = 16e-9 from (0:inf);
 
 // linearity
 parameter real iip3_low = -12;
