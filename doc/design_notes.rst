@@ -765,7 +765,7 @@ and isat is set so that the two-tone intercept at 840 and 880 MHz equals
 the IIP3 parameter, taken as the transistor measurement takes it (the
 smaller output tone against the larger product). The tanh keeps large
 tones bounded. The collector current flows into a shunt of a conductance,
-a capacitance and the 20 nH load coil, and then through a series
+a capacitance and the 16 nH load coil, and then through a series
 resistance and capacitor into RFOUT. With a load RL the shunt admittance
 is RL / (zt (zout + RL)) and the series impedance is zout less the
 shunt's impedance, so the four values follow from the extracted output
@@ -791,7 +791,7 @@ the state, and IBIAS sees 18 kohm to VDD.
 
 The instance parameters are written from the parameters file by
 ``model/va_parameters.py``. At tt, from the extraction of the agreement
-run on the extracted lna_core, they are:
+run on the extracted lna_core (``signoff sim signoff/lna.toml model agreement --corner tt``, with the output match of 16 nH and 2.8 pF), they are:
 
 .. list-table::
    :header-rows: 1
@@ -801,16 +801,16 @@ run on the extracted lna_core, they are:
      - High
    * - gain (S21 at 860 MHz), dB
      - 13.46
-     - 17.31
+     - 16.49
    * - Zin at 860 MHz (rin, xin), ohm
      - 36.1, -6.9
      - 76.9, -7.8
    * - Zout at 860 MHz (rout, xout), ohm
-     - 61.2, 20.5
-     - 60.0, -0.3
+     - 43.0, 7.0
+     - 61.6, -15.0
    * - output transfer zt (rt, xt), ohm
-     - 33.8, 30.0
-     - 27.6, 27.5
+     - 26.7, 36.6
+     - 24.5, 25.7
    * - iip3 (Volterra routine), dBm
      - -7.47
      - 1.35
@@ -821,7 +821,7 @@ run on the extracted lna_core, they are:
      - -13.4 mV, 3.76 mV/dB, 24.8 mV
      -
    * - trip_up, trip_down, cmp_delay
-     - 4.17 mV, -4.18 mV, 24.9 ns
+     - 4.10 mV, -4.11 mV, 21.3 ns
      -
    * - tau_up, tau_down
      - 23.1 ns, 19.9 ns
@@ -844,18 +844,19 @@ at tt, from ``signoff sim signoff/lna.toml agreement --corner tt``, are:
      - Model
      - Transistors (extracted lna_core)
    * - IIP3 at -35 dBm per tone, dBm
-     - 1.14
-     - 0.71
+     - 1.35
+     - 0.76
    * - IM3 slope from -35 to -30 dBm
-     - 2.90
-     - 2.90
+     - 2.98
+     - 2.91
    * - CPU, s
-     - 0.7
-     - 59.2
+     - 1.1
+     - 79.4
 
-The error (model less transistors) is 0.43 dB against the
-specification's 2 dB. The whole bench took 85 s of CPU, of which the
-extraction took about 25 s.
+The error (model less transistors) is 0.59 dB against the
+specification's 2 dB; before the output match was centred on 860 MHz it
+was 0.43 dB. The whole bench took 104 s of wall time in that run, beside
+the model bench.
 
 The records of ``make records`` (outside CI) take one agreement run at
 tt, use its parameters and its transistor two-tone points, and write
@@ -1102,20 +1103,34 @@ pair added by ``model.emitter.with_emitter_resistors``.
    :header-rows: 1
 
    * - Figure
-     - Without
-     - With the resistances
+     - 20 nH and 3 pF match, without
+     - 20 nH and 3 pF match, with the resistances
+     - 16 nH and 2.8 pF match, without
+     - 16 nH and 2.8 pF match, with the resistances
    * - S21, low bias (dB)
      - 11.83
      - 11.68
+     - 11.90
+     - 11.76
    * - NF, low bias (dB)
      - 3.10
      - 3.13
+     - 3.02
+     - 3.05
    * - S11, low bias (dB)
+     - -12.08
+     - -11.86
      - -12.08
      - -11.86
    * - S11, high bias (dB)
      - -18.61
      - -20.56
+     - -18.61
+     - -20.56
+
+The two right-hand columns were run again, in the same way, once the
+output match had been centred on 860 MHz (see "Output match centred below
+the band").
 
 Singular matrix between resistor units
 --------------------------------------
@@ -1145,3 +1160,238 @@ draws Rref's five legs short, at Rb's 2 kohm, in the layout and the
 schematic. Applied to a copy and built with ``make netlist``, the
 ``mirror`` bench (``--samples 0``) gave a ratio of 4.41 at tt and 4.16 at
 ss_hot.
+
+Output match centred below the band
+-----------------------------------
+
+With Lload at 20 nH and Cout at 3 pF, S22's minimum lay at 730 MHz at tt
+and 690 MHz at ss_hot, and S21 peaked at 745 and 715 MHz, on the
+extracted core (Design review, case F8). The 20 nH and 3 pF had been
+chosen for the gain at 860 MHz against Q2's stress (see "Output match
+tuned low, and gain against Q2's stress"), and S22's centre was not
+printed by any bench.
+
+Lload is now 16 nH and Cout 2.8 pF. A lower high-state shunt alone moves
+that state's S22 minimum some 60 MHz above the low state's, so the
+high-bias shunt is 250 ohm (about 290 ohm with its switch) with 0.7 pF
+across it, which loads the collector in the high state only. From
+``signoff sim signoff/lna.toml sparam noise --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`` on the extracted core:
+
+.. list-table:: Output match, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S22 minimum, low / high bias (MHz)
+     - 846 / 863
+     - 803 / 813
+     - 805 / 811
+     - 899 / 935
+   * - S21 peak, low / high bias (MHz)
+     - 795 / 725
+     - 764 / 704
+     - 757 / 698
+     - 827 / 745
+   * - S22 at 860 MHz, low / high bias (dB)
+     - -19.53 / -15.48
+     - -14.41 / -18.65
+     - -14.57 / -17.74
+     - -22.76 / -11.82
+   * - S21 at 860 MHz, low / high bias (dB)
+     - 13.46 / 16.49
+     - 11.90 / 15.59
+     - 13.91 / 16.23
+     - 15.07 / 17.19
+   * - NF, low bias (dB)
+     - 2.22
+     - 3.02
+     - 2.00
+     - 1.55
+
+S21's peak stays below 860 MHz because the input match, not the output,
+sets it. At ss_hot the low-bias gain rose from 11.83 to 11.90 dB and the
+noise figure fell from 3.10 to 3.02 dB, still above the 3.0 dB stretch
+goal. The lower high-state shunt cut the gain step between the states,
+which the loop's hysteresis comes from (Design review, case N3): at tt
+from 3.85 to 3.03 dB, and 2.13 dB at ff_cold. The ``loop_ramp``
+hysteresis at ff_cold fell from 5.54 to 4.65 dB, against at least 3 dB,
+and the ``loop_step`` stress at ff_cold with 85 C fell from 1.236 to
+1.226 V.
+
+Supply decoupling for a bonded VDD
+----------------------------------
+
+The load coil, the collector shunt and the decoupling returned through
+24 pF on chip. With VDD fed through 1 nH and 0.1 ohm, as a bond wire from
+a stiff board supply, the wire resonated with those 24 pF near 1 GHz,
+and S22 at low bias went from -13.70 to -9.05 dB at tt (Design review,
+case F7).
+
+Twelve more 8 pF MIM units now sit from VDD to VSS, each behind its own
+30 ohm rppd. The IP carries 120 pF, 96 pF of it behind 2.5 ohm, which
+puts the wire's resonance near 460 MHz with a Q near one. The
+``sparam_bonded`` bench feeds VDD through 1 nH and 0.1 ohm and holds S11,
+S21, S22 and the least mu of both states at every corner. From
+``signoff sim signoff/lna.toml sparam_bonded --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0``, the least favourable corners
+gave S21 11.69 dB (low bias, ss_hot), S11 -8.95 dB (high bias, ff_cold),
+S22 -11.29 dB (high bias, ff_cold), and S22 at low bias -22.62 dB at tt.
+
+Least mu at the sweep's edge
+----------------------------
+
+The least mu always fell at the 50 MHz edge of the sweep, where mu is
+about 1/abs(S22), so it read about 1.001 and said nothing about the
+margin in band (Design review, case F9). ``sparam`` and
+``sparam_bonded`` now print the least mu from 0.5 to 2 GHz and outside
+that band apart. In the same runs the least in-band mu was 1.25 (low
+bias, ff_cold) on the 1 ohm supply and 1.34 (low bias, ff_cold) on the
+bonded one; out of band it is still the 50 MHz edge, 1.0005 to 1.0009.
+
+The model's load coil
+---------------------
+
+With Lload at 16 nH the ``agreement`` bench stopped at tt with the
+model's "zout and zt give no passive shunt and series-capacitor output
+network". The Verilog-A model still took Lload as 20 nH, so the shunt
+capacitance that it solves from the extracted output impedance came out
+negative. The model's ``lload`` is now 16 nH, and the ``model`` and
+``agreement`` benches ran at tt (``iip3_agreement`` 0.59 dB).
+
+No-tone margin after the path grew
+----------------------------------
+
+Once the output match and the damped decoupling were in lna_path, the
+``window`` rows at ss_hot (``signoff sim signoff/lna.toml window --corner
+ss_hot --samples 30``) gave a least no-tone margin of 0.98 mV and a mean
+less three sigma of -0.81 mV (mean 5.61 mV, sigma 2.14 mV), against
+2.68 and +1.33 mV in the same run on the core before (33b569f). No device
+of the detector or the comparator had changed, yet sample 2's resting
+DET - REF went from -11.73 to -5.07 mV, so the 24 devices added ahead of
+them in the netlist gave the samples another draw. The 1.58 kohm
+threshold drop had kept only 1.3 mV of three-sigma margin in one draw of
+30, which another draw did not hold.
+
+The threshold drop is now 1.9 kohm (l = 14.4 um), about 12 mV at ss_hot.
+In the same run the least margin became 2.90 mV and the mean less three
+sigma +1.10 mV, and the static switch-up power rose to at most
+-28.26 dBm against the -26 dBm limit.
+
+Shorter benches for CI
+----------------------
+
+The clean-clone CI of f7e4278 took 304 CPU-minutes, most of it in
+``loop_ramp`` (24 runs of about 343 s) and ``window`` (150 runs of about
+32 s). The benches were shortened with their rows, samples and corners
+unchanged:
+
+- ``loop_ramp`` starts from the operating point instead of a supply
+  ramp, and moves the tone at 6 dB/us only where the loop switches
+  (-37.2 to -26.4 dBm up, -35.4 to -41.4 dBm down) and at about 40 dB/us
+  between, 3.4 us in all against 8.5 us. It integrates with the
+  trapezoidal rule. The post script fails an edge where the tone moved
+  faster than 7 dB/us over the 100 ns either side.
+- ``window`` sweeps the shift from -1 mV instead of -6 mV (49 us against
+  65 us), runs the -24 dBm tone step only when the -28 dBm step has not
+  reached the up-trip, and integrates the tone steps with the
+  trapezoidal rule.
+- ``loop_step``, ``kick`` and ``mirror`` start from the operating point,
+  with their steps moved earlier; ``det`` moves its steps earlier;
+  ``cmp`` sweeps at a 10 ns maxstep and runs its delay steps with shorter
+  dwells; and ``startup``, ``mirror`` and ``loop_step`` no longer save
+  nodes that none of their figures reads.
+
+Each pair below comes from ``signoff sim signoff/lna.toml BENCH --corner
+CORNER --samples N`` with the benches before (8a43e9c) and after, on the
+same circuits (the output match and decoupling of this cut, the 1.58 kohm
+threshold drop), with four runs beside each other. Ranges are over the
+nominal run and the samples named.
+
+.. list-table:: Shortened benches against the benches before
+   :header-rows: 1
+
+   * - Bench, runs
+     - Figure
+     - Before
+     - After
+     - Largest change of one run
+     - Seconds a run, before / after
+   * - ``loop_ramp``, tt and 20 samples
+     - switch-up (dBm)
+     - -33.40 to -30.49
+     - -33.51 to -30.62
+     - 0.27 dB
+     - 315 / 107
+   * - 
+     - hysteresis (dB)
+     - 5.84 to 7.84
+     - 5.85 to 7.72
+     - 0.22 dB
+     - 
+   * - ``loop_ramp``, four corners
+     - switch-up (dBm), hysteresis (dB)
+     - -33.76 to -29.65, 4.72 (ff_cold)
+     - -33.99 to -29.75, 4.65 (ff_cold)
+     - 0.23 dB (switch-up, ff_cold)
+     - 
+   * - ``window``, ss_hot, 30 samples
+     - no-tone margin (mV)
+     - 0.977 to 11.071
+     - 0.977 to 11.071
+     - 0.0001 mV
+     - 29.2 / 16.8
+   * - 
+     - static switch-up (dBm)
+     - -32.40 to -28.73
+     - -32.45 to -28.78
+     - 0.054 dB
+     - 
+   * - ``cmp``, ff_cold and ss_hot, 30 samples each, and the ff_cold crossing
+     - hysteresis (mV), delay (ns)
+     - 4.63 to 10.41, 18.75 to 26.57
+     - 4.62 to 10.40, 18.75 to 26.58
+     - 0.008 mV, 0.012 ns
+     - 8.5 / 3.1
+   * - ``kick``, ff_cold, 30 samples, and the ff_cold crossing
+     - kick (mV)
+     - 0.546 to 0.750
+     - 0.546 to 0.749
+     - 0.001 mV
+     - 5.9 / 2.5
+   * - ``det``, ss_hot, 30 samples
+     - offset (mV), slope (mV/dB)
+     - -12.48 to -7.55, 3.599 to 3.682
+     - the same
+     - 0.0003 mV/dB
+     - 19.9 / 13.9
+   * - ``mirror``, ss_cold, 30 samples
+     - ratio
+     - 4.840 to 5.121
+     - the same
+     - below 0.001
+     - 3.0 / 1.7
+   * - ``loop_step``, four corners, each at its own temperature and at 85 C
+     - largest Vce (V), gain error 300 ns after the steps (dB)
+     - 1.113 to 1.236, 0.004 to 0.035
+     - 1.113 to 1.236, 0.004 to 0.050
+     - 0.00001 V, 0.015 dB (ss_cold)
+     - 155 / 104
+
+The switch points of ``loop_ramp`` read 0.1 dB lower on average with the
+new ramp, within the 0.3 dB readout lag that a 6 dB/us ramp carries and
+the 0.23 dB that gear integration itself moves between 40 and 60 ps
+steps. In the trapezoidal ``window`` runs the tone-step levels moved
+towards those of gear at 20 ps: at ss_hot, nominal, level at -28 dBm was
+11.386 mV with gear at 40 ps, 11.493 mV at 20 ps and 11.569 mV with the
+trapezoidal rule at 40 ps.
+
+The first cut of the rate guard read the tone's rate over four periods
+50 ns either side of the edge and failed at 6.5 dB/us. Four periods read
+the level only to about 0.2 dB at 40 ps steps, and two of the 20 tt
+samples failed at 6.58 dB/us inside the slow stretch. Over eight periods
+100 ns either side, the 29 ramp records of these runs read 5.82 to
+6.18 dB/us, and the guard now fails above 7 dB/us.

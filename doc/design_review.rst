@@ -7,7 +7,12 @@ later by reading the plan and the specification, and no simulation was
 made to find them. Cases F1 to F5 were found by reading the first
 transistor-level cut, and each was reproduced with ``signoff sim`` on the
 schematic before it was fixed. Cases M1 to M7 were met while the model
-was built, each in a ``signoff sim`` run or a unit test. The last column names the row or run that
+was built, each in a ``signoff sim`` run or a unit test. Cases F6 to F10
+were found by a review of the drawn core, and each was reproduced on the
+extracted lna_core with ``signoff sim``. Cases N1 to N6 were found by a
+review, by hand calculation, of the plan for strong signals; no
+simulation was made to find them, and N1, N2, N4, N5 and F10 wait for
+the overload state that the plan adds. The last column names the row or run that
 now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
 
@@ -267,6 +272,43 @@ own limits, in ``signoff/lna.limits.toml``.
        the extracted core and run the mirror. ``sparam`` and ``noise``
        at ss_hot with the resistances added are recorded in
        ``doc/design_notes.rst``.
+   * - F7
+     - The load coil, the collector shunt and the decoupling returned
+       through 24 pF on chip. With VDD fed through 1 nH and 0.1 ohm, S22
+       at low bias went from -13.70 to -9.05 dB at tt.
+     - medium
+     - Twelve more 8 pF units from VDD to VSS, each behind its own
+       30 ohm, so the IP carries 120 pF, 96 pF of it behind 2.5 ohm. The
+       wire's resonance falls near 460 MHz with a Q near one. The
+       datasheet states the supply network that the rows assume.
+     - ``sparam_bonded`` bench (VDD through 1 nH and 0.1 ohm) at every
+       corner: rows ``s11_low_bonded``, ``s11_high_bonded``,
+       ``s21_low_bonded``, ``s21_high_bonded``, ``s22_low_bonded``,
+       ``s22_high_bonded``, the least mu in both states over the whole
+       sweep, in band and out of band, and ``s21_low_bonded_mismatch``
+       (30 samples at ss_hot).
+   * - F8
+     - The output L-match was centred low: S22's minimum lay at 730 MHz
+       at tt, and S21 peaked at 745 MHz.
+     - low
+     - Lload 16 nH and Cout 2.8 pF. The high-bias shunt is 250 ohm with
+       0.7 pF across it, which loads the collector in the high state
+       only and keeps that state's S22 minimum within 20 MHz of the low
+       state's.
+     - ``sparam`` prints the frequencies of S22's minimum and S21's peak
+       in both states. Rows ``s22_centre_low`` and ``s22_centre_high``
+       hold S22's minimum within 820 to 900 MHz at tt.
+   * - F9
+     - The least mu always fell at the 50 MHz edge of the sweep, where
+       mu is about 1/abs(S22), so the figure said nothing about the
+       margin in band.
+     - low
+     - None in the circuit. ``sparam`` and ``sparam_bonded`` print the
+       least mu from 0.5 to 2 GHz and outside that band apart, in both
+       states.
+     - Rows ``stability_low_in_band``, ``stability_high_in_band``,
+       ``stability_low_out_of_band``, ``stability_high_out_of_band`` and
+       their ``_bonded`` twins, each at least 1 at every corner.
    * - F10
      - The state-2 gain is 3.85 dB above state 1, and Q2 passes 1.25 V
        above -18 dBm in state 2 (1.305 V at -16 dBm and 1.669 V at
