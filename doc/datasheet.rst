@@ -93,7 +93,7 @@ for a collector amplitude A. Once DET - REF passes the comparator's
 up-trip, HI rises, the PMOS switch adds 0.8 mA to the 0.2 mA reference,
 and Q1 settles at 10 mA. A second PMOS switch lowers the collector
 shunt in the high state, so the cascode's swing under a strong tone
-stays within the npn13G2's 1.25 V. The gain rises by about 4 dB, so the
+stays within the npn13G2's 1.25 V. The gain rises by 2 to 4 dB (3.0 dB at tt), so the
 loop holds itself high, and it falls back only when the input drops
 below the switch-down power, which lies lower by the gain step plus the
 comparator's hysteresis. After power-up with no input the loop settles
@@ -120,7 +120,7 @@ with ``print all``; see the design notes, "Noise at ss_hot against the
 The small-signal and stress tables come from its own runs of
 ``datasheet/lna.toml``. The linearity, loop and area figures are read
 from the folders of a whole ``signoff run`` of both configurations, here
-the clean-clone ``.ci/run`` of commit 6e63b11, whose circuits, layout
+the clean-clone ``.ci/run`` of commit a122933, whose circuits, layout
 and testbenches are those of this datasheet. The model's records at tt
 are in ``doc/records/``.
 
@@ -162,7 +162,7 @@ and takes it on an ``N`` instance line:
 .. code-block:: text
 
     osdi build/model/lna.osdi
-    .model lna_model lna gain_low=13.46 gain_high=17.31 ...
+    .model lna_model lna gain_low=13.46 gain_high=16.49 ...
     nlna rfin rfout vdd 0 ibias hi lna_model
 
 ``model/va_parameters.py`` writes the ``.model`` card from the

@@ -1291,8 +1291,8 @@ unchanged:
 
 - ``loop_ramp`` starts from the operating point instead of a supply
   ramp, and moves the tone at 6 dB/us only where the loop switches
-  (-37.2 to -26.4 dBm up, -35.4 to -41.4 dBm down) and at about 40 dB/us
-  between, 3.4 us in all against 8.5 us. It integrates with the
+  (-37.2 to -26.4 dBm up, -34 to -41.44 dBm down) and at about 40 dB/us
+  between, 3.64 us in all against 8.5 us. It integrates with the
   trapezoidal rule. The post script fails an edge where the tone moved
   faster than 7 dB/us over the 100 ns either side.
 - ``window`` sweeps the shift from -1 mV instead of -6 mV (49 us against
@@ -1395,3 +1395,14 @@ the level only to about 0.2 dB at 40 ps steps, and two of the 20 tt
 samples failed at 6.58 dB/us inside the slow stretch. Over eight periods
 100 ns either side, the 29 ramp records of these runs read 5.82 to
 6.18 dB/us, and the guard now fails above 7 dB/us.
+
+The comparison above was made with the down stretch from -35.4 dBm. In
+the first clean-clone CI after the threshold drop was raised to 1.9 kohm,
+tt sample 18 switched down 77 ns after the stretch began, where the
+guard read 10 dB/us, because the higher threshold lifts the switch-down
+power by about 0.6 dB. The down stretch now begins at -34 dBm. With it,
+``signoff sim signoff/lna.toml loop_ramp --corner tt --samples 20`` and
+the four corners gave every down edge at least 0.29 us after the stretch
+began, guard readings of 5.83 to 6.18 dB/us, switch-up at most
+-30.04 dBm over the samples and -29.28 dBm at ss_hot, and hysteresis at
+least 5.60 dB over the samples and 4.41 dB at ff_cold.

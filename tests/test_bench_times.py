@@ -63,11 +63,22 @@ def test_log_older_than_deck_fails(tmp_path):
         bench_times(tmp_path)
 
 
-def test_log_without_deck_fails(tmp_path):
+def test_log_without_deck_is_no_run(tmp_path):
     make_run(tmp_path / "spec/window/tt", 30)
     (tmp_path / "spec/window/tt/run.sp").unlink()
-    with pytest.raises(TimingError):
+    with pytest.raises(TimingError, match="no run folders"):
         bench_times(tmp_path)
+
+
+def test_fault_runs_counted_below_the_fault(tmp_path):
+    fault = tmp_path / "faults/rref_equal_rb"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("SIGNOFF FAIL\n")
+    (fault / "run.log.cmd").write_text("signoff run\n")
+    make_run(fault / "run/spec/mirror/tt", 3)
+    make_run(tmp_path / "spec/mirror/tt", 2)
+    times = bench_times(tmp_path)
+    assert times == {"faults/rref_equal_rb/run/spec/mirror": [3], "spec/mirror": [2]}
 
 
 def test_missing_folder_fails(tmp_path, capsys):

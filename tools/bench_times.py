@@ -31,7 +31,12 @@ def run_seconds(folder):
 
 
 def run_folders(output):
-    marks = ["run.sp", "run.log", "run.log.cmd", "command.log", "command.log.cmd"]
+    """Folders that hold a deck (run.sp) or a command bench's command line (command.log.cmd).
+
+    A planted fault's folder holds only the log of the whole run on its copy, and the runs of that copy
+    lie below it, each in a run folder of its own.
+    """
+    marks = ["run.sp", "command.log.cmd"]
     folders = {path.parent for mark in marks for path in output.rglob(mark)}
     if not folders:
         raise TimingError(f"{output}: no run folders")
