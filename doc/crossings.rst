@@ -3,7 +3,7 @@ Crossings
 
 Each block's short benches were run once, without mismatch, at the
 crossings that the specification's ranges allow, by ``make crossings``
-on 6768900, with only documents changed in the work tree. Every bench that holds lna_core simulates its extracted
+on 8096334-dirty. Every bench that holds lna_core simulates its extracted
 netlist, and ``signoff sim`` names the blocks that stay schematic.
 This file is written by ``crossings/run.py``. The corners of passives
 against transistors are in ``crossings/lna.toml``. A row's verdict is
@@ -51,12 +51,12 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - fast transistors, wcs passives, cold
      - fast transistors, wcs passives, hot
    * - row ``mirror_ratio`` (at least 4.5, at most 5.5)
-     - 4.92671 met
-     - 4.99162 met
-     - 4.89768 met
-     - 5.03138 met
-     - 5.05642 met
-     - 5.1856 met
+     - 4.9268 met
+     - 4.991 met
+     - 4.89542 met
+     - 5.03057 met
+     - 5.05652 met
+     - 5.18722 met
    * - row ``mirror_overshoot`` (at most 10)
      - 0 % met
      - 0 % met
@@ -66,53 +66,53 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 0 % met
    * - current_low
      - 0.0019039
-     - 0.0019531
-     - 0.0019029
-     - 0.0019442
+     - 0.001953
+     - 0.0019023
+     - 0.001944
      - 0.0019543
-     - 0.0020035
+     - 0.0020038
    * - current_high
-     - 0.00938
-     - 0.0097491
-     - 0.0093198
-     - 0.0097822
-     - 0.0098817
-     - 0.01039
+     - 0.0093802
+     - 0.0097474
+     - 0.0093127
+     - 0.0097793
+     - 0.0098819
+     - 0.010394
    * - current_peak
-     - 0.00938
-     - 0.0097491
-     - 0.0093198
-     - 0.0097822
-     - 0.0098817
-     - 0.01039
+     - 0.0093802
+     - 0.0097474
+     - 0.0093127
+     - 0.0097793
+     - 0.0098819
+     - 0.010394
    * - current_dip
      - 0.0019039
-     - 0.0019531
-     - 0.0019029
-     - 0.0019442
+     - 0.001953
+     - 0.0019023
+     - 0.001944
      - 0.0019543
-     - 0.0020035
+     - 0.0020038
    * - current_low_ma
      - 1.9039
-     - 1.9531
-     - 1.9029
-     - 1.9442
+     - 1.953
+     - 1.9023
+     - 1.944
      - 1.9543
-     - 2.0035
+     - 2.0038
    * - current_high_ma
-     - 9.38
-     - 9.7491
-     - 9.3198
-     - 9.7822
-     - 9.8817
-     - 10.389
+     - 9.3802
+     - 9.7474
+     - 9.3127
+     - 9.7793
+     - 9.8819
+     - 10.394
    * - ratio
-     - 4.9267
-     - 4.9916
-     - 4.8977
-     - 5.0314
-     - 5.0564
-     - 5.1856
+     - 4.9268
+     - 4.991
+     - 4.8954
+     - 5.0306
+     - 5.0565
+     - 5.1872
    * - overshoot_pct
      - 0
      - 0
@@ -128,47 +128,47 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 0
      - 0
    * - enter
-     - 2.1075e-06
-     - 2.0776e-06
-     - 2.0787e-06
-     - 2.0656e-06
-     - 2.1095e-06
-     - 2.0986e-06
+     - 3.0759e-07
+     - 2.7754e-07
+     - 2.7834e-07
+     - 2.6555e-07
+     - 3.0962e-07
+     - 2.9905e-07
    * - settle_up_ns
-     - 107.5
-     - 77.588
-     - 78.66
-     - 65.6
-     - 109.54
-     - 98.639
+     - 107.59
+     - 77.545
+     - 78.337
+     - 65.55
+     - 109.62
+     - 99.047
    * - pin_v
      - 0.64963
      - 0.85603
-     - 0.64969
+     - 0.6497
      - 0.74279
      - 1.1243
      - 1.2152
    * - leg_average
      - 0.28517
-     - 0.40618
-     - 0.28584
-     - 0.30054
+     - 0.40619
+     - 0.28586
+     - 0.30056
      - 0.65474
-     - 0.67003
+     - 0.67002
    * - ibias_pin_v
      - 0.64963
      - 0.85603
-     - 0.64969
+     - 0.6497
      - 0.74279
      - 1.1243
      - 1.2152
    * - leg_vsd_v
      - 0.28517
-     - 0.40618
-     - 0.28584
-     - 0.30054
-     - 0.65475
-     - 0.67003
+     - 0.40619
+     - 0.28586
+     - 0.30056
+     - 0.65474
+     - 0.67002
 
 ``sparam`` (lna_core)
 ---------------------
@@ -186,131 +186,243 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - fast transistors, wcs passives, cold
      - fast transistors, wcs passives, hot
    * - row ``s21_low`` (at least 10)
-     - 13.8532 dB met
-     - 12.9731 dB met
-     - 14.2993 dB met
-     - 12.3393 dB met
-     - 14.7475 dB met
-     - 12.6048 dB met
+     - 13.9122 dB met
+     - 12.8881 dB met
+     - 14.2209 dB met
+     - 12.2729 dB met
+     - 14.7893 dB met
+     - 12.6575 dB met
    * - row ``s11_low`` (at most -8)
-     - -15.8808 dB met
-     - -12.2161 dB met
-     - -14.2596 dB met
-     - -12.0674 dB met
-     - -18.7864 dB met
-     - -12.9353 dB met
+     - -15.8706 dB met
+     - -12.2213 dB met
+     - -14.2723 dB met
+     - -12.071 dB met
+     - -18.7726 dB met
+     - -12.9275 dB met
    * - row ``s11_high`` (at most -6)
-     - -16.7191 dB met
-     - -10.8011 dB met
-     - -11.812 dB met
-     - -12.9808 dB met
-     - -11.587 dB met
-     - -14.1242 dB met
+     - -16.7201 dB met
+     - -10.7986 dB met
+     - -11.809 dB met
+     - -12.9757 dB met
+     - -11.5865 dB met
+     - -14.1199 dB met
    * - row ``stability_low`` (at least 1)
-     - 1.00126 met
-     - 1.00084 met
-     - 1.00084 met
-     - 1.00084 met
-     - 1.00126 met
-     - 1.00126 met
+     - 1.0009 met
+     - 1.0006 met
+     - 1.0006 met
+     - 1.0006 met
+     - 1.0009 met
+     - 1.0009 met
    * - row ``stability_high`` (at least 1)
-     - 1.00123 met
-     - 1.00082 met
-     - 1.00082 met
-     - 1.00082 met
-     - 1.00123 met
-     - 1.00124 met
+     - 1.00088 met
+     - 1.00059 met
+     - 1.00059 met
+     - 1.00059 met
+     - 1.00088 met
+     - 1.00088 met
+   * - row ``s22_centre_low`` (at least 820, at most 900)
+     - 805 MHz missed
+     - 897 MHz met
+     - 895 MHz met
+     - 892 MHz met
+     - 808 MHz missed
+     - 806 MHz missed
+   * - row ``s22_centre_high`` (at least 820, at most 900)
+     - 811 MHz missed
+     - 940 MHz missed
+     - 941 MHz missed
+     - 940 MHz missed
+     - 802 MHz missed
+     - 804 MHz missed
+   * - row ``stability_low_in_band`` (at least 1)
+     - 1.39407 met
+     - 1.25119 met
+     - 1.25253 met
+     - 1.25288 met
+     - 1.39093 met
+     - 1.39115 met
+   * - row ``stability_high_in_band`` (at least 1)
+     - 1.49796 met
+     - 1.29317 met
+     - 1.29246 met
+     - 1.29098 met
+     - 1.50945 met
+     - 1.50529 met
+   * - row ``stability_low_out_of_band`` (at least 1)
+     - 1.0009 met
+     - 1.0006 met
+     - 1.0006 met
+     - 1.0006 met
+     - 1.0009 met
+     - 1.0009 met
+   * - row ``stability_high_out_of_band`` (at least 1)
+     - 1.00088 met
+     - 1.00059 met
+     - 1.00059 met
+     - 1.00059 met
+     - 1.00088 met
+     - 1.00088 met
    * - supply_ma
      - 17.334
-     - 17.954
-     - 17.257
-     - 17.822
+     - 17.952
+     - 17.25
+     - 17.819
      - 18.217
-     - 18.812
+     - 18.817
    * - s21_low_db
-     - 13.853
-     - 12.973
-     - 14.299
-     - 12.339
-     - 14.748
-     - 12.605
+     - 13.912
+     - 12.888
+     - 14.221
+     - 12.273
+     - 14.789
+     - 12.658
    * - s11_low_db
-     - -15.881
-     - -12.216
-     - -14.26
-     - -12.067
-     - -18.786
-     - -12.935
+     - -15.871
+     - -12.221
+     - -14.272
+     - -12.071
+     - -18.773
+     - -12.928
    * - s11_high_db
-     - -16.719
-     - -10.801
-     - -11.812
-     - -12.981
-     - -11.587
-     - -14.124
+     - -16.72
+     - -10.799
+     - -11.809
+     - -12.976
+     - -11.586
+     - -14.12
    * - s21_high_db
-     - 17.016
-     - 17.349
-     - 16.907
-     - 16.278
-     - 18.299
-     - 17.572
+     - 16.226
+     - 16.508
+     - 16.078
+     - 15.481
+     - 17.481
+     - 16.761
    * - s22_low_db
-     - -11.149
-     - -17.388
-     - -17.18
-     - -16.976
-     - -11.241
-     - -11.129
+     - -14.569
+     - -23.056
+     - -23.73
+     - -24.079
+     - -14.541
+     - -14.37
    * - s22_high_db
-     - -17.864
-     - -17.328
-     - -17.063
-     - -17.476
-     - -18.556
-     - -18.123
+     - -17.737
+     - -12.456
+     - -12.417
+     - -12.859
+     - -16.308
+     - -16.978
    * - re_zin_low_ohm
-     - 36.213
-     - 36.625
-     - 42.501
-     - 35.431
-     - 39.703
-     - 31.628
+     - 36.201
+     - 36.607
+     - 42.482
+     - 35.412
+     - 39.69
+     - 31.615
    * - re_zin_high_ohm
-     - 67.082
-     - 85.208
-     - 78.653
-     - 74.317
-     - 85.64
-     - 74.476
+     - 67.079
+     - 85.191
+     - 78.639
+     - 74.298
+     - 85.639
+     - 74.49
    * - im_zin_low_ohm
-     - 1.3682
-     - -16.998
-     - -16.581
-     - -16.035
-     - 0.62296
-     - 1.2196
+     - 1.3905
+     - -16.96
+     - -16.538
+     - -15.997
+     - 0.64416
+     - 1.2414
    * - im_zin_high_ohm
-     - -0.018057
-     - -17.494
-     - -16.986
-     - -14.022
-     - -2.6313
-     - -0.61476
+     - -0.059542
+     - -17.547
+     - -17.029
+     - -14.081
+     - -2.6745
+     - -0.66217
    * - mu_low_min
-     - 1.0013
-     - 1.0008
-     - 1.0008
-     - 1.0008
-     - 1.0013
-     - 1.0013
+     - 1.0009
+     - 1.0006
+     - 1.0006
+     - 1.0006
+     - 1.0009
+     - 1.0009
    * - mu_high_min
-     - 1.0012
-     - 1.0008
-     - 1.0008
-     - 1.0008
-     - 1.0012
-     - 1.0012
+     - 1.0009
+     - 1.0006
+     - 1.0006
+     - 1.0006
+     - 1.0009
+     - 1.0009
+   * - mu_low_in_band
+     - 1.3941
+     - 1.2512
+     - 1.2525
+     - 1.2529
+     - 1.3909
+     - 1.3912
+   * - mu_high_in_band
+     - 1.498
+     - 1.2932
+     - 1.2925
+     - 1.291
+     - 1.5094
+     - 1.5053
+   * - mu_low_out_of_band
+     - 1.0009
+     - 1.0006
+     - 1.0006
+     - 1.0006
+     - 1.0009
+     - 1.0009
+   * - mu_high_out_of_band
+     - 1.0009
+     - 1.0006
+     - 1.0006
+     - 1.0006
+     - 1.0009
+     - 1.0009
+   * - s22_min_low_mhz
+     - 805
+     - 897
+     - 895
+     - 892
+     - 808
+     - 806
+   * - s22_min_high_mhz
+     - 811
+     - 940
+     - 941
+     - 940
+     - 802
+     - 804
+   * - s21_peak_low_mhz
+     - 757
+     - 840
+     - 830
+     - 839
+     - 754
+     - 764
+   * - s21_peak_high_mhz
+     - 698
+     - 761
+     - 768
+     - 775
+     - 679
+     - 690
+   * - s22_min_low_db
+     - -15.787
+     - -29.226
+     - -30.905
+     - -30.445
+     - -15.586
+     - -15.46
+   * - s22_min_high_db
+     - -19.079
+     - -13.246
+     - -13.219
+     - -13.766
+     - -17.714
+     - -18.497
 
 ``noise`` (lna_core)
 --------------------
@@ -328,33 +440,33 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - fast transistors, wcs passives, cold
      - fast transistors, wcs passives, hot
    * - row ``nf_low`` (at most 4)
-     - 2.04077 dB met
-     - 2.4899 dB met
-     - 1.85457 dB met
-     - 2.82863 dB met
-     - 1.70006 dB met
-     - 2.69016 dB met
+     - 2.00047 dB met
+     - 2.44318 dB met
+     - 1.82955 dB met
+     - 2.77699 dB met
+     - 1.66504 dB met
+     - 2.6177 dB met
    * - row ``nf_low_stretch`` (at most 3)
-     - 2.04077 dB met
-     - 2.4899 dB met
-     - 1.85457 dB met
-     - 2.82863 dB met
-     - 1.70006 dB met
-     - 2.69016 dB met
+     - 2.00047 dB met
+     - 2.44318 dB met
+     - 1.82955 dB met
+     - 2.77699 dB met
+     - 1.66504 dB met
+     - 2.6177 dB met
    * - nf_low_db
-     - 2.0408
-     - 2.4899
-     - 1.8546
-     - 2.8286
-     - 1.7001
-     - 2.6902
+     - 2.0005
+     - 2.4432
+     - 1.8296
+     - 2.777
+     - 1.665
+     - 2.6177
    * - share_source_pct
-     - 57.27
-     - 61.469
-     - 60.147
-     - 57.36
-     - 62.658
-     - 59.01
+     - 57.88
+     - 62.055
+     - 60.546
+     - 57.971
+     - 63.244
+     - 59.889
 
 ``det`` (lna_det)
 -----------------
@@ -372,75 +484,75 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - fast transistors, wcs passives, cold
      - fast transistors, wcs passives, hot
    * - det_rest
-     - 0.32153
-     - 0.27307
-     - 0.25856
-     - 0.27131
-     - 0.32469
-     - 0.33691
+     - 0.3216
+     - 0.27315
+     - 0.25872
+     - 0.2714
+     - 0.32476
+     - 0.33696
    * - ref_rest
-     - 0.33733
-     - 0.28432
-     - 0.27598
-     - 0.28312
-     - 0.34006
-     - 0.34632
+     - 0.34037
+     - 0.2865
+     - 0.2794
+     - 0.28543
+     - 0.34301
+     - 0.34813
    * - kick_high
-     - -0.013987
-     - -0.010065
-     - -0.016275
-     - -0.010635
-     - -0.013563
-     - -0.0076222
+     - -0.016852
+     - -0.012083
+     - -0.019445
+     - -0.012761
+     - -0.016346
+     - -0.0092954
    * - kick_low
-     - -0.017473
-     - -0.012347
-     - -0.018441
-     - -0.012904
-     - -0.017031
-     - -0.011068
+     - -0.020529
+     - -0.014539
+     - -0.021774
+     - -0.015201
+     - -0.020006
+     - -0.012927
    * - det_16mv
-     - 0.3235
-     - 0.27426
-     - 0.26028
-     - 0.27241
-     - 0.3268
-     - 0.33827
+     - 0.3237
+     - 0.27436
+     - 0.26048
+     - 0.27252
+     - 0.32699
+     - 0.33846
    * - det_33mv
-     - 0.32884
-     - 0.27767
-     - 0.26503
-     - 0.27558
-     - 0.33249
-     - 0.34211
+     - 0.32892
+     - 0.27775
+     - 0.26519
+     - 0.27566
+     - 0.33257
+     - 0.34216
    * - det_66mv
-     - 0.34572
-     - 0.28979
-     - 0.28029
-     - 0.2869
-     - 0.3503
-     - 0.35561
+     - 0.34579
+     - 0.28987
+     - 0.28045
+     - 0.28698
+     - 0.35036
+     - 0.35565
    * - ref_16mv
-     - 0.3374
-     - 0.28437
-     - 0.27608
-     - 0.28318
-     - 0.34013
-     - 0.34637
+     - 0.34058
+     - 0.28659
+     - 0.27954
+     - 0.28551
+     - 0.34322
+     - 0.34834
    * - ref_33mv
-     - 0.33754
-     - 0.28453
-     - 0.27636
-     - 0.28332
-     - 0.34028
-     - 0.34647
+     - 0.34059
+     - 0.28672
+     - 0.27978
+     - 0.28562
+     - 0.34324
+     - 0.34829
    * - ref_66mv
-     - 0.33806
-     - 0.28512
-     - 0.27731
-     - 0.28386
-     - 0.34082
-     - 0.34686
+     - 0.3411
+     - 0.28731
+     - 0.28072
+     - 0.28616
+     - 0.34378
+     - 0.34867
    * - c_amplitude
      - 0.064667
      - 0.06442
@@ -449,138 +561,138 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 0.064636
      - 0.064651
    * - base_amplitude
-     - 0.055864
+     - 0.055865
      - 0.055475
      - 0.053776
      - 0.053931
-     - 0.057371
-     - 0.057483
+     - 0.057372
+     - 0.057485
    * - replica_amplitude
-     - 0.0042286
-     - 0.0061407
-     - 0.0059546
-     - 0.0058918
-     - 0.0044156
-     - 0.0043714
+     - 0.0042267
+     - 0.0061405
+     - 0.0059541
+     - 0.0058915
+     - 0.0044142
+     - 0.0043703
    * - peak_time
-     - 1.05e-06
-     - 1.0507e-06
-     - 1.0506e-06
-     - 1.0507e-06
-     - 1.05e-06
-     - 1.0507e-06
+     - 8e-07
+     - 8.0066e-07
+     - 8.0061e-07
+     - 8.0066e-07
+     - 8e-07
+     - 8.0066e-07
    * - back_time
-     - 1.1023e-06
-     - 1.0865e-06
-     - 1.0918e-06
-     - 1.0852e-06
-     - 1.1042e-06
-     - 1.0993e-06
+     - 8.5212e-07
+     - 8.3642e-07
+     - 8.4158e-07
+     - 8.3508e-07
+     - 8.5401e-07
+     - 8.4919e-07
    * - vce_rail_max
-     - 0.84009
-     - 0.69344
-     - 0.83387
-     - 0.70951
-     - 0.82972
-     - 0.69856
+     - 0.84014
+     - 0.69349
+     - 0.83395
+     - 0.70956
+     - 0.82976
+     - 0.69859
    * - vce_det_max
-     - 0.48565
-     - 0.67726
-     - 0.55195
-     - 0.66275
-     - 0.85316
-     - 0.97112
+     - 0.48551
+     - 0.67711
+     - 0.55166
+     - 0.66258
+     - 0.85302
+     - 0.97102
    * - vce_ref_max
-     - 0.48573
-     - 0.67805
-     - 0.55313
-     - 0.66362
-     - 0.85317
-     - 0.971
+     - 0.48572
+     - 0.67803
+     - 0.55304
+     - 0.66359
+     - 0.85316
+     - 0.97101
    * - vce_diode_max
-     - 0.77865
-     - 0.60401
-     - 0.76843
-     - 0.61928
-     - 0.7688
-     - 0.61142
+     - 0.77872
+     - 0.60408
+     - 0.76859
+     - 0.61937
+     - 0.76887
+     - 0.61146
    * - rail_rest
-     - 0.78617
-     - 0.93217
-     - 0.79247
-     - 0.91602
-     - 1.1568
-     - 1.287
+     - 0.78612
+     - 0.93211
+     - 0.79238
+     - 0.91596
+     - 1.1567
+     - 1.2869
    * - bias_rest
-     - 1.0977
-     - 0.87145
-     - 1.0285
-     - 0.88559
-     - 1.0906
-     - 0.94041
+     - 1.0978
+     - 0.87154
+     - 1.0287
+     - 0.88569
+     - 1.0907
+     - 0.94046
    * - diode_rest
-     - 0.77661
-     - 0.60115
-     - 0.7649
-     - 0.61632
-     - 0.76684
-     - 0.60936
+     - 0.77669
+     - 0.60124
+     - 0.76509
+     - 0.61642
+     - 0.76691
+     - 0.60941
    * - emitter_rest
-     - 0.32153
-     - 0.27307
-     - 0.25856
-     - 0.27131
-     - 0.32469
-     - 0.33691
+     - 0.3216
+     - 0.27315
+     - 0.25872
+     - 0.2714
+     - 0.32476
+     - 0.33696
    * - det_rest_v
-     - 0.32153
-     - 0.27307
-     - 0.25856
-     - 0.27131
-     - 0.32469
-     - 0.33692
+     - 0.3216
+     - 0.27315
+     - 0.25872
+     - 0.2714
+     - 0.32476
+     - 0.33696
    * - ref_rest_v
-     - 0.33733
-     - 0.28432
-     - 0.27598
-     - 0.28313
-     - 0.34006
-     - 0.34632
+     - 0.34037
+     - 0.2865
+     - 0.2794
+     - 0.28542
+     - 0.34301
+     - 0.34813
    * - offset_mv
-     - -15.802
-     - -11.245
-     - -17.42
-     - -11.81
-     - -15.365
-     - -9.4024
+     - -18.768
+     - -13.355
+     - -20.678
+     - -14.026
+     - -18.249
+     - -11.172
    * - rise_16mv_mv
-     - 1.9685
-     - 1.1849
-     - 1.7184
-     - 1.0959
-     - 2.1076
-     - 1.358
+     - 2.0993
+     - 1.2101
+     - 1.7528
+     - 1.1229
+     - 2.2354
+     - 1.5025
    * - rise_33mv_mv
-     - 7.3125
-     - 4.6029
-     - 6.4678
-     - 4.2645
-     - 7.8045
-     - 5.1952
+     - 7.3166
+     - 4.603
+     - 6.4668
+     - 4.2646
+     - 7.8085
+     - 5.2006
    * - rise_66mv_mv
-     - 24.192
+     - 24.191
      - 16.722
-     - 21.73
-     - 15.581
-     - 25.606
+     - 21.725
+     - 15.58
+     - 25.605
      - 18.695
    * - kick_mv
-     - 1.8146 and 4 more
-     - 1.1805 and 4 more
-     - 1.1444 and 4 more
-     - 1.1755 and 4 more
-     - 1.8023 and 4 more
-     - 1.7802 and 4 more
+     - 1.9154 and 4 more
+     - 1.2716 and 4 more
+     - 1.2327 and 4 more
+     - 1.2653 and 4 more
+     - 1.9035 and 4 more
+     - 1.877 and 4 more
 
 ``kick`` (lna_det)
 ------------------
@@ -598,89 +710,89 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - fast transistors, wcs passives, cold
      - fast transistors, wcs passives, hot
    * - row ``kick`` (at most 3)
-     - 0.748573 mV met
-     - 0.759258 mV met
-     - 0.668269 mV met
-     - 0.691342 mV met
-     - 0.859094 mV met
-     - 0.870633 mV met
+     - 0.656577 mV met
+     - 0.659824 mV met
+     - 0.580598 mV met
+     - 0.602214 mV met
+     - 0.748834 mV met
+     - 0.760245 mV met
    * - rest
-     - -0.015802
-     - -0.011246
-     - -0.01742
-     - -0.011811
-     - -0.015366
-     - -0.0094028
+     - -0.018769
+     - -0.013355
+     - -0.020678
+     - -0.014026
+     - -0.01825
+     - -0.011173
    * - high_rest
-     - -0.015805
-     - -0.011247
-     - -0.017421
-     - -0.011812
-     - -0.015367
-     - -0.0094042
+     - -0.018771
+     - -0.013357
+     - -0.02068
+     - -0.014028
+     - -0.018251
+     - -0.011174
    * - up_kick
-     - 0.00064367
-     - 0.00056307
-     - 0.00059022
-     - 0.00057199
-     - 0.00070398
-     - 0.00063955
+     - 0.00057759
+     - 0.00050931
+     - 0.00053035
+     - 0.00053043
+     - 0.00063814
+     - 0.00057949
    * - down_kick
-     - 0.00074857
-     - 0.00075926
-     - 0.00066827
-     - 0.00069134
-     - 0.00085909
-     - 0.00087063
+     - 0.00065658
+     - 0.00065982
+     - 0.0005806
+     - 0.00060221
+     - 0.00074883
+     - 0.00076025
    * - current_low
      - 0.0019039
-     - 0.0019531
-     - 0.0019029
-     - 0.0019442
+     - 0.001953
+     - 0.0019023
+     - 0.001944
      - 0.0019543
-     - 0.0020035
+     - 0.0020038
    * - current_high
-     - 0.0093798
-     - 0.009749
-     - 0.0093197
-     - 0.009782
-     - 0.0098815
-     - 0.010389
+     - 0.0093801
+     - 0.0097473
+     - 0.0093126
+     - 0.0097791
+     - 0.0098818
+     - 0.010394
    * - current_peak
-     - 0.0093798
-     - 0.009749
-     - 0.0093197
-     - 0.009782
-     - 0.0098815
-     - 0.010389
+     - 0.0093801
+     - 0.0097473
+     - 0.0093126
+     - 0.0097791
+     - 0.0098818
+     - 0.010394
    * - kick_mv
-     - 0.74857
-     - 0.75926
-     - 0.66827
-     - 0.69134
-     - 0.85909
-     - 0.87063
+     - 0.65658
+     - 0.65982
+     - 0.5806
+     - 0.60221
+     - 0.74883
+     - 0.76024
    * - offset_low_mv
-     - -15.802
-     - -11.246
-     - -17.42
-     - -11.811
-     - -15.366
-     - -9.4028
+     - -18.768
+     - -13.355
+     - -20.678
+     - -14.027
+     - -18.25
+     - -11.173
    * - current_low_ma
      - 1.9039
-     - 1.9531
-     - 1.9029
-     - 1.9442
+     - 1.953
+     - 1.9023
+     - 1.944
      - 1.9543
-     - 2.0035
+     - 2.0038
    * - current_high_ma
-     - 9.3798
-     - 9.749
-     - 9.3197
-     - 9.782
-     - 9.8815
-     - 10.389
+     - 9.3801
+     - 9.7473
+     - 9.3126
+     - 9.7791
+     - 9.8818
+     - 10.394
    * - current_overshoot_pct
      - 0
      - 0
@@ -705,40 +817,40 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - fast transistors, wcs passives, cold
      - fast transistors, wcs passives, hot
    * - row ``cmp_hysteresis`` (at least 4)
-     - 5.98423 mV met
-     - 7.65481 mV met
-     - 6.60998 mV met
-     - 8.80121 mV met
-     - 5.52201 mV met
-     - 8.12814 mV met
+     - 5.92381 mV met
+     - 7.61261 mV met
+     - 6.56374 mV met
+     - 8.77288 mV met
+     - 5.42919 mV met
+     - 8.05505 mV met
    * - row ``cmp_low_level`` (at most 0.1)
-     - 1.63872e-12 met
-     - 3.87351e-08 met
-     - 1.9432e-12 met
-     - 4.88096e-09 met
-     - 2.05228e-11 met
-     - 2.68396e-08 met
+     - 1.82765e-12 met
+     - 3.79029e-08 met
+     - 1.31507e-12 met
+     - 4.79003e-09 met
+     - 2.07447e-11 met
+     - 2.62146e-08 met
    * - row ``cmp_high_level`` (at least 0.9)
-     - 0.99999 met
-     - 0.999992 met
-     - 0.999991 met
-     - 0.999992 met
-     - 0.999991 met
-     - 0.999992 met
+     - 0.999975 met
+     - 0.99998 met
+     - 0.999975 met
+     - 0.999983 met
+     - 0.999972 met
+     - 0.999982 met
    * - row ``cmp_delay_up`` (at most 30)
-     - 22.73 ns met
-     - 25.104 ns met
-     - 21.405 ns met
-     - 26.262 ns met
-     - 21.458 ns met
-     - 25.627 ns met
+     - 21.746 ns met
+     - 24.024 ns met
+     - 20.513 ns met
+     - 25.352 ns met
+     - 20.309 ns met
+     - 24.357 ns met
    * - row ``cmp_delay_down`` (at most 30)
-     - 22.545 ns met
-     - 25.032 ns met
-     - 21.265 ns met
-     - 26.104 ns met
-     - 21.47 ns met
-     - 25.592 ns met
+     - 21.961 ns met
+     - 24.19 ns met
+     - 20.734 ns met
+     - 25.535 ns met
+     - 20.469 ns met
+     - 24.546 ns met
    * - supply
      - 1.6197
      - 1.6197
@@ -747,47 +859,47 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1.9797
      - 1.9797
    * - time_up
-     - 1.4934e-05
-     - 1.5808e-05
-     - 1.5258e-05
-     - 1.6374e-05
-     - 1.4708e-05
-     - 1.6004e-05
+     - 1.493e-05
+     - 1.5802e-05
+     - 1.5254e-05
+     - 1.6369e-05
+     - 1.4704e-05
+     - 1.5999e-05
    * - time_down
-     - 3.4934e-05
-     - 3.5807e-05
-     - 3.5257e-05
-     - 3.6374e-05
-     - 3.4708e-05
-     - 3.6004e-05
+     - 3.493e-05
+     - 3.5802e-05
+     - 3.5253e-05
+     - 3.6369e-05
+     - 3.4704e-05
+     - 3.5999e-05
    * - trip_up
-     - 0.0029926
-     - 0.0038269
-     - 0.0033062
-     - 0.0044023
-     - 0.0027564
-     - 0.0040618
+     - 0.0029607
+     - 0.0038055
+     - 0.0032813
+     - 0.0043858
+     - 0.0027114
+     - 0.0040232
    * - trip_down
-     - -0.0029917
-     - -0.0038279
-     - -0.0033038
-     - -0.0043989
-     - -0.0027656
-     - -0.0040663
+     - -0.0029631
+     - -0.0038072
+     - -0.0032824
+     - -0.0043871
+     - -0.0027178
+     - -0.0040319
    * - low_before
-     - 2.6543e-12
-     - 6.274e-08
-     - 3.1475e-12
-     - 7.9059e-09
-     - 4.063e-11
-     - 5.3135e-08
+     - 2.9603e-12
+     - 6.1393e-08
+     - 2.1301e-12
+     - 7.7586e-09
+     - 4.1069e-11
+     - 5.1898e-08
    * - low_after
-     - 2.3533e-12
-     - 6.2738e-08
-     - 2.3294e-12
-     - 7.9029e-09
-     - 3.9933e-11
-     - 5.3135e-08
+     - 1.8131e-12
+     - 6.1384e-08
+     - 1.8034e-12
+     - 7.7472e-09
+     - 3.8993e-11
+     - 5.1897e-08
    * - high_least
      - 1.6197
      - 1.6197
@@ -803,96 +915,96 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 0.00021959
      - 0.00022011
    * - idd_high
-     - 0.0002309
-     - 0.00023231
-     - 0.00023194
-     - 0.0002303
-     - 0.00023672
-     - 0.00023454
+     - 0.0002559
+     - 0.00025163
+     - 0.00025653
+     - 0.00024437
+     - 0.00027526
+     - 0.00025607
    * - trip_up_mv
-     - 2.9926
-     - 3.8269
-     - 3.3062
-     - 4.4023
-     - 2.7564
-     - 4.0618
+     - 2.9607
+     - 3.8055
+     - 3.2813
+     - 4.3858
+     - 2.7114
+     - 4.0232
    * - trip_down_mv
-     - -2.9917
-     - -3.8279
-     - -3.3038
-     - -4.3989
-     - -2.7656
-     - -4.0663
+     - -2.9631
+     - -3.8072
+     - -3.2824
+     - -4.3871
+     - -2.7178
+     - -4.0319
    * - hysteresis_mv
-     - 5.9842
-     - 7.6548
-     - 6.61
-     - 8.8012
-     - 5.522
-     - 8.1281
+     - 5.9238
+     - 7.6126
+     - 6.5637
+     - 8.7729
+     - 5.4292
+     - 8.055
    * - hi_low_frac
-     - 1.6387e-12
-     - 3.8735e-08
-     - 1.9432e-12
-     - 4.881e-09
-     - 2.0523e-11
-     - 2.684e-08
+     - 1.8277e-12
+     - 3.7903e-08
+     - 1.3151e-12
+     - 4.79e-09
+     - 2.0745e-11
+     - 2.6215e-08
    * - hi_high_frac
-     - 0.99999
-     - 0.99999
-     - 0.99999
-     - 0.99999
-     - 0.99999
-     - 0.99999
+     - 0.99997
+     - 0.99998
+     - 0.99997
+     - 0.99998
+     - 0.99997
+     - 0.99998
    * - idd_ua
-     - 230.9
-     - 232.31
-     - 231.94
-     - 230.3
-     - 236.72
-     - 234.54
+     - 255.9
+     - 251.63
+     - 256.53
+     - 244.37
+     - 275.26
+     - 256.07
    * - cross_up
-     - 4.0165e-06
-     - 4.0149e-06
-     - 4.0147e-06
-     - 4.0152e-06
-     - 4.0165e-06
-     - 4.0175e-06
+     - 2.3164e-06
+     - 2.3149e-06
+     - 2.3146e-06
+     - 2.3152e-06
+     - 2.3165e-06
+     - 2.3174e-06
    * - switch_up
-     - 4.0392e-06
-     - 4.04e-06
-     - 4.0361e-06
-     - 4.0415e-06
-     - 4.038e-06
-     - 4.0431e-06
+     - 2.3382e-06
+     - 2.3389e-06
+     - 2.3351e-06
+     - 2.3405e-06
+     - 2.3368e-06
+     - 2.3418e-06
    * - cross_down
-     - 5.0165e-06
-     - 5.0149e-06
-     - 5.0147e-06
-     - 5.0152e-06
-     - 5.0165e-06
-     - 5.0175e-06
+     - 2.7164e-06
+     - 2.7149e-06
+     - 2.7146e-06
+     - 2.7152e-06
+     - 2.7165e-06
+     - 2.7174e-06
    * - switch_down
-     - 5.039e-06
-     - 5.04e-06
-     - 5.0359e-06
-     - 5.0413e-06
-     - 5.038e-06
-     - 5.0431e-06
+     - 2.7384e-06
+     - 2.7391e-06
+     - 2.7354e-06
+     - 2.7407e-06
+     - 2.7369e-06
+     - 2.742e-06
    * - delay_up_ns
-     - 22.73
-     - 25.104
-     - 21.405
-     - 26.262
-     - 21.458
-     - 25.627
+     - 21.746
+     - 24.024
+     - 20.513
+     - 25.352
+     - 20.309
+     - 24.357
    * - delay_down_ns
-     - 22.545
-     - 25.032
-     - 21.265
-     - 26.104
-     - 21.47
-     - 25.592
+     - 21.961
+     - 24.19
+     - 20.734
+     - 25.535
+     - 20.469
+     - 24.546
 
 ``window`` (lna_det and lna_cmp)
 --------------------------------
@@ -917,110 +1029,110 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1.9764
      - 1.9763
    * - rest
-     - -0.015802
-     - -0.011246
-     - -0.01742
-     - -0.011811
-     - -0.015366
-     - -0.0094028
+     - -0.018769
+     - -0.013355
+     - -0.020678
+     - -0.014027
+     - -0.01825
+     - -0.011173
    * - time_up
-     - 2.5518e-05
-     - 2.2578e-05
-     - 2.7072e-05
-     - 2.3483e-05
-     - 2.4988e-05
-     - 2.1256e-05
+     - 1.9889e-05
+     - 1.6263e-05
+     - 2.1676e-05
+     - 1.7254e-05
+     - 1.9292e-05
+     - 1.4669e-05
    * - time_down
-     - 4.5033e-05
-     - 4.9384e-05
-     - 4.3998e-05
-     - 4.9385e-05
-     - 4.5202e-05
-     - 5.1011e-05
+     - 3.4658e-05
+     - 3.9694e-05
+     - 3.3389e-05
+     - 3.9611e-05
+     - 3.4892e-05
+     - 4.1592e-05
    * - shift_up
-     - 0.018648
-     - 0.014973
-     - 0.02059
-     - 0.016104
-     - 0.017985
-     - 0.013319
+     - 0.021611
+     - 0.017079
+     - 0.023845
+     - 0.018317
+     - 0.020865
+     - 0.015086
    * - shift_down
-     - 0.012959
-     - 0.0075196
-     - 0.014252
-     - 0.0075181
-     - 0.012748
-     - 0.0054868
+     - 0.015928
+     - 0.0096324
+     - 0.017513
+     - 0.0097369
+     - 0.015634
+     - 0.0072599
+   * - probe_28
+     - 0.021171
+     - 0.017944
+     - 0.024723
+     - 0.011725
+     - 0.030571
+     - 0.015664
    * - level_36
-     - -0.007371
-     - -0.0054983
-     - -0.0072059
-     - -0.0071783
-     - -0.0046201
-     - -0.0047553
+     - -0.0095064
+     - -0.0071375
+     - -0.0096688
+     - -0.0089911
+     - -0.0065162
+     - -0.0060418
    * - level_32
-     - 0.0028816
-     - 0.0022174
-     - 0.0045375
-     - -0.00086716
-     - 0.0078735
-     - 0.0017599
+     - 0.0015897
+     - 0.0011673
+     - 0.0028026
+     - -0.0021701
+     - 0.0069727
+     - 0.0010992
    * - level_28
-     - 0.021126
-     - 0.017857
-     - 0.025
-     - 0.012051
-     - 0.029914
-     - 0.015191
-   * - level_24
-     - 0.051025
-     - 0.046782
-     - 0.058252
-     - 0.035901
-     - 0.066465
-     - 0.040607
+     - 0.021171
+     - 0.017944
+     - 0.024723
+     - 0.011725
+     - 0.030571
+     - 0.015664
    * - offset_mv
-     - -15.803
-     - -11.246
-     - -17.42
-     - -11.811
-     - -15.366
-     - -9.4028
+     - -18.769
+     - -13.355
+     - -20.678
+     - -14.027
+     - -18.25
+     - -11.173
    * - margin_mv
-     - 12.959
-     - 7.5196
-     - 14.252
-     - 7.5181
-     - 12.748
-     - 5.4867
+     - 15.928
+     - 9.6324
+     - 17.513
+     - 9.7369
+     - 15.634
+     - 7.2599
    * - rise_mv
-     - 18.648
-     - 14.973
-     - 20.59
-     - 16.104
-     - 17.985
-     - 13.319
+     - 21.611
+     - 17.079
+     - 23.845
+     - 18.317
+     - 20.865
+     - 15.086
    * - hysteresis_mv
-     - 5.6884
-     - 7.4531
-     - 6.337
-     - 8.586
-     - 5.2368
-     - 7.8327
+     - 5.6831
+     - 7.4464
+     - 6.3316
+     - 8.58
+     - 5.2306
+     - 7.8262
    * - up_dbm
-     - -32.01
-     - -31.449
-     - -32.336
-     - -30.018
-     - -33.329
-     - -31.105
+     - -31.646
+     - -31.155
+     - -31.907
+     - -29.757
+     - -32.991
+     - -30.945
    * - slope_mv_db
-     - 3.7094
-     - 2.8855
-     - 3.9395
-     - 3.1385
-     - 3.4681
-     - 2.6303
+     - 3.6408
+     - 3.2786
+     - 3.9305
+     - 3.5517
+     - 3.9919
+     - 2.9511
 
 ``startup`` (loop)
 ------------------
@@ -1045,19 +1157,19 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1 met
      - 1 met
    * - row ``power_low`` (at most 10)
-     - 5.69656 mW met
-     - 5.81022 mW met
-     - 5.68482 mW met
-     - 5.77278 mW met
-     - 7.12362 mW met
-     - 7.24122 mW met
+     - 5.69672 mW met
+     - 5.81015 mW met
+     - 5.68407 mW met
+     - 5.77243 mW met
+     - 7.12377 mW met
+     - 7.24188 mW met
    * - hi_max
-     - 1.7829e-12
-     - 6.2868e-08
-     - 1.7841e-12
-     - 7.9209e-09
-     - 3.8984e-11
-     - 5.3191e-08
+     - 9.5505e-13
+     - 6.1512e-08
+     - 9.5552e-13
+     - 7.7643e-09
+     - 3.7813e-11
+     - 5.1952e-08
    * - vdd_level
      - 1.6165
      - 1.6164
@@ -1066,12 +1178,12 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1.9764
      - 1.9763
    * - supply_current
-     - -0.0035241
+     - -0.0035242
      - -0.0035945
-     - -0.0035168
-     - -0.0035713
-     - -0.0036043
-     - -0.003664
+     - -0.0035163
+     - -0.0035711
+     - -0.0036044
+     - -0.0036643
    * - low_state
      - 1
      - 1
@@ -1080,19 +1192,19 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1
      - 1
    * - power_low_mw
-     - 5.6966
+     - 5.6967
      - 5.8102
-     - 5.6848
-     - 5.7728
-     - 7.1236
-     - 7.2412
+     - 5.6841
+     - 5.7724
+     - 7.1238
+     - 7.2419
    * - hi_settled_v
-     - 1.7829e-12
-     - 6.2868e-08
-     - 1.7841e-12
-     - 7.9209e-09
-     - 3.8984e-11
-     - 5.3191e-08
+     - 9.5505e-13
+     - 6.1512e-08
+     - 9.5552e-13
+     - 7.7643e-09
+     - 3.7813e-11
+     - 5.1952e-08
 
 ``startup_high`` (loop)
 -----------------------
@@ -1117,26 +1229,26 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1 met
      - 1 met
    * - hi_start
+     - 1.6057
+     - 1.6049
      - 1.6058
      - 1.6052
-     - 1.6058
-     - 1.6053
      - 1.9649
-     - 1.9644
+     - 1.9642
    * - current_start
-     - 0.0093792
-     - 0.0097485
-     - 0.0093191
-     - 0.0097815
-     - 0.0098809
-     - 0.010389
+     - 0.0093795
+     - 0.0097468
+     - 0.0093119
+     - 0.0097786
+     - 0.0098812
+     - 0.010394
    * - hi_max
-     - 1.7909e-12
-     - 6.2868e-08
-     - 1.7906e-12
-     - 7.9209e-09
-     - 3.8978e-11
-     - 5.3191e-08
+     - 9.4115e-13
+     - 6.1512e-08
+     - 9.4311e-13
+     - 7.7642e-09
+     - 3.7802e-11
+     - 5.1952e-08
    * - vdd_level
      - 1.6165
      - 1.6164
@@ -1152,12 +1264,12 @@ kept as a row of ``signoff/lna.toml`` or listed in ``signoff/pending``.
      - 1
      - 1
    * - current_start_ma
-     - 9.3792
-     - 9.7485
-     - 9.3191
-     - 9.7815
-     - 9.8809
-     - 10.389
+     - 9.3795
+     - 9.7468
+     - 9.3119
+     - 9.7786
+     - 9.8811
+     - 10.394
    * - low_state
      - 1
      - 1
@@ -1175,12 +1287,12 @@ Commands
 - ``signoff sim crossings/lna.toml mirror --corner ss_bcs_hot --samples 0`` (exit 0)
 - ``signoff sim crossings/lna.toml mirror --corner ff_wcs_cold --samples 0`` (exit 0)
 - ``signoff sim crossings/lna.toml mirror --corner ff_wcs_hot --samples 0`` (exit 0)
-- ``signoff sim crossings/lna.toml sparam --corner ss_cold --samples 0`` (exit 0)
-- ``signoff sim crossings/lna.toml sparam --corner ff_cold --samples 0 --at temp=85 --at vdd=1.62`` (exit 0)
-- ``signoff sim crossings/lna.toml sparam --corner ss_bcs_cold --samples 0`` (exit 0)
-- ``signoff sim crossings/lna.toml sparam --corner ss_bcs_hot --samples 0`` (exit 0)
-- ``signoff sim crossings/lna.toml sparam --corner ff_wcs_cold --samples 0`` (exit 0)
-- ``signoff sim crossings/lna.toml sparam --corner ff_wcs_hot --samples 0`` (exit 0)
+- ``signoff sim crossings/lna.toml sparam --corner ss_cold --samples 0`` (exit 1)
+- ``signoff sim crossings/lna.toml sparam --corner ff_cold --samples 0 --at temp=85 --at vdd=1.62`` (exit 1)
+- ``signoff sim crossings/lna.toml sparam --corner ss_bcs_cold --samples 0`` (exit 1)
+- ``signoff sim crossings/lna.toml sparam --corner ss_bcs_hot --samples 0`` (exit 1)
+- ``signoff sim crossings/lna.toml sparam --corner ff_wcs_cold --samples 0`` (exit 1)
+- ``signoff sim crossings/lna.toml sparam --corner ff_wcs_hot --samples 0`` (exit 1)
 - ``signoff sim crossings/lna.toml noise --corner ss_cold --samples 0`` (exit 0)
 - ``signoff sim crossings/lna.toml noise --corner ff_cold --samples 0 --at temp=85 --at vdd=1.62`` (exit 0)
 - ``signoff sim crossings/lna.toml noise --corner ss_bcs_cold --samples 0`` (exit 0)

@@ -2,7 +2,7 @@ IIP3 against collector current
 ==============================
 
 This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,
-run on 8a372ff with local changes. The model bench was run at tt on the extracted core, and its
+run on 8096334 with local changes. The model bench was run at tt on the extracted core, and its
 high-state network and Q1's collector-emitter voltage (0.822 V) are held while Q1's current is stepped.
 At each current one npn13G2 unit is swept with self-heating to find its outer vbe and
 junction rise, then swept again with the junction held at that rise, and the power series
@@ -101,7 +101,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 4.5
      - 0.8406
-     - 4.20
+     - 4.21
      - 146.3
      - 16.40
      - 673
@@ -181,7 +181,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 8.5
      - 0.8694
-     - 7.94
+     - 7.95
      - 251.5
      - 20.25
      - 551
@@ -221,7 +221,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 10.5
      - 0.8809
-     - 9.81
+     - 9.82
      - 299.0
      - 21.76
      - 503
@@ -287,48 +287,48 @@ operating point and averaged over the -35 dBm transient's measuring window.
    * - 12
      - 2.57
      - 2.62
-     - -2.88
+     - -2.95
      - 3.03
      - ok
    * - 15
      - 3.17
      - 3.22
-     - -0.69
-     - 2.89
+     - -0.80
+     - 2.88
      - ok
    * - 18
      - 3.77
      - 3.81
-     - -1.27
-     - 2.84
+     - -1.31
+     - 2.83
      - ok
    * - 20
      - 4.16
      - 4.20
-     - -1.58
+     - -1.60
      - 2.86
      - ok
    * - 25
      - 5.14
      - 5.17
-     - -1.77
-     - 2.93
+     - -1.74
+     - 2.92
      - ok
    * - 30
      - 6.10
      - 6.12
-     - -1.38
+     - -1.35
      - 2.97
      - ok
    * - 40
      - 8.01
      - 8.02
-     - -0.23
-     - 3.01
+     - -0.20
+     - 3.00
      - ok
    * - 50
      - 9.90
      - 9.91
-     - 0.71
-     - 2.90
+     - 0.76
+     - 2.91
      - ok
