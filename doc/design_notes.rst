@@ -861,8 +861,9 @@ the model bench.
 The records of ``make records`` (outside CI) take one agreement run at
 tt, use its parameters and its transistor two-tone points, and write
 ``doc/records/twotone.rst``, ``doc/records/ramp.rst`` and
-``doc/records/step.rst``. In that run the model's loop switched up at
--31.4 dBm and down at -38.4 dBm (7.0 dB of hysteresis), and its gain was
+``doc/records/step.rst``. In the run of 8096334 the model's loop
+switched up at -31.1 dBm and down at -36.7 dBm (5.6 dB of hysteresis,
+against 6.3 dB on the transistors' ``loop_ramp`` at tt), and its gain was
 within 0.06 dB of final 300 ns after each step.
 
 Bias state stalled the transient
@@ -1154,6 +1155,15 @@ node of the core appeared afterwards in the ``sparam`` (tt, ss_hot,
 ff_cold), ``noise`` (ss_hot), ``mirror`` (ss_cold and ff_cold with 30
 samples) and ``emitter`` (four corners) runs on the extracted core.
 
+In the clean-clone CI of 8096334, 23 of its 927 runs still printed the
+warning, all of them mismatch samples and none at a node between Rb's or
+Rref's units: at lna_det's ``threshold`` node or the internal node of its
+threshold resistor (9 runs), at its ``lowpass`` node (5), at the bias
+line PB or ``pb_high`` (8, among them four ``mirror`` samples at
+ss_cold), and in one ``startup_high`` sample at both ``threshold`` and
+PB. In each the operating point went on to converge and the run
+gave its figures. The cause was not traced.
+
 The planted fault ``rref_equal_rb`` used a Metal2 strap across three of
 the five Rref units, which the joined resistor no longer has. It now
 draws Rref's five legs short, at Rb's 2 kohm, in the layout and the
@@ -1218,9 +1228,11 @@ noise figure fell from 3.10 to 3.02 dB, still above the 3.0 dB stretch
 goal. The lower high-state shunt cut the gain step between the states,
 which the loop's hysteresis comes from (Design review, case N3): at tt
 from 3.85 to 3.03 dB, and 2.13 dB at ff_cold. The ``loop_ramp``
-hysteresis at ff_cold fell from 5.54 to 4.65 dB, against at least 3 dB,
-and the ``loop_step`` stress at ff_cold with 85 C fell from 1.236 to
-1.226 V.
+hysteresis at ff_cold fell from 5.54 to 4.65 dB, and to 4.41 dB in the
+clean-clone CI of 8096334 once the threshold drop had been raised (see
+"No-tone margin after the path grew"), against at least 3 dB. The
+``loop_step`` stress stayed at 1.236 V at ff_cold and 1.226 V at ff_cold
+with 85 C, as in the clean-clone CI of f7e4278.
 
 Supply decoupling for a bonded VDD
 ----------------------------------
