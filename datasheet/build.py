@@ -343,14 +343,15 @@ def plot_noise(folder):
 def plot_step(folder):
     table = read_table(Path(folder) / "step.txt")
     time = column(table, "time")
-    centres = np.arange(1.85e-6, 3.95e-6, 10e-9)
+    # loop_step starts from the operating point and steps at 0.5 and 1.5 us, with 2.5 us recorded
+    centres = np.arange(0.05e-6, 2.45e-6, 10e-9)
     gain = gain_db(time, column(table, "v(src)"), column(table, "v(rfout)"), 860e6, centres)
     figure, axes = _axes("Step from -50 to -20 dBm and back at tt, transistors", "time (us)", "gain (dB)")
     axes.plot(centres * 1e6, gain, label="gain")
     other = axes.twinx()
     other.plot(time * 1e6, column(table, "v(hi)"), "C1", linewidth=0.8, label="HI")
     other.set_ylabel("HI (V)")
-    for edge in (2.0, 3.0):
+    for edge in (0.5, 1.5):
         axes.axvline(edge, color="grey", linewidth=0.8)
     axes.legend(loc="upper left", fontsize=8)
     other.legend(loc="upper right", fontsize=8)

@@ -81,7 +81,13 @@ limits as the unbonded rows, and S22 to at most -10 dB. The IP carries
 120 pF of decoupling from VDD to VSS, 96 pF of it behind 2.5 ohm, which
 places the wire's resonance near 460 MHz and damps it. A supply with
 more inductance than 1 nH lowers that resonance and has not been
-simulated.
+simulated. In the clean-clone ``.ci/run`` of commit 8096334 (transistors,
+extracted core) the bonded supply's least favourable corners gave S21
+11.69 dB (low bias, ss_hot), S11 -8.95 dB (high bias, ff_cold) and S22
+-11.29 dB (high bias, ff_cold), and the least mu from 0.5 to 2 GHz was
+1.34 bonded and 1.25 on the 1 ohm feed (both low bias, ff_cold). Below
+0.5 GHz the least mu, about 1.0006, lies at the sweep's 50 MHz edge,
+where mu is about 1/abs(S22).
 
 Operation
 ---------
@@ -120,7 +126,7 @@ with ``print all``; see the design notes, "Noise at ss_hot against the
 The small-signal and stress tables come from its own runs of
 ``datasheet/lna.toml``. The linearity, loop and area figures are read
 from the folders of a whole ``signoff run`` of both configurations, here
-the clean-clone ``.ci/run`` of commit a122933, whose circuits, layout
+the clean-clone ``.ci/run`` of commit 8096334, whose circuits, layout
 and testbenches are those of this datasheet. The model's records at tt
 are in ``doc/records/``.
 
@@ -143,7 +149,7 @@ and the transistors' two-tone transient on the extracted core with
 IBIAS stepped from 10 to 50 uA. The model's two third-order terms, g3
 acting directly and g2 mixing through the impedances at the difference
 and sum frequencies, nearly cancel near 3 mA. Both the model and the
-transistors peak there (-1.70 dBm at 3.5 mA, -0.69 dBm at 3.17 mA), dip
+transistors peak there (-1.70 dBm at 3.5 mA, -0.80 dBm at 3.17 mA), dip
 towards 5 mA and rise again to the high state, and both are steep at
 the low state's 2 mA.
 
