@@ -11,14 +11,17 @@ import sys
 from pathlib import Path
 
 
+# what a run folder starts with: a deck bench's deck, or a command bench's command line
+STARTS = ("run.sp", "command.log.cmd")
+
+
 class TimingError(Exception):
     pass
 
 
 def run_seconds(folder):
     """Seconds from the run's deck (or command line) being written to the last line of its logs."""
-    starts = [folder / "run.sp", folder / "command.log.cmd"]
-    start = next((path for path in starts if path.is_file()), None)
+    start = next((folder / name for name in STARTS if (folder / name).is_file()), None)
     if start is None:
         raise TimingError(f"{folder}: neither run.sp nor command.log.cmd")
     logs = [path for path in folder.glob("*.log") if path.is_file()]
@@ -36,8 +39,7 @@ def run_folders(output):
     A planted fault's folder holds only the log of the whole run on its copy, and the runs of that copy
     lie below it, each in a run folder of its own.
     """
-    marks = ["run.sp", "command.log.cmd"]
-    folders = {path.parent for mark in marks for path in output.rglob(mark)}
+    folders = {path.parent for name in STARTS for path in output.rglob(name)}
     if not folders:
         raise TimingError(f"{output}: no run folders")
     return sorted(folders)
