@@ -19,7 +19,7 @@ vpower power 0 pwl(0 -45 0.2u -37.2 2u -26.4 2.1u -23 2.4u -34 3.64u -41.44)
 bsource src 0 v = sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
-xtop rfin rfout vdd 0 ibias hi lna_top
+xtop rfin rfout vdd 0 ibias hi vdd 0 lna_top
 
 * On a 3.4 us ramp, trapezoidal integration took about 100 s a run against 135 s with gear. Over the four
 * corners the switch points of the two differed by at most 0.17 dB, less than the 0.23 dB that gear moved

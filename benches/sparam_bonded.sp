@@ -1,37 +1,43 @@
-sparam_bonded two-port of lna_path in both bias states with a bonded supply
+sparam_bonded two-port of lna_path in both bias states, every supply and ground pin bonded
 
 * small signal only, reltol 1e-4 from the configuration
 .include cells/coil.sp
 .include cells/lna_path.sp
 
-* supply and bias, each copy through its own bond wire
+* The board's supply and ground are the ideal source and node 0. VDD and VSS reach them through a
+* bond each, and the load and degeneration coils return to them on the board, each coil taking in
+* the bond of its own pin.
 vsupply supply 0 {vdd}
-ibias_low ibias_low 0 50u
-ibias_high ibias_high 0 50u
 
 * low bias copy, ports 1 and 2
-lbond_low supply bond_low 1n
-rbond_low bond_low vdd_low 0.1
-vswitch_low switch_low 0 {vdd}
+lbond_vdd_low supply bond_vdd_low 1n
+rbond_vdd_low bond_vdd_low vdd_low 0.1
+lbond_vss_low vss_low bond_vss_low 1n
+rbond_vss_low bond_vss_low 0 0.1
+ibias_low ibias_low 0 50u
+vswitch_low switch_low vss_low {vdd}
 rswitch_low switch_low hib_low 1k
 vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
-xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low det_low ref_low pb_low lna_path
+xlow rfin_low rfout_low vdd_low vss_low ibias_low hib_low det_low ref_low pb_low supply 0 lna_path
 
 * high bias copy, ports 3 and 4
-lbond_high supply bond_high 1n
-rbond_high bond_high vdd_high 0.1
-vswitch_high switch_high 0 0
+lbond_vdd_high supply bond_vdd_high 1n
+rbond_vdd_high bond_vdd_high vdd_high 0.1
+lbond_vss_high vss_high bond_vss_high 1n
+rbond_vss_high bond_vss_high 0 0.1
+ibias_high ibias_high 0 50u
+vswitch_high switch_high vss_high 0
 rswitch_high switch_high hib_high 1k
 vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
-xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high det_high ref_high pb_high lna_path
+xhigh rfin_high rfout_high vdd_high vss_high ibias_high hib_high det_high ref_high pb_high supply 0 lna_path
 
 * comparator input load
-cdet_low det_low 0 20f
-cref_low ref_low 0 20f
-cdet_high det_high 0 20f
-cref_high ref_high 0 20f
+cdet_low det_low vss_low 20f
+cref_low ref_low vss_low 20f
+cdet_high det_high vss_high 20f
+cref_high ref_high vss_high 20f
 
 .control
 op

@@ -19,7 +19,7 @@ vpower power 0 pwl(0 -36 70n -36 70.1n -32 140n -32 140.1n -28 210n -28 210.1n -
 bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
-xpath rfin rfout vdd 0 ibias hib det ref pb lna_path
+xpath rfin rfout vdd 0 ibias hib det ref pb vdd 0 lna_path
 
 * differential shift between the detector and the comparator, swept with no tone
 vshift_p inp det pwl(0 {-1m*sweep} 1u {-1m*sweep} 25u {14m*sweep} 49u {-1m*sweep})

@@ -368,14 +368,16 @@ def showmod_lines(output):
 
 def passive_groups(netlist):
     """The kit devices of the input network, read from the core and path netlists at this corner."""
-    core = subcircuit(netlist.read_text(), "lna_core")
+    cells = netlist.read_text()
+    core = subcircuit(cells, "lna_core")
+    parts = subcircuit(cells, "lna_rf")
     path = subcircuit((ROOT / "cells" / "lna_path.sp").read_text(), "lna_path")
     groups = {
-        "cblk": between(instances(path, "cap_cmim"), "rfin", "gate_feed"),
+        "cblk": between(instances(parts, "cap_cmim"), "rfin", "feed"),
         "cbe": between(instances(core, "cap_cmim"), "b", "e"),
         "x": between(instances(core, "cap_cmim"), "x", "vss"),
-        "lg": between(instances(path, "coil"), "gate_feed", "b"),
-        "le": between(instances(path, "coil"), "e", "vss"),
+        "lg": between(instances(path, "coil"), "feed", "b"),
+        "le": between(instances(path, "coil"), "e", "ground"),
         "rb": resistor_chain(instances(core, "rppd"), "b", "x"),
     }
     for name, found in groups.items():
