@@ -22,10 +22,9 @@ xr_shunt C shunt VSS rppd w=4u l=3.6u b=0 ; 250 ohm, with the switch about 290 o
 xc_shunt C shunt cap_cmim w=21.6u l=21.6u ; 0.7 pf, s22 of both states within 20 MHz
 xmp_shunt shunt HIB VDD VDD sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; about 40 ohm on
 
-* supply decoupling
-xc_supply1 VDD VSS cap_cmim w=73u l=73u ; 8 pf
-xc_supply2 VDD VSS cap_cmim w=73u l=73u ; 8 pf
-xc_supply3 VDD VSS cap_cmim w=73u l=73u ; 8 pf
+* No supply decoupling is placed. The load coil and Le return on the board, so only the collector
+* shunts' current reaches the bonds of VDD and VSS. The bonded rows, the kick and a bonded loop step
+* read the same with 24 pF of MIM, with 96 pF of damped gate capacitance, or with none.
 
 * wire loads
 xcw_shunt shunt VSS cparasitic c=10f
