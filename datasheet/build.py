@@ -114,6 +114,19 @@ def printed(folder, names):
         raise DatasheetError(f"{folder}: {error}") from None
 
 
+def area_folder(spec):
+    """The run folder of the `area` bench, which runs once or at each corner with the same figures."""
+    folders = sorted(folder for folder in (Path(spec) / "area").glob("*") if folder.is_dir())
+    if not folders:
+        raise DatasheetError(f"{spec}/area: no run folder")
+    named = [folder for folder in folders if folder.name == "tt"]
+    if named:
+        return named[0]
+    if len(folders) > 1:
+        raise DatasheetError(f"{spec}/area: {len(folders)} run folders and none for tt")
+    return folders[0]
+
+
 def worst(values, direction):
     """The least favourable of (where, value) pairs: direction 'max' is worst when largest."""
     if not values:
@@ -242,6 +255,8 @@ def full_run_tables(root):
     if not report.is_file():
         raise DatasheetError(f"{report}: no report of the drawn core")
     area = json.loads(report.read_text())["figures"]["lna_core.area_um2"]
+    estimate = printed(area_folder(spec), ["mim_um2", "area_lna_rf_um2", "area_lna_det_um2", "area_lna_cmp_um2",
+                                           "area_undrawn_um2"])
 
     def span(values):
         return f"{min(values):.1f} to {max(values):.1f}"
@@ -287,7 +302,11 @@ def full_run_tables(root):
               f"     - {value:.4f} ({where})", "     - not run", "     - ``sparam``",
               "   * - supply power, low bias, no tone (mW)", f"     - {startup['power_low_mw']:.2f}",
               "     - not judged", "     - not run", "     - ``startup``", ""]
-    lines += [f"The drawn lna_core covers {area:,.0f} um2 (``signoff run signoff/lna_core.toml``).", ""]
+    lines += [f"The drawn lna_core covers {area:,.0f} um2 (``signoff run signoff/lna_core.toml``). The leaves not "
+              f"drawn yet are estimated by the ``area`` bench at {estimate['area_undrawn_um2']:,.0f} um2 "
+              f"(lna_rf {estimate['area_lna_rf_um2']:,.0f}, lna_det {estimate['area_lna_det_um2']:,.0f}, "
+              f"lna_cmp {estimate['area_lna_cmp_um2']:,.0f}), from their devices' outlines times 2.5 for "
+              f"wiring. The IP holds {estimate['mim_um2']:,.0f} um2 of MIM.", ""]
     return lines
 
 

@@ -12,15 +12,14 @@ is continuous time and has no clock and no logic cells.
 
 .. code-block:: text
 
-    RFIN ─ Cblk ─ Lg ─┐                      VDD ─ Lload ─┬─ Rc ─ VDD
-                      B ┌────── lna_core ──────────┐      C ─── Cout ─── RFOUT
-                        │ Q1 + Cbe, Q2 cascode     ├──────┤
-                        │ Qref mirror, Rb, Rref    │      └── lna_det ── DET, REF ── lna_cmp ── HI
-                        │ PMOS reference + switch  │                                   │
-                        └──┬──────────┬────────────┘                                   │
-                           E          IBIAS, PB ◄──────────────── HIB ─────────────────┘
-                           Le
-                           VSS
+    RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board supply
+                                │ Q1 + Cbe, Q2 cascode    ├─────┼─ Rc, switched Rc ─ VDD
+                                │ Qref mirror, Rb, Rref   │     ├─ Cout ─ RFOUT
+                                │ PMOS reference + switch │     └─ lna_det ── DET, REF ── lna_cmp ── HI
+                                └──┬─────────┬────────────┘                                 │
+                                   E         IBIAS, PB ◄───────────────── HIB ──────────────┘
+                                   Le
+                              board ground
 
 Pins
 ----
@@ -33,7 +32,19 @@ Pins
      - Description
    * - RFIN
      - input
-     - RF input from a 50 ohm source, DC blocked inside
+     - RF input from a 50 ohm source, DC blocked inside by Cblk
+   * - FEED
+     - output
+     - Cblk's output, to Lg
+   * - B
+     - input
+     - Q1's base, from Lg
+   * - E
+     - ground
+     - Q1's emitter, to Le and through it to the board's ground, apart from VSS
+   * - C
+     - input
+     - the cascode's collector, fed from the board's supply through Lload
    * - RFOUT
      - output
      - RF output into 50 ohm, DC blocked by the L-match capacitor
@@ -50,6 +61,49 @@ Pins
      - output
      - bias state, high in the 10 mA state, CMOS levels on VDD
 
+Application circuit
+-------------------
+
+The coils and the supply's decoupling are placed on the board. Each
+coil's value takes in the bond and board path of its own pins, and the
+rows assume the package network below. The IP carries no supply
+decoupling of its own, so the board's supply must be stiff at 860 MHz
+where the VDD bond and Lload land.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Between
+     - Value
+   * - Lg
+     - FEED and B
+     - 16 nH, Q of 10 at 860 MHz
+   * - Le
+     - E and the board's ground
+     - 1 nH, Q of 10, with E's bond
+   * - Lload
+     - the board's supply and C
+     - 16 nH, Q of 10, with C's bond
+   * - VDD bond
+     - VDD and the board's supply
+     - 1 nH and 0.1 ohm
+   * - VSS bond
+     - VSS and the board's ground
+     - 1 nH and 0.1 ohm
+   * - supply decoupling
+     - the board's supply and ground, at the landing of the VDD bond and Lload
+     - low impedance at 860 MHz
+   * - reference
+     - IBIAS
+     - 50 uA current sink
+
+Le returns to the board's ground apart from VSS, and Lload to the
+board's supply apart from VDD, so neither coil's RF current crosses the
+bonds of VDD and VSS. Returned through VSS, Le's current put the bond in
+the emitter's path, and the least mu fell to 0.927 at ff_cold near
+420 MHz (see the design notes, "Degeneration returned through VSS").
+
 Operating conditions
 --------------------
 
@@ -59,7 +113,7 @@ Operating conditions
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, fed through 1 ohm, or through 1 nH and 0.1 ohm in the bonded-supply testbench
+     - 1.62 to 1.98 V, fed through 1 ohm, or with VDD and VSS bonded through 1 nH and 0.1 ohm each in the bonded testbench
    * - Temperature
      - -40 to 85 C
    * - Reference current
@@ -73,21 +127,21 @@ The coils stay outside the drawn core. The testbenches model each one as
 an inductor in series with the resistance that gives its Q, so the
 resistance carries the DC current and makes thermal noise.
 
-Every testbench feeds VDD from an ideal source through 1 ohm, except
-``sparam_bonded``, which feeds it through 1 nH in series with 0.1 ohm
-as a bond wire from a stiff board supply would. The rows of that bench
-hold S11, S21, S22 and mu in both states at every corner to the same
-limits as the unbonded rows, and S22 to at most -10 dB. The IP carries
-120 pF of decoupling from VDD to VSS, 96 pF of it behind 2.5 ohm, which
-places the wire's resonance near 460 MHz and damps it. A supply with
-more inductance than 1 nH lowers that resonance and has not been
-simulated. In the clean-clone ``.ci/run`` of commit 8096334 (transistors,
-extracted core) the bonded supply's least favourable corners gave S21
-11.69 dB (low bias, ss_hot), S11 -8.95 dB (high bias, ff_cold) and S22
--11.29 dB (high bias, ff_cold), and the least mu from 0.5 to 2 GHz was
-1.34 bonded and 1.25 on the 1 ohm feed (both low bias, ff_cold). Below
-0.5 GHz the least mu, about 1.0006, lies at the sweep's 50 MHz edge,
-where mu is about 1/abs(S22).
+Every testbench feeds VDD from an ideal source through 1 ohm and ties
+VSS, the board's ground and Le to the same node, except
+``sparam_bonded``. That testbench places 1 nH in series with 0.1 ohm
+between VDD and a stiff board supply and between VSS and the board's
+ground, as bond wires would, and returns Lload and Le to the board's
+supply and ground. Its rows hold S11, S21, S22 and mu in both states at
+every corner to the same limits as the unbonded rows, and S22 to at
+most -10 dB. Longer bonds than 1 nH have not been simulated. In
+``signoff sim signoff/lna.toml sparam_bonded --samples 0`` at the four
+corners (transistors, extracted core, commit 2f24b6a) the least
+favourable corners gave S21 11.97 dB (low bias, ss_hot), S11 -8.94 dB
+(high bias, ff_cold) and S22 -11.78 dB (high bias, ff_cold), and the
+least mu from 0.5 to 2 GHz was 1.24 (low bias, ff_cold). Outside that
+band the least mu, about 1.0005, lies at the sweep's 50 MHz edge, where
+mu is about 1/abs(S22).
 
 Operation
 ---------

@@ -1418,3 +1418,97 @@ the four corners gave every down edge at least 0.29 us after the stretch
 began, guard readings of 5.83 to 6.18 dB/us, switch-up at most
 -30.04 dBm over the samples and -29.28 dBm at ss_hot, and hysteresis at
 least 5.60 dB over the samples and 4.41 dB at ff_cold.
+
+Degeneration returned through VSS
+---------------------------------
+
+``sparam_bonded`` bonded VDD but held the IP's VSS on ideal ground, and
+Le returned to that VSS. With VSS bonded as well (1 nH and 0.1 ohm), the
+least mu fell to 0.994 at tt and 0.927 at ff_cold near 420 MHz in the
+high state (Design review, case G1), because the bond sat in series with
+Le and with the decoupling's return, and its resonance with the 120 pF
+of decoupling fell inside the sweep.
+
+The degeneration now has a pin of its own, E, and Le returns to the
+board's ground. The load coil returns to the board's supply through C,
+so neither coil current reaches the bonds of VDD and VSS. Each coil's
+value takes in the bond and board path of its own pin. ``lna_path`` holds
+the three board coils between the IP's pins and two board nodes
+(``SUPPLY`` and ``GROUND``), and every on-chip part around the core moved
+into the leaf ``lna_rf``. ``sparam_bonded`` puts 1 nH and 0.1 ohm in
+series with both VDD and VSS and returns the coils to the stiff board
+supply and ground. Shorter bonds were not taken as the cure, since the
+package is the integrator's choice and the split ground holds mu with the
+1 nH that the bench assumes.
+
+With 24 pF of MIM decoupling still on chip, ``signoff sim
+signoff/lna.toml sparam_bonded --samples 0`` at the four corners
+(extracted core, commit eea158d) gave a least mu over the whole sweep of
+1.0007 at tt, all of it at the 50 MHz edge, and in-band mu of at least
+1.238 (low bias, ff_cold). Every bonded row was met.
+
+Supply decoupling after the ground split
+----------------------------------------
+
+Once the coils returned on the board, only the collector shunts' current
+and the bias branches reached the bonds of VDD and VSS. The same
+``sparam_bonded`` runs were repeated on scratch copies of ``lna_rf`` with
+three decouplings: 24 pF of MIM, 96 pF of sg13_hv NMOS gate capacitance
+behind 30 ohm of rppd, and none. The three read alike, and the largest
+difference found was on S11 at high bias at ff_cold, -9.37 dB with 24 pF
+of MIM against -8.94 dB with none (limit -6 dB). With none (``signoff sim signoff/lna.toml
+sparam_bonded --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, commit
+2f24b6a, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 low / high (dB)
+     - S11 low / high (dB)
+     - S22 low / high (dB)
+     - least mu, in band low / high
+   * - tt
+     - 13.53 / 16.44
+     - -14.92 / -13.10
+     - -18.65 / -15.75
+     - 1.30 / 1.37
+   * - ss_hot
+     - 11.97 / 15.54
+     - -12.08 / -18.60
+     - -14.04 / -19.85
+     - 1.38 / 1.47
+   * - ss_cold
+     - 13.98 / 16.17
+     - -15.88 / -16.70
+     - -14.18 / -18.74
+     - 1.38 / 1.48
+   * - ff_cold
+     - 15.14 / 17.13
+     - -14.82 / -8.94
+     - -21.33 / -11.78
+     - 1.24 / 1.28
+
+The least mu over the whole sweep was 1.0005 to 1.0008, at the sweep's
+50 MHz edge in every case. The detector's kick with no decoupling, on
+the 1 ohm feed, read 0.669 mV at ff_cold and 0.656 mV at ss_hot, and on a
+scratch copy of ``kick`` with VDD and VSS bonded 0.560 and 0.553 mV
+(limit 3 mV). A scratch copy of ``loop_step`` with VDD and VSS bonded
+switched up at ff_cold and settled to 0.0156 dB after the step up and
+0.0038 dB after the step down, with the largest Vce 1.2358 V (Q2), as on
+the 1 ohm feed. The on-chip decoupling was therefore removed. The IP's
+MIM fell from 111,846 to 31,911 um2 (``area`` bench), and the board's
+decoupling at the VDD pin's landing stands in for it.
+
+Gate resistance of the sg13_hv MOS capacitor
+--------------------------------------------
+
+An 8 pF sg13_hv_nmos capacitor (w 456 um, l 4 um, 24 fingers) showed an
+equivalent series resistance of about 35 ohm at 860 MHz in a scratch AC
+run, whatever its finger count, so its Q there is about 0.66. The kit's
+model adds a fixed gate resistance (``rgo`` 35 ohm in its model
+parameters) to every instance and does not divide it by the fingers.
+Large MOS decoupling therefore acts as a damped capacitance in the
+simulation, and several instances in parallel are needed to lower its
+resistance. The ``lna_rf`` decoupling trial above used twelve such
+instances.

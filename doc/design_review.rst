@@ -12,7 +12,9 @@ were found by a review of the drawn core, and each was reproduced on the
 extracted lna_core with ``signoff sim``. Cases N1 to N6 were found by a
 review, by hand calculation, of the plan for strong signals; no
 simulation was made to find them, and N1, N2, N4, N5 and F10 wait for
-the overload state that the plan adds. The last column names the row or run that
+the overload state that the plan adds. Cases G1 to G5 were found by a
+review of the repaired core and the shortened benches, each reproduced
+with ``signoff sim`` on the extracted core. The last column names the row or run that
 now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
 
@@ -277,16 +279,17 @@ own limits, in ``signoff/lna.limits.toml``.
        through 24 pF on chip. With VDD fed through 1 nH and 0.1 ohm, S22
        at low bias went from -13.70 to -9.05 dB at tt.
      - medium
-     - Twelve more 8 pF units from VDD to VSS, each behind its own
-       30 ohm, so the IP carries 120 pF, 96 pF of it behind 2.5 ohm. The
-       wire's resonance falls near 460 MHz with a Q near one. The
-       datasheet states the supply network that the rows assume.
+     - First twelve more 8 pF units from VDD to VSS, each behind its
+       own 30 ohm. Since the repair of G1 the load coil returns to the
+       board's supply through pin C, so its current no longer crosses
+       the VDD bond, and the decoupling was removed (G3). The datasheet
+       states the package network that the rows assume.
      - ``sparam_bonded`` bench (VDD through 1 nH and 0.1 ohm) at every
        corner: rows ``s11_low_bonded``, ``s11_high_bonded``,
        ``s21_low_bonded``, ``s21_high_bonded``, ``s22_low_bonded``,
        ``s22_high_bonded``, the least mu in both states over the whole
        sweep, in band and out of band, and ``s21_low_bonded_mismatch``
-       (30 samples at ss_hot).
+       (30 samples at ss_hot). Since G1 the bench bonds VSS too.
    * - F8
      - The output L-match was centred low: S22's minimum lay at 730 MHz
        at tt, and S21 peaked at 745 MHz.
@@ -396,3 +399,33 @@ own limits, in ``signoff/lna.limits.toml``.
        unchanged, and every new row with samples uses a short block
        bench.
      - CPU time of each bench in the clean-clone run, in the README.
+   * - G1
+     - ``sparam_bonded`` bonded VDD but tied VSS to ideal ground, and Le
+       returned to that VSS. With VSS bonded too (1 nH and 0.1 ohm), the
+       least mu fell to 0.994 at tt and 0.927 at ff_cold near 420 MHz
+       (high bias).
+     - high
+     - Q1's emitter has a pin of its own, E, and Le returns from it to
+       the board's ground. Lload returns to the board's supply through
+       C. The on-chip parts around the core moved into the leaf
+       ``lna_rf``, and ``lna_path`` holds only the board coils and the
+       wiring. The datasheet's pin table and application circuit give
+       the package network.
+     - ``sparam_bonded``, with VDD and VSS each through 1 nH and
+       0.1 ohm and the coils returned on the board, at every corner:
+       the least mu in both states over the whole sweep, in band and
+       out of band, and the S11, S21 and S22 rows of F7.
+   * - G3
+     - The IP held 111,846 um2 of MIM, 79,935 um2 of it supply
+       decoupling, 64 % of the kit's recommended MIM area for a whole
+       chip (rule MIM.gR). Only lna_core's area was reported.
+     - medium
+     - With the coils returned on the board the bonded rows, the kick
+       and a bonded loop step read the same with 24 pF of MIM, 96 pF of
+       MOS capacitance or no decoupling, so the decoupling was removed.
+       The IP holds 31,911 um2 of MIM.
+     - Row ``mim_area`` (``area`` bench, at most 60,000 um2), which also
+       prints the area estimate of every leaf not drawn yet. The
+       datasheet and the README give lna_core's drawn area beside that
+       estimate. Runs in ``doc/design_notes.rst``, "Supply decoupling
+       after the ground split".

@@ -84,3 +84,23 @@ def test_printed_figure_missing_or_garbled():
 def test_command_bench_log():
     values = build.printed(CASES / "datasheet_command", ["iip3_error_db", "iip3_model_dbm"])
     assert values == {"iip3_error_db": 0.427048, "iip3_model_dbm": 1.13986}
+
+
+def test_area_folder_prefers_tt(tmp_path):
+    for name in ("ff_cold", "tt", "ss_hot"):
+        (tmp_path / "area" / name).mkdir(parents=True)
+    assert build.area_folder(tmp_path).name == "tt"
+
+
+def test_area_folder_single_run(tmp_path):
+    (tmp_path / "area" / "once").mkdir(parents=True)
+    assert build.area_folder(tmp_path).name == "once"
+
+
+@pytest.mark.parametrize("names", [[], ["ss_hot", "ff_cold"]])
+def test_area_folder_missing_or_unclear(tmp_path, names):
+    (tmp_path / "area").mkdir()
+    for name in names:
+        (tmp_path / "area" / name).mkdir()
+    with pytest.raises(build.DatasheetError):
+        build.area_folder(tmp_path)

@@ -3,15 +3,14 @@
 SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP SG13G2. A cascode npn13G2 stage with inductive degeneration runs at 2 mA for a low noise figure. When a strong signal arrives, an envelope detector on the cascode collector trips a hysteretic comparator, and the comparator steps the bias mirror's reference 1:5, so the stage runs near 10 mA, where its IIP3 is higher. The input match is centred between the two states and needs no retuning. Every block is transistor level, and the loop is continuous time, with no clock and no logic cells.
 
 ```
- RFIN ─ Cblk ─ Lg ─┐                      VDD ─ Lload ─┬─ Rc ─ VDD
-                   B ┌────── lna_core ──────────┐      C ─── Cout ─── RFOUT
-                     │ Q1 + Cbe, Q2 cascode     ├──────┤
-                     │ Qref mirror, Rb, Rref    │      └── lna_det ── DET, REF ── lna_cmp ── HI
-                     │ PMOS reference + switch  │                                   │
-                     └──┬──────────┬────────────┘                                   │
-                        E          IBIAS, PB ◄──────────────── HIB ─────────────────┘
-                        Le
-                        VSS
+ RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board supply
+                             │ Q1 + Cbe, Q2 cascode    ├─────┼─ Rc, switched Rc ─ VDD
+                             │ Qref mirror, Rb, Rref   │     ├─ Cout ─ RFOUT
+                             │ PMOS reference + switch │     └─ lna_det ── DET, REF ── lna_cmp ── HI
+                             └──┬─────────┬────────────┘                                 │
+                                E         IBIAS, PB ◄───────────────── HIB ──────────────┘
+                                Le
+                           board ground
 ```
 
 ## Results
@@ -78,6 +77,8 @@ lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the ki
 
 ![lna_core layout](layout/lna_core.png)
 
+Only lna_core is drawn. The `area` bench (`python3 -m measure.area`) reads the netlist that signoff hands it, from `lna_top` down with the extracted lna_core, and prints the MIM of the whole IP and an estimate of each leaf that is not drawn yet: the outlines of its devices by the kit's cell rules, times 2.5 for wiring and spacing, the ratio of the drawn lna_core to the same estimate of its schematic. In the runs of this cut the IP holds 31,911 um2 of MIM (16,117 in lna_core, 8,991 in lna_rf, 6,803 in lna_det), against the row `mim_area` of at most 60,000 um2, and the undrawn leaves are estimated at 51,665 um2 (lna_rf 24,221, lna_det 22,685, lna_cmp 4,759). The IP's area is therefore about 73,305 um2 drawn and 51,665 um2 estimated.
+
 Extraction keeps capacitance only, so the script also computes Q1's and Qref's emitter-side resistances from the drawn buses and via stacks with the kit's sheet and via resistances, and writes them to `build/gds/lna_core.emitter.json`. The `emitter` bench (`python3 -m model.emitter`) adds them to the extracted lna_core at their nodes and runs the mirror bench with and without them at each corner.
 
 Magic extracts every gate finger as a device, and on that netlist the whole-loop transients ran about 37 times slower than on the schematic. `make netlist` therefore merges the fingers of each transistor and drops the shorted dummies (`layout/merge_fingers.py`), and both configurations simulate that netlist through their `extracted` key. The wiring capacitance is kept whole.
@@ -88,14 +89,18 @@ The kit's LU.b and wide-line spacing rules are measured a second time by `layout
 
 | Pin | Direction | Description |
 |---|---|---|
-| RFIN | input | RF input from a 50 ohm source, DC blocked inside |
+| RFIN | input | RF input from a 50 ohm source, DC blocked inside by Cblk |
+| FEED | output | Cblk's output, to Lg |
+| B | input | Q1's base, from Lg |
+| E | ground | Q1's emitter, to Le and through it to the board's ground, apart from VSS |
+| C | input | the cascode's collector, fed from the board's supply through Lload |
 | RFOUT | output | RF output into 50 ohm, DC blocked by the L-match capacitor |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 | IBIAS | input | 50 uA reference current drawn out of the pin, constant over temperature |
 | HI | output | bias state, high in the 10 mA state, CMOS levels on VDD |
 
-The coils Lg (16 nH), Le (1 nH) and Lload (16 nH) stay outside the drawn core. In the benches they are the `coil` subcircuit (`cells/coil.sp`), an inductor in series with the resistance that gives a Q of 10 at 860 MHz.
+The coils Lg (16 nH, FEED to B), Le (1 nH, E to the board's ground) and Lload (16 nH, the board's supply to C) are placed on the board, and each value takes in the bond and board path of its own pins. The bonded rows assume VDD and VSS each bonded through 1 nH and 0.1 ohm to a board supply and ground that are stiff at 860 MHz where the bonds, Lload and Le land, so a decoupling capacitor is placed on the board at that landing. The IP carries no supply decoupling of its own. In the benches the coils are the `coil` subcircuit (`cells/coil.sp`), an inductor in series with the resistance that gives a Q of 10 at 860 MHz, and `lna_path` holds them between the IP's pins and the board nodes `SUPPLY` and `GROUND`. The unbonded benches tie `SUPPLY` to VDD behind its 1 ohm feed and `GROUND` to VSS.
 
 ## Cells
 
@@ -104,7 +109,8 @@ The coils Lg (16 nH), Le (1 nH) and Lload (16 nH) stay outside the drawn core. I
 | `cells/lna_core.sp` | Q1 and Q2 (ten npn13G2 units each), Cbe, cascode base bias and decoupling, Qref (four units), Rb and Rref, the PMOS reference mirror, the step copy with its own gate line, and the switch |
 | `cells/lna_det.sp` | detector and replica emitter followers, their couplings, base bias, collector rail, bleed resistors, threshold drop and RC filters |
 | `cells/lna_cmp.sp` | PMOS-input preamp, hysteretic stage, differential-to-single-ended stage and output inverters |
-| `cells/lna_path.sp` | RF path: input and output match, the collector shunts (one switched in with the high state), supply decoupling, core and detector, with the switch control as a pin |
+| `cells/lna_rf.sp` | on-chip RF parts around the core: Cblk, Cout, the collector shunt and the switched high-state shunt |
+| `cells/lna_path.sp` | RF path: the board coils with `lna_rf`, the core and the detector, with the switch control as a pin |
 | `cells/lna_top.sp` | `lna_path` with the comparator, loop closed |
 | `cells/coil.sp` | lumped coil model |
 
