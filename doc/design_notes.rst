@@ -1418,3 +1418,192 @@ the four corners gave every down edge at least 0.29 us after the stretch
 began, guard readings of 5.83 to 6.18 dB/us, switch-up at most
 -30.04 dBm over the samples and -29.28 dBm at ss_hot, and hysteresis at
 least 5.60 dB over the samples and 4.41 dB at ff_cold.
+
+Via1 cuts in the emitter stack
+------------------------------
+
+The layout script counted each unit's emitter stack from Metal2, through
+its Via2 and Via3 arrays of twelve cuts. The kit's npn13G2 cell lands the
+emitter on a Metal1 strip 0.7 um wide and brings it up to its Metal2 pad
+through eight Via1 cuts of its own, in two columns of four. At the
+high-end via resistance of 20 ohm a cut, they add 2.5 ohm to each unit,
+0.25 ohm to Q1's lumped resistance and 0.625 ohm to Qref's. With the
+pair counted but the buses unchanged (0.746 and 1.865 ohm), the mirror
+deck gave a change of Q1's high-bias current of +0.99 % at ff_cold,
++0.37 % at tt and +0.10 % at ss_hot, against the row's 1 %. These were
+scratch runs of the ``emitter`` bench's two mirror decks on the extracted
+core, with the pair set by hand.
+
+The script now counts the cuts in the drawn hierarchy at every unit of
+both groups, from the kit cell's Metal1 up to the pad's Metal4, and
+stops if the units of a group differ. ``layout/emitter_stack.py`` sums
+the stack level by level and fails when a level between Metal1 and the
+pad's top has no cut. It also adds the Metal1 spread from the emitter
+window sideways to the two Via1 columns, 0.013 ohm a unit at the high
+end. ``tests/test_emitter_stack.py`` counts the kit cell's cuts under a
+drawn pad and checks that the same unit without its Via1 level fails.
+
+Counted, the drops of the two groups balance at a Qref resistance of
+2.30 times Q1's at ff_cold, 2.37 at tt and 2.44 at ss_hot (from the same
+scratch runs with Qref's value at 1.865, 1.70 and 1.55 ohm), and not at
+10/4, the ratio of the groups' units. Qref's Metal4 and Metal5 bus was
+widened from 1.0 to 1.5 um, downward into free space, which brings the
+pair to 2.33 times. Its extra capacitance moved the extracted netlist by
+0.24 fF from B to VSS and by less than 0.02 fF elsewhere.
+
+.. list-table:: Emitter-side resistances of the drawn core, per group
+   :header-rows: 1
+
+   * - Group
+     - Typical (ohm)
+     - High-end (ohm)
+   * - Q1's emitters to E
+     - 0.402
+     - 0.746
+   * - Qref's emitters to VSS
+     - 0.899
+     - 1.742
+   * - Qref over Q1
+     - 2.236
+     - 2.334
+
+The figures below are from ``signoff sim signoff/lna.toml emitter
+--corner CORNER -j 3`` on the extracted core, nominal, before the change
+(Via1 left out, 1.0 um bus) and after it.
+
+.. list-table:: Mirror with the emitter-side resistances, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Ratio with, after
+     - High-bias current with, after (mA)
+     - Change before (%)
+     - Change after (%)
+   * - tt
+     - 5.073
+     - 9.890
+     - +0.26
+     - -0.10
+   * - ss_hot
+     - 5.054
+     - 9.821
+     - +0.07
+     - -0.16
+   * - ss_cold
+     - 4.931
+     - 9.379
+     - +0.31
+     - -0.02
+   * - ff_cold
+     - 5.064
+     - 9.879
+     - +0.70
+     - +0.17
+
+``mirror``, ``sparam`` and ``loop_step`` were run again at tt and ff_cold
+on the extracted core (``signoff sim signoff/lna.toml BENCH --corner
+CORNER``), and the same benches on the core before the change with
+``--samples 0``. The mirror ratio (5.069 at tt, 5.044 at ff_cold) did not
+move in its printed digits. S11 moved by at most 0.004 dB (-13.125 dB at
+high bias at tt, -8.971 dB at ff_cold), S21 not in its printed digits.
+The largest Vce of the step stayed at 1.163 V at tt and went from 1.2363
+to 1.2364 V at ff_cold, and 1.226 V at ff_cold and 85 C. Every row of
+these benches was met at the corners where it is judged. The row
+``s22_centre_high``, judged at tt alone, read 933 MHz at ff_cold before
+and after.
+
+Preset row of the high start
+----------------------------
+
+``startup_high`` presets the comparator's latch and HI high with ``.ic``
+lines and judges only that the loop falls back low. It printed
+``preset_high`` (HI above 90 % of the supply 1 ns into the run) and the
+core current at that instant, but no row read them. With the ``.ic``
+lines removed the comparator starts low, the core starts at 1.95 mA, and
+``startup_high`` is still met, so a preset that failed to take would
+pass unseen.
+
+Two rows now read ``preset_high``: ``startup_high_preset`` at every
+corner, and ``startup_high_preset_mismatch`` over the 30 samples at the
+four corners of ``startup_high_mismatch``. They read the runs that the
+two older rows already make, so they add no run. With the bench as it
+is, ``signoff sim signoff/lna.toml startup_high --corner CORNER
+--samples 30 -j 3`` (extracted core, schematic leaves) gave
+``preset_high`` of 1 in the nominal run and in all 30 samples at each of
+the four corners, with the core at 9.90 mA at tt, 9.84 mA at ss_hot,
+9.38 mA at ss_cold and 9.86 mA at ff_cold 1 ns into the run (8.57 to
+10.92 mA over the samples).
+
+A scratch copy of the project with the two ``.ic`` lines removed from
+the bench was run in the same way, with 30 samples at tt and nominal at
+the other three corners. ``preset_high`` read 0 in every run, the core
+started at 1.953 mA at tt, and both new rows were missed at every corner
+run (all 30 samples outside at tt), while ``startup_high`` and
+``startup_high_mismatch`` were still met.
+
+Singular-matrix warnings at the detector's nodes
+------------------------------------------------
+
+The runs ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples
+30 -j 3`` of this cut, on the extracted core with the schematic leaves,
+gave the warning "singular matrix: check node" in 15 of 524 run logs,
+each at a node of lna_det or at PB:
+
+.. list-table:: Runs with the warning
+   :header-rows: 1
+
+   * - Bench, corner
+     - Runs
+     - Node named
+   * - ``det``, ss_hot, 30 samples
+     - samples 2 and 22
+     - ``threshold``, ``lowpass``
+   * - ``kick``, ff_cold, 30 samples
+     - nominal, samples 16, 25 and 28
+     - ``threshold``, and the internal node of ``xr_threshold`` (25)
+   * - ``kick``, tt, 30 samples and its crossing at 85 C and 1.62 V
+     - sample 11, crossing sample 26
+     - ``threshold`` and PB, internal node of ``xr_threshold``
+   * - ``window``, ss_hot, 30 samples and its crossing
+     - samples 5 and 14, each in both
+     - PB, ``threshold``
+   * - ``startup_high``, ff_cold, 30 samples
+     - sample 19
+     - ``threshold``
+   * - ``sparam``, tt and ff_cold, 30 samples
+     - samples 5 and 19
+     - ``threshold`` of one path copy, in each of its four analyses
+
+None appeared in ``window`` at ff_cold (60 runs), ``mirror`` at tt and
+ff_cold (62), ``startup_high`` at tt, ss_hot and ss_cold (93) or
+``loop_step`` at tt and ff_cold (4). The nominal ``kick`` run at ff_cold
+gave the warning on the core before this cut's emitter change too.
+
+ngspice's first direct Newton solve of the operating point failed in
+every one of the 524 runs, with or without the warning, and dynamic gmin
+stepping found the operating point in each. The kit's rppd model
+(r3_cmc) saturates its current by velocity saturation. A scratch ``op``
+sweep of the 44 kohm feed resistor alone gave 23.3 uS up to 100 V and a
+current held at 6.2 A from 1 MV on, so beyond some tens of kV its
+differential conductance is all but zero. The direct solve's diverging
+iterates can reach such voltages, and in 6 of the 15 runs the model also
+warned that a terminal lay more than its ``vmax`` of 9.9e9 V from its
+body. Each node named is held at DC by rppd devices alone:
+``threshold`` by the feed, the threshold drop and the replica filter,
+``lowpass`` by one rppd besides two capacitors, and PB by the gate line
+besides MOS gates. With their conductances gone the node's column of the
+matrix is empty, and the solver reports the singular matrix when it
+reorders, then turns to gmin stepping as in the other runs. With
+``.options rshunt=1e12`` (1 pS from every node to ground) the warning
+was gone from all 15 runs while the direct solve still failed.
+
+Each of the 15 runs was rerun by hand from its own deck in a scratch
+folder, once with ``.options noopiter`` (straight to gmin stepping) and
+once with ``rshunt=1e12``. Neither printed the warning. With
+``noopiter`` every figure agreed in every printed digit, except one
+``window`` level at 4 nV and the ``startup_high`` rest level of HI at
+1.6 fV. With ``rshunt`` the largest differences were 9.5 ps of the
+``det`` fall time (46.4 ns), 0.1 uV of the ``window`` offset and 7 nV of
+a kick. At the operating point each named node sits on resistors of
+known value and has one solution, so the warning marks a failed first
+guess and no fault of the cells. The cells are unchanged.

@@ -1,10 +1,13 @@
 import json
 import math
 import os
+import sys
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+from emitter_stack import count_cuts, spread_resistance, stack_levels, stack_resistance  # noqa: E402
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 
 layout = pya.Layout()
@@ -195,14 +198,16 @@ q2_left, q2_right = npn_row(q2_x0, Y2, q2_order, {"q2": ("C", "cascode_base")}, 
 
 # emitter buses, each fed at the row's centre
 # Q1's bus is Metal4 under a wider Metal5, with the Metal4 cut round each Qref unit. Qref's units drop on
-# Metal4 to their own Metal4 and Metal5 bus below it, whose width sets its resistance to 10/4 of Q1's.
+# Metal4 to their own Metal4 and Metal5 bus below it, whose width sets its resistance to about 2.3 times Q1's.
+# In the high state the two groups' drops balance at 2.30 to 2.44 times over the corners and not at 10/4, so
+# the bus is widened past the 10/4 width to keep the high current's change from the buses near zero.
 # VSS meets that bus at the centre, beside E, and the rest of the core's VSS reaches it on TopMetal1.
 x_centre = X0 + (len(q1_order) - 1) / 2 * UNIT
 x_q1 = [X0 + k * UNIT for k, kind in enumerate(q1_order) if kind == "q1"]
 x_ref = [X0 + k * UNIT for k, kind in enumerate(q1_order) if kind == "qref"]
 E_BUS = (Y1 - 0.8, Y1 + 3.2)
 E_GAP = 1.325
-REF_BUS = (Y1 - 2.6, Y1 - 1.6)
+REF_BUS = (Y1 - 3.1, Y1 - 1.6)
 VSS_STRAP = (Y1 - 3.4, Y1 - 1.2)
 
 # q1's bus
@@ -237,8 +242,9 @@ trunk_y["VSS"] += list(VSS_STRAP)
 # emitter-side resistances, written beside the GDS
 # Sheet and via resistances are the typical and high-end sets of the kit's Magic extraction rules
 # (libs.tech/magic/ihp-sg13g2-extract.tech, the resist and contact lines of variants () and (hrhc)).
-# Metal2 to Metal5 share one sheet, and Via2 to Via4 one resistance.
-KIT_RESISTANCE = {"typical": {"sheet": 0.088, "via": 9.0}, "high": {"sheet": 0.103, "via": 20.0}}
+# Metal2 to Metal5 share one sheet, and Via1 to Via4 one resistance.
+KIT_RESISTANCE = {"typical": {"metal1": 0.110, "sheet": 0.088, "via": 9.0},
+                  "high": {"metal1": 0.135, "sheet": 0.103, "via": 20.0}}
 
 
 def line_resistance(x_from, x_to, pieces, sheet):
@@ -269,18 +275,46 @@ def effective_resistance(feed, taps, pieces, sheet, unit_ohm):
     return sum(drops) / len(taps) + unit_ohm / len(taps)
 
 
+# unit stacks
+# The kit cell lands the emitter on Metal1 and brings it to Metal2 through its own Via1 cuts, so the cuts
+# are counted in the drawn hierarchy, from that Metal1 up to the pad's Metal4, at every unit.
+def unit_cuts(xs):
+    layers = {name: layout.layer(*LAYERS[name]) for name in stack_levels("m4")}
+    counts = [count_cuts(top, pya.DBox(*emitter_pad(xc, Y1)), layers) for xc in xs]
+    if any(count != counts[0] for count in counts):
+        raise ValueError(f"units of one group have unequal via stacks: {counts}")
+    return counts[0]
+
+
+def kit_boxes(layer):
+    shapes = npn.begin_shapes_rec(layout.layer(*layer))
+    boxes = set()
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        boxes.add((box.left, box.bottom, box.right, box.top))
+        shapes.next()
+    return sorted(boxes)
+
+
+EMWIND = (33, 0)
+windows = kit_boxes(EMWIND)
+if len(windows) != 1:
+    raise ValueError(f"the kit's npn13G2 has {len(windows)} emitter windows, expected one")
+kit_via1 = kit_boxes(LAYERS["via1"])
+q1_cuts, ref_cuts = unit_cuts(x_q1), unit_cuts(x_ref)
 pad = emitter_pad(0.0, Y1)
-stack_vias = math.prod(grid(pad[0] + 0.06, pad[1] + 0.06, pad[2] - 0.06, pad[3] - 0.06, 0.19, 0.29))
 e_pieces = [(x1, x2, 1.6) for x1, x2 in e_m4] + [(q1_left, q1_right, E_BUS[1] - E_BUS[0])]
 ref_pieces = [(ref_left, ref_right, REF_BUS[1] - REF_BUS[0])] * 2
 ref_drop_squares = (pad_bottom - (REF_BUS[0] + REF_BUS[1]) / 2) / (pad[2] - pad[0])
 emitter = {"feed": "each bus fed at the row's centre, E for Q1 and the VSS meeting point for Qref",
-           "stack_vias": stack_vias}
+           "q1_stack_cuts": q1_cuts, "qref_stack_cuts": ref_cuts}
 for corner, kit_values in KIT_RESISTANCE.items():
-    stack_ohm = 2 * kit_values["via"] / stack_vias
-    q1_ohm = effective_resistance(x_centre, x_q1, e_pieces, kit_values["sheet"], stack_ohm)
+    spread_ohm = spread_resistance(windows[0], kit_via1, kit_values["metal1"])
+    q1_stack = spread_ohm + stack_resistance(q1_cuts, "m4", kit_values["via"])
+    ref_stack = spread_ohm + stack_resistance(ref_cuts, "m4", kit_values["via"])
+    q1_ohm = effective_resistance(x_centre, x_q1, e_pieces, kit_values["sheet"], q1_stack)
     ref_ohm = effective_resistance(x_centre, x_ref, ref_pieces, kit_values["sheet"],
-                                   stack_ohm + ref_drop_squares * kit_values["sheet"])
+                                   ref_stack + ref_drop_squares * kit_values["sheet"])
     emitter[corner] = {"q1_ohm": round(q1_ohm, 5), "qref_ohm": round(ref_ohm, 5),
                        "qref_over_q1": round(ref_ohm / q1_ohm, 4)}
 y_cascode = q1_buses["cascode"][0]

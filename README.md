@@ -52,14 +52,14 @@ Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.
 | largest npn13G2 Vce in the step | 1.163 V | 1.236 V (ff_cold), 1.226 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
 | supply power, low bias | 6.45 mW | | at most 10 mW | startup |
 | core current ratio, high over low | 5.07 | 4.93 (ss_cold), 4.84 to 5.23 (30 samples) | 4.5 to 5.5 | mirror |
-| core current ratio with the drawn emitter buses | 5.08 | 4.94 (ss_cold) | 4.5 to 5.5 | emitter |
-| change of Q1's high-bias current from the emitter buses | +0.26 % | +0.70 % (ff_cold) | within 1 % | emitter |
+| core current ratio with the drawn emitter buses | 5.07 | 4.93 (ss_cold) | 4.5 to 5.5 | emitter |
+| change of Q1's high-bias current from the emitter buses | -0.10 % | +0.17 % (ff_cold), -0.16 % (ss_hot) | within 1 % | emitter |
 | no-tone margin to the down-trip, 30 samples | | 2.90 mV (ss_hot), 1.10 mV less three sigma | at least 0 | window |
 | comparator hysteresis, 30 samples | | 4.62 mV (ff_cold) | at least 4 mV | cmp |
 | DET - REF kick of a bias step, 30 samples | | 0.78 mV (ff_cold) | at most 3 mV | kick |
 | comparator delay, up / down, both switch gates as load | 22.4 / 22.6 ns | 26.1 / 26.3 ns (ss_hot), 26.4 / 26.6 ns (30 samples) | at most 30 ns | cmp |
 
-Start-up, the fall back from a high preset and the single-edge count of the ramp hold at every corner and, for start-up, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
+Start-up, the high preset, the fall back from it and the single-edge count of the ramp hold at every corner and, for start-up, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
 
 The figures that the specification takes from the extracted core moved little from the schematic. Each pair below comes from `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, with and without `--schematic`, at the row's worst corner.
 
@@ -78,7 +78,7 @@ lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the ki
 
 ![lna_core layout](layout/lna_core.png)
 
-Extraction keeps capacitance only, so the script also computes Q1's and Qref's emitter-side resistances from the drawn buses and via stacks with the kit's sheet and via resistances, and writes them to `build/gds/lna_core.emitter.json`. The `emitter` bench (`python3 -m model.emitter`) adds them to the extracted lna_core at their nodes and runs the mirror bench with and without them at each corner.
+Extraction keeps capacitance only, so the script also computes Q1's and Qref's emitter-side resistances from the drawn buses and from every via cut of each unit's stack, counted from the kit cell's Metal1 up, with the kit's sheet and via resistances, and writes them to `build/gds/lna_core.emitter.json`. The `emitter` bench (`python3 -m model.emitter`) adds them to the extracted lna_core at their nodes and runs the mirror bench with and without them at each corner.
 
 Magic extracts every gate finger as a device, and on that netlist the whole-loop transients ran about 37 times slower than on the schematic. `make netlist` therefore merges the fingers of each transistor and drops the shorted dummies (`layout/merge_fingers.py`), and both configurations simulate that netlist through their `extracted` key. The wiring capacitance is kept whole.
 
