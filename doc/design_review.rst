@@ -429,3 +429,34 @@ own limits, in ``signoff/lna.limits.toml``.
        datasheet and the README give lna_core's drawn area beside that
        estimate. Runs in ``doc/design_notes.rst``, "Supply decoupling
        after the ground split".
+   * - G4
+     - The emitter resistance started its via stack at Metal2, but the
+       kit's npn13G2 cell brings the emitter up through eight Via1 cuts.
+       Counted, ``emitter_bus_change`` at ff_cold read 1.004 % against
+       its 1 % row.
+     - low
+     - Every cut is counted from the kit cell's Metal1 up, at every unit
+       of both groups, and a level with no cut fails the layout script.
+       Qref's bus was widened from 1.0 to 1.5 um, which brings the
+       change to between -0.16 and +0.17 % over the corners.
+     - Rows ``emitter_bus_ratio`` and ``emitter_bus_change``
+       (``emitter`` bench, every corner); ``tests/test_emitter_stack.py``.
+   * - G5
+     - ``startup_high`` printed ``preset_high``, but no row read it.
+       With the deck's ``.ic`` lines removed the core started at 1.95 mA
+       and the ``startup_high`` row was still met.
+     - low
+     - Rows on the preset beside ``startup_high`` and its mismatch row.
+     - Rows ``startup_high_preset`` (every corner) and
+       ``startup_high_preset_mismatch`` (30 samples at every corner). A
+       run with the ``.ic`` lines removed, in which both were missed, is
+       recorded in ``doc/design_notes.rst``.
+
+The same review found that 23 of 927 runs of a CI run warned of a
+singular matrix at lna_det's threshold and lowpass nodes and at PB. The
+warning marks a failed first Newton solve of the operating point at
+nodes that rppd devices alone hold, after which gmin stepping converges
+as in every other run, and the figures of each such run agree with a
+rerun without the warning. The cells are unchanged, and the runs are
+recorded in ``doc/design_notes.rst``, "Singular-matrix warnings at the
+detector's nodes".
