@@ -3,7 +3,7 @@ CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim layout netlist rules crossings model records datasheet clean
+.PHONY: all test unit signoff sim layout netlist rules crossings ramp-reference model records datasheet clean
 
 all: test
 
@@ -29,6 +29,11 @@ sim:
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 		cat build/signoff/lna.sim.$$bench/spec/table.md 2>/dev/null; echo; \
 	done
+
+# outside CI: loop_ramp beside the same ramp at a quarter of its rate, at the corners of least and typical hysteresis
+ramp-reference:
+	signoff sim $(CONFIG) loop_ramp --corner tt,ff_cold --samples 0 -j 2 --out build/signoff/lna.ramp_reference.fast
+	signoff sim datasheet/lna.toml loop_ramp_slow --corner tt,ff_cold --samples 0 -j 2 --out build/signoff/lna.ramp_reference.slow
 
 # outside CI: short benches at the specification's crossings, recorded in doc/crossings.rst
 crossings:

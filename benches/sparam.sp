@@ -54,6 +54,8 @@ echo "s11_high_db = $&s11_high_db"
 echo "s21_high_db = $&s21_high_db"
 echo "s22_low_db = $&s22_low_db"
 echo "s22_high_db = $&s22_high_db"
+let gain_step_db = s21_high_db - s21_low_db
+echo "gain_step_db = $&gain_step_db"
 echo "re_zin_low_ohm = $&re_zin_low_ohm"
 echo "re_zin_high_ohm = $&re_zin_high_ohm"
 echo "im_zin_low_ohm = $&im_zin_low_ohm"

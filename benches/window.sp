@@ -1,21 +1,22 @@
-window: no-tone margin and switch-up power of the detector and comparator in the path
+window: no-tone margin, switch-up and switch-down power of the detector and comparator in the path
 
 * maxstep 20 ns on the offset sweep and 40 ps on the tone steps, reltol 1e-4 (project options)
 .include cells/coil.sp
 .include cells/lna_path.sp
 
-.param sweep=1 tone=0
+.param sweep=1 tone=0 low_bias=1 first=-36
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ibias ibias 0 50u
 
-* low bias held, switch control as the comparator's inverter would drive it
-vcontrol control 0 {vdd}
+* bias state held, switch control as the comparator's inverter would drive it
+vcontrol control 0 {low_bias*vdd}
 rcontrol control hib 1k
 
-* 860 MHz tone stepped in 4 dB steps, power in dBm on node power
-vpower power 0 pwl(0 -36 70n -36 70.1n -32 140n -32 140.1n -28 210n -28 210.1n -24 280n -24)
+* 860 MHz tone stepped in 4 dB steps from first, power in dBm on node power
+vpower power 0 pwl(0 {first} 70n {first} 70.1n {first+4} 140n {first+4} 140.1n {first+8} 210n {first+8}
++ 210.1n {first+12} 280n {first+12})
 bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
@@ -121,5 +122,54 @@ echo "rise_mv = $&rise_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "up_dbm = $&up_dbm"
 echo "slope_mv_db = $&slope_mv_db"
+
+* high bias held, tone steps around switch-down, shift at zero
+* In the loop HI falls where DET - REF at high bias comes down to the comparator's down-trip, which the sweep
+* found at the low-bias rest plus the down-trip shift, so the rise here is taken from the low-bias rest.
+* Steps at -40, -36 and -32 dBm bracket every switch-down of 30 samples at each corner and at the crossing
+* (-38.6 to -34.7 dBm), and a switch-down outside them, or a rise at or below zero, gives no figure.
+set up_result = $&up_dbm
+alterparam low_bias = 0
+alterparam first = -40
+reset
+option method=trap
+tran 40p 210n 0 40p
+let rest = $rest_value
+let shift_down = $down_value
+let difference = v(det) - v(ref)
+meas tran level_high_40 avg difference from=46.74n to=70n
+meas tran level_high_36 avg difference from=116.74n to=140n
+meas tran level_high_32 avg difference from=186.74n to=210n
+
+* power at which the rise comes down to the down-trip shift, log-linear between the bracketing steps
+let rise_high = vector(3)
+let rise_high[0] = level_high_40 - rest
+let rise_high[1] = level_high_36 - rest
+let rise_high[2] = level_high_32 - rest
+let rise_high_40_mv = 1e3 * rise_high[0]
+let rise_high_36_mv = 1e3 * rise_high[1]
+let rise_high_32_mv = 1e3 * rise_high[2]
+echo "rise_high_40_mv = $&rise_high_40_mv"
+echo "rise_high_36_mv = $&rise_high_36_mv"
+echo "rise_high_32_mv = $&rise_high_32_mv"
+if rise_high[0] lt shift_down
+  if rise_high[2] ge shift_down
+    let upper = 1
+    if rise_high[1] lt shift_down
+      let upper = 2
+    end
+    let lower = upper - 1
+    let low_rise = rise_high[lower]
+    let high_rise = rise_high[upper]
+    let low_power = -40 + 4 * lower
+    if low_rise gt 0
+      let exponent = ln(high_rise / low_rise) / 4
+      let down_dbm = low_power + ln(shift_down / low_rise) / exponent
+      let hysteresis_db = $up_result - down_dbm
+      echo "down_dbm = $&down_dbm"
+      echo "hysteresis_db = $&hysteresis_db"
+    end
+  end
+end
 .endc
 .end

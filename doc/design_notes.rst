@@ -1418,3 +1418,231 @@ the four corners gave every down edge at least 0.29 us after the stretch
 began, guard readings of 5.83 to 6.18 dB/us, switch-up at most
 -30.04 dBm over the samples and -29.28 dBm at ss_hot, and hysteresis at
 least 5.60 dB over the samples and 4.41 dB at ff_cold.
+
+Switch points of the ramp and hysteresis with mismatch
+------------------------------------------------------
+
+Readout lag of the ramp
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop_ramp`` read each switch point at HI's edge. HI moves some 35 to
+45 ns after DET - REF has passed the comparator's trip, most of it the
+comparator's slow passage near its trip and its output stages, so at the
+ramp's 6 dB/us switch-up read about 0.2 dB high, switch-down 0.2 dB low
+and the hysteresis 0.4 dB wide (Design review, case G2).
+
+The bench now sweeps a differential shift between the detector and the
+comparator first, with no tone and the loop closed, 49 us at 20 ns
+steps as in the ``window`` bench. The post script reads the comparator's
+up-trip and down-trip in DET - REF from that sweep, and on the ramp reads
+each switch point where DET - REF, averaged over one RF period, last
+passed its trip before HI's edge. The readings at HI's edges stay in the
+bench's output as ``edge_up_dbm``, ``edge_down_dbm`` and
+``edge_hysteresis_db``, with the time between the two readings as
+``lag_up_ns`` and ``lag_down_ns``. The source's level is read over exactly
+four RF periods, with the window's ends interpolated. A window cut at the
+samples inside it misses up to one 40 ps step. On the same ``loop_ramp``
+records at tt and ff_cold the new reading at HI's edges lies within
+0.004 dB of the deck's own power line, and the old one up to 0.08 dB off
+(switch-down at ff_cold -37.61 dBm against -37.53 dBm), so the
+hysteresis of a875bdb's bench read 4.45 to 4.47 dB at ff_cold where the
+edges give 4.44 dB.
+
+The reference is ``loop_ramp_slow``, a datasheet bench with the same
+sweep and the same stretches at 1.5 dB/us, a quarter of the rate, run by
+``make ramp-reference``. The table compares ``signoff sim signoff/lna.toml
+loop_ramp --corner tt,ff_cold --samples 0`` with ``signoff sim
+datasheet/lna.toml loop_ramp_slow --corner tt,ff_cold --samples 0``, both
+on the extracted lna_core with the schematics of lna_det, lna_cmp and
+lna_rf. The edge reading of the slow ramp is the reference.
+
+.. list-table:: Switch points at 6 and 1.5 dB/us
+   :header-rows: 1
+
+   * - Corner, figure
+     - 6 dB/us, at HI's edge
+     - 6 dB/us, at the trip
+     - 1.5 dB/us, at HI's edge (reference)
+     - 1.5 dB/us, at the trip
+     - 6 dB/us at the trip less the reference
+   * - ff_cold, switch-up (dBm)
+     - -33.09
+     - -33.30
+     - -33.32
+     - -33.36
+     - +0.02
+   * - ff_cold, switch-down (dBm)
+     - -37.53
+     - -37.32
+     - -37.29
+     - -37.25
+     - -0.03
+   * - ff_cold, hysteresis (dB)
+     - 4.44
+     - 4.02
+     - 3.97
+     - 3.89
+     - +0.05
+   * - ff_cold, lag up / down (ns)
+     - 
+     - 35 / 35
+     - 
+     - 29 / 24
+     - 
+   * - tt, switch-up (dBm)
+     - -30.99
+     - -31.23
+     - -31.26
+     - -31.30
+     - +0.03
+   * - tt, switch-down (dBm)
+     - -37.31
+     - -37.06
+     - -37.01
+     - -36.98
+     - -0.05
+   * - tt, hysteresis (dB)
+     - 6.32
+     - 5.83
+     - 5.75
+     - 5.68
+     - +0.08
+   * - tt, lag up / down (ns)
+     - 
+     - 39 / 40
+     - 
+     - 29 / 17
+     - 
+
+The readout at the trip agrees with the slow ramp within 0.05 dB at each
+switch point and 0.08 dB in hysteresis, where HI's edges read up to
+0.56 dB wider. It still reads the hysteresis slightly wide, because
+DET - REF itself lags the tone by the detector's filter. The trip
+readings of the two rates differ by 0.07 to 0.08 dB at each switch
+point, about 16 ns at the difference of the rates, so the static
+hysteresis lies near 3.85 dB at ff_cold and 5.63 dB at tt.
+
+The sweep took about 3 s of each run's 103 s at tt and ff_cold, and the
+ramp itself is unchanged.
+
+Switch-down on the window bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``window`` bench read switch-up only, and ``loop_ramp``'s mismatch
+rows run at tt only, so the hysteresis of the corner where it is least
+was never judged with mismatch. After its low-bias tone steps the bench
+now holds the core at high bias and steps the tone at -40, -36 and
+-32 dBm (210 ns with trapezoidal integration at 40 ps). In the loop HI
+falls where DET - REF at high bias comes down to the comparator's
+down-trip, which the sweep gives as the low-bias rest plus the down-trip
+shift, so switch-down is the power where the rise from the low-bias rest
+reaches that shift, log-linear between the bracketing steps. A switch-down
+outside the steps gives no figure. ``hysteresis_db`` is switch-up less
+switch-down.
+
+Against the ramp at tt and ff_cold, nominal (``signoff sim
+signoff/lna.toml window --corner tt,ff_cold --samples 0``, same netlists
+as above):
+
+.. list-table:: Static switch points against the ramp
+   :header-rows: 1
+
+   * - Corner
+     - window, up / down / hysteresis
+     - loop_ramp at the trip, less window
+     - loop_ramp_slow at HI's edge, less window
+   * - tt
+     - -31.24 dBm / -36.81 dBm / 5.56 dB
+     - +0.01 / -0.26 / +0.27 dB
+     - -0.02 / -0.21 / +0.19 dB
+   * - ff_cold
+     - -33.27 dBm / -37.10 dBm / 3.83 dB
+     - -0.03 / -0.22 / +0.19 dB
+     - -0.05 / -0.18 / +0.14 dB
+
+Switch-up agrees within 0.05 dB. Switch-down reads 0.18 to 0.26 dB higher
+on the window bench, so its hysteresis is the narrower one. Of that, about
+0.05 dB comes from the trips themselves. The closed-loop sweep of
+``loop_ramp`` finds the down-trip 0.12 mV lower at high bias than the
+``window`` sweep does with the bias held low (-3.83 against -3.71 mV at
+tt). Against the static figures extrapolated from the two trip readouts
+above, both of the window's switch points lie 0.09 to 0.15 dB high, and
+its hysteresis is 0.02 dB narrower at ff_cold and 0.07 dB at tt. The
+common offset was not traced.
+
+The row ``switch_hysteresis_window`` takes ``window.hysteresis_db`` in 30
+samples at each corner. ``signoff sim signoff/lna.toml window --samples
+30`` (each row's own corners, same netlists) gave:
+
+.. list-table:: Hysteresis on the window bench, 30 samples
+   :header-rows: 1
+
+   * - Corner
+     - least (dB)
+     - mean (dB)
+     - sigma (dB)
+     - mean less three sigma (dB)
+     - switch-down (dBm)
+   * - tt
+     - 4.98
+     - 5.40
+     - 0.31
+     - 4.47
+     - -37.50 to -35.44
+   * - ss_hot
+     - 6.51
+     - 7.24
+     - 0.50
+     - 5.72
+     - -38.38 to -34.78
+   * - ss_cold
+     - 3.70
+     - 4.02
+     - 0.23
+     - 3.32
+     - -36.22 to -34.70
+   * - ff_cold
+     - 3.37
+     - 3.72
+     - 0.23
+     - 3.01
+     - -37.53 to -36.22
+   * - ff_cold, 85 C, 1.62 V
+     - 5.68
+     - 6.23
+     - 0.41
+     - 4.99
+     - -38.61 to -35.88
+
+Every sample holds the specification's 3 dB, the least being ff_cold
+sample 22 at 3.37 dB, so the comparator and the gain step are unchanged.
+The margin is thin at ff_cold, where mean less three sigma is 3.01 dB.
+
+With the readout at the trips, ``signoff sim signoff/lna.toml loop_ramp
+--samples 20`` (each row's own corners, same netlists) gave switch-up from
+-33.30 dBm (ff_cold) to -29.44 dBm (ss_hot) and hysteresis of 4.02 dB at
+ff_cold, 4.41 dB at ss_cold, 5.83 dB at tt and 7.84 dB at ss_hot. Over
+the 20 samples at tt switch-up ran from -31.77 to -30.42 dBm and the
+hysteresis from 5.23 to 6.50 dB (5.73 to 6.97 dB at HI's edges). At
+ss_cold and ss_hot the window bench's switch-down again lies higher, by
+0.28 and 0.34 dB.
+
+Gain step
+~~~~~~~~~
+
+The row ``gain_step`` takes S21 at high bias less S21 at low bias from
+the ``sparam`` bench, 2 to 4 dB at every corner. ``signoff sim
+signoff/lna.toml sparam --samples 0`` (same netlists) gave 3.05 dB at tt,
+3.70 dB at ss_hot, 2.33 dB at ss_cold and 2.14 dB at ff_cold.
+
+Run time
+~~~~~~~~
+
+The switch-down steps cost about 9 s a run of the ``window`` bench. With
+each row's own corners and 5 samples (25 runs, ``-j 3`` on an otherwise
+quiet machine) a run took 14.1 s before and 23.1 s after, 13.4 and 23.2 s
+at tt and 15.1 and 23.7 s at ff_cold, so the bench's 150 runs in CI grow
+from about 35 to 58 CPU-minutes. ``loop_ramp`` took 103 s at tt and
+104 s at ff_cold, against 98 and 101 s for the bench of a875bdb on the
+same netlists, and 107 s a run over the 24 runs of its rows, of which
+the sweep is about 3 s.

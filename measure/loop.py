@@ -4,22 +4,59 @@ import numpy as np
 
 from . import MeasurementError
 from .edges import count, first, transitions
-from .rf import available_dbm, envelope
+from .rf import available_dbm, envelope, tone_amplitude
 
 
 def _logic_events(time, hi, vdd):
     return transitions(time, hi, 0.3 * vdd, 0.7 * vdd)
 
 
-def ramp_figures(time, source, hi, vdd, frequency, turn, slow=None, span=100e-9):
+def comparator_trips(time, difference, hi, vdd):
+    """The comparator's up-trip and down-trip, from a slow sweep of its input with HI rising once, then falling once."""
+    events = _logic_events(time, hi, vdd)
+    senses = [sense for _, sense in events]
+    if senses != [1, -1]:
+        raise MeasurementError(f"the trip sweep has HI edges {senses}, not one rise then one fall")
+    up, down = (float(np.interp(when, time, difference)) for when, _ in events)
+    if up <= down:
+        raise MeasurementError(f"up-trip {up * 1e3:.3g} mV not above the down-trip {down * 1e3:.3g} mV")
+    return up, down
+
+
+def trip_time(time, difference, trip, edge, direction, start, frequency):
+    """Last time before `edge`, and after `start`, at which DET - REF, averaged over one period, passes `trip`.
+
+    The running mean is timed at its window's centre. `direction` is +1 for a rise through the trip.
+    """
+    period = 1 / frequency
+    grid, averaged = period_average(time, difference, period)
+    grid = grid - period / 2
+    inside = (grid >= start) & (grid <= edge)
+    t, level = grid[inside], direction * (averaged[inside] - trip)
+    if len(t) < 2:
+        raise MeasurementError(f"no DET - REF between {start:g} and {edge:g} s")
+    if level[-1] < 0:
+        raise MeasurementError(f"DET - REF had not passed its trip of {trip * 1e3:.3g} mV at HI's edge at {edge:g} s")
+    below = np.nonzero(level < 0)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"DET - REF was past its trip of {trip * 1e3:.3g} mV from {start:g} s on")
+    index = below[-1]
+    share = -level[index] / (level[index + 1] - level[index])
+    return float(t[index] + share * (t[index + 1] - t[index]))
+
+
+def ramp_figures(time, source, hi, vdd, frequency, turn, slow=None, span=100e-9, difference=None, trips=None):
     """Switch points of a tone ramped up in dB until `turn`, then down.
 
-    The input power at each HI edge is read from the source's own envelope,
-    so the figures do not depend on how the deck wrote its ramp. With `slow`
-    in dB/s, an edge where the tone moved faster over `span` either side
-    fails, because the readout lag grows with the ramp's rate. That rate is
-    read over eight periods at each end, because four periods read the level
-    only to about 0.2 dB at 40 ps steps.
+    The input power is read from the source's own envelope, so the figures do
+    not depend on how the deck wrote its ramp. Without `difference` (DET - REF)
+    and `trips` (the comparator's up-trip and down-trip) it is read at HI's
+    edges. With them it is read where DET - REF last passed each trip before
+    the edge, and the readings at the edges are given as edge_up_dbm and
+    edge_down_dbm. With `slow` in dB/s, a reading where the tone moved faster
+    over `span` either side fails, because the readout lag grows with the
+    ramp's rate. That rate is read over eight periods at each end, because
+    four periods read the level only to about 0.2 dB at 40 ps steps.
     """
     events = _logic_events(time, hi, vdd)
     rises_up = count(events, 1, stop=turn)
@@ -27,26 +64,50 @@ def ramp_figures(time, source, hi, vdd, frequency, turn, slow=None, span=100e-9)
     rises_down = count(events, 1, start=turn)
     falls_down = count(events, -1, start=turn)
 
-    up_time = first(events, 1, stop=turn)
-    down_time = first(events, -1, start=turn)
-    up, down = (available_dbm(amplitude) for amplitude in
-                envelope(time, source, frequency, [up_time, down_time], periods=4))
+    up_edge = first(events, 1, stop=turn)
+    down_edge = first(events, -1, start=turn)
+    readings = {"switch-up": up_edge, "switch-down": down_edge}
+    if difference is not None or trips is not None:
+        if difference is None or trips is None:
+            raise MeasurementError("a trip readout needs both DET - REF and the comparator's trips")
+        up_trip, down_trip = trips
+        if up_trip <= down_trip:
+            raise MeasurementError(f"up-trip {up_trip * 1e3:.3g} mV not above the down-trip {down_trip * 1e3:.3g} mV")
+        readings["switch-up"] = trip_time(time, difference, up_trip, up_edge, 1, time[0], frequency)
+        readings["switch-down"] = trip_time(time, difference, down_trip, down_edge, -1, turn, frequency)
+
+    up, down = (available_dbm(tone_amplitude(time, source, frequency, when)) for when in readings.values())
     if slow is not None:
-        for name, edge in (("switch-up", up_time), ("switch-down", down_time)):
+        for name, when in list(readings.items()) + [("switch-up edge", up_edge), ("switch-down edge", down_edge)]:
             before, after = (available_dbm(amplitude) for amplitude in
-                             envelope(time, source, frequency, [edge - span, edge + span], periods=8))
+                             envelope(time, source, frequency, [when - span, when + span], periods=8))
             rate = abs(after - before) / (2 * span)
             if rate > slow:
-                raise MeasurementError(f"{name} at {edge:g} s, where the tone moved {rate / 1e6:.3g} dB/us, "
+                raise MeasurementError(f"{name} at {when:g} s, where the tone moved {rate / 1e6:.3g} dB/us, "
                                        f"above {slow / 1e6:.3g} dB/us")
-    return {
+    figures = {
         "up_dbm": up,
         "down_dbm": down,
         "hysteresis_db": up - down,
+    }
+    if trips is not None:
+        edge_up, edge_down = (available_dbm(tone_amplitude(time, source, frequency, when))
+                              for when in (up_edge, down_edge))
+        figures.update({
+            "edge_up_dbm": edge_up,
+            "edge_down_dbm": edge_down,
+            "edge_hysteresis_db": edge_up - edge_down,
+            "lag_up_ns": (up_edge - readings["switch-up"]) * 1e9,
+            "lag_down_ns": (down_edge - readings["switch-down"]) * 1e9,
+            "trip_up_mv": trips[0] * 1e3,
+            "trip_down_mv": trips[1] * 1e3,
+        })
+    figures.update({
         "up_edges": rises_up + falls_up,
         "down_edges": rises_down + falls_down,
         "single_edges": int(rises_up == 1 and falls_up == 0 and rises_down == 0 and falls_down == 1),
-    }
+    })
+    return figures
 
 
 def gain_db(time, source, output, frequency, centres, periods=8):

@@ -1,6 +1,6 @@
 """Figures from the waveforms that a testbench wrote into $SIGNOFF_DIR.
 
-    python3 -m measure.post ramp FILE --frequency F --turn T [--slow DB_PER_S]
+    python3 -m measure.post ramp FILE --frequency F --turn T [--slow DB_PER_S] [--sweep FILE]
     python3 -m measure.post step FILE --frequency F --on T --off T
     python3 -m measure.post twotone FILE [FILE ...] --f1 F --f2 F --start T --stop T
 """
@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import MeasurementError
-from .loop import ramp_figures, step_figures
+from .loop import comparator_trips, ramp_figures, step_figures
 from .twotone import twotone_figures, twotone_point
 from .waveform import column, read_table, supply
 
@@ -32,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=860e6)
     parser.add_argument("--turn", type=float)
     parser.add_argument("--slow", type=float)
+    parser.add_argument("--sweep")
     parser.add_argument("--on", type=float)
     parser.add_argument("--off", type=float)
     parser.add_argument("--f1", type=float, default=840e6)
@@ -47,9 +48,16 @@ def main(argv=None):
         if arguments.kind != "twotone" and len(tables) != 1:
             raise MeasurementError(f"{arguments.kind} reads one file")
         if arguments.kind == "ramp":
+            difference, trips = None, None
+            if arguments.sweep is not None:
+                sweep = read_table(_path(arguments.sweep))
+                trips = comparator_trips(column(sweep, "time"), column(sweep, "difference"),
+                                         column(sweep, "v(hi)"), supply(sweep))
+                difference = column(table, "difference")
             figures = ramp_figures(time, column(table, "v(src)"), column(table, "v(hi)"),
                                    supply(table), arguments.frequency,
-                                   _need(arguments.turn, "--turn"), arguments.slow)
+                                   _need(arguments.turn, "--turn"), arguments.slow,
+                                   difference=difference, trips=trips)
         elif arguments.kind == "step":
             figures = step_figures(time, column(table, "v(src)"), column(table, "v(rfout)"),
                                    column(table, "v(hi)"), column(table, "icore"),

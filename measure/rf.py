@@ -32,6 +32,27 @@ def line_amplitude(time, values, frequency, start, stop):
     return math.hypot(in_phase, quadrature)
 
 
+def tone_amplitude(time, values, frequency, centre, periods=4):
+    """Peak amplitude of a tone over whole periods centred at `centre`.
+
+    The window's ends are interpolated, so that it spans the periods exactly. A window cut at the samples
+    inside it misses up to one step, which at 40 ps steps moved a four-period reading by up to 0.07 dB.
+    """
+    half = periods / frequency / 2
+    start, stop = centre - half, centre + half
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 8 * periods:
+        raise MeasurementError(f"fewer than 8 samples a period in {start:g} to {stop:g} s")
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    phase = 2 * math.pi * frequency * t
+    in_phase = np.trapezoid(v * np.cos(phase), t) * 2 / (stop - start)
+    quadrature = np.trapezoid(v * np.sin(phase), t) * 2 / (stop - start)
+    return math.hypot(in_phase, quadrature)
+
+
 def envelope(time, values, frequency, centres, periods=8):
     """Amplitude of a tone in windows of whole periods centred at each time."""
     half = periods / frequency / 2

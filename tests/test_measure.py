@@ -5,9 +5,10 @@ import pytest
 
 from measure import MeasurementError
 from measure.edges import count, first, transitions
-from measure.loop import period_average, ramp_figures, settle_error_db, settle_time, step_figures
+from measure.loop import (comparator_trips, period_average, ramp_figures, settle_error_db, settle_time,
+                          step_figures)
 from measure.post import main
-from measure.rf import available_dbm, dbm, iip3_dbm, line_amplitude
+from measure.rf import available_dbm, dbm, iip3_dbm, line_amplitude, tone_amplitude
 from measure.twotone import twotone_figures, twotone_point
 from measure.waveform import read_table
 
@@ -50,6 +51,15 @@ def test_line_amplitude_window_outside_record():
     time = uneven_time(10e-9)
     with pytest.raises(MeasurementError):
         line_amplitude(time, np.sin(time), FREQUENCY, 0, 20e-9)
+
+
+def test_tone_amplitude_over_whole_periods():
+    time = uneven_time(60e-9)
+    values = 0.3 * np.sin(2 * math.pi * FREQUENCY * time + 1.1) + 0.7
+    for centre in np.linspace(10e-9, 50e-9, 9):
+        assert tone_amplitude(time, values, FREQUENCY, centre) == pytest.approx(0.3, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, values, FREQUENCY, 1e-9)
 
 
 def test_power_conversions():
@@ -139,8 +149,8 @@ def test_ramp_reads_the_source_power():
     up_at, down_at = 1.1e-6, 2.9e-6
     time, source, hi, turn = ramp_record(up_at, down_at)
     figures = ramp_figures(time, source, hi, 1.8, FREQUENCY, turn)
-    assert figures["up_dbm"] == pytest.approx(power_at(up_at, turn), abs=0.05)
-    assert figures["down_dbm"] == pytest.approx(power_at(down_at, turn), abs=0.05)
+    assert figures["up_dbm"] == pytest.approx(power_at(up_at, turn), abs=0.01)
+    assert figures["down_dbm"] == pytest.approx(power_at(down_at, turn), abs=0.01)
     assert figures["hysteresis_db"] == pytest.approx(power_at(up_at, turn) - power_at(down_at, turn), abs=0.1)
     assert figures["hysteresis_db"] > 0
     assert figures["single_edges"] == 1
@@ -171,6 +181,121 @@ def test_ramp_without_a_switch_fails():
     time, source, hi, turn = ramp_record(5e-6, 6e-6)
     with pytest.raises(MeasurementError):
         ramp_figures(time, source, hi, 1.8, FREQUENCY, turn)
+
+
+# trip readout
+
+UP_TRIP, DOWN_TRIP = 4e-3, -3e-3
+
+
+def trip_record(up_power, down_power, lag, slope=3.5e-3, ripple=2e-3):
+    """A ramp with DET - REF at `slope` per dB through each trip at the given powers, and HI `lag` late."""
+    time, source, _, turn = ramp_record(0, 0)
+    power = np.array([power_at(when, turn) for when in time])
+    up_at = time[np.argmax((time < turn) & (power >= up_power))] + lag
+    down_at = time[np.argmax((time > turn) & (power <= down_power))] + lag
+    high = (time >= up_at) & (time < down_at)
+    low_level = UP_TRIP + slope * (power - up_power)
+    high_level = DOWN_TRIP + slope * (power - down_power)
+    # the gain step lifts DET - REF when HI rises, so its level jumps at each edge
+    difference = np.where(high, high_level, low_level) + ripple * np.sin(2 * math.pi * FREQUENCY * time)
+    hi = np.where(high, 1.8, 0.0)
+    return time, source, hi, difference, turn
+
+
+def test_trips_of_a_sweep():
+    table = read_table(CASES / "sweep_good.txt")
+    up, down = comparator_trips(table["time"], table["difference"], table["v(hi)"], 1.8)
+    assert up == pytest.approx(4.125e-3, abs=1e-6)
+    assert down == pytest.approx(-3.375e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["sweep_no_switch.txt", "sweep_starts_high.txt"])
+def test_trips_need_one_rise_then_one_fall(name):
+    table = read_table(CASES / name)
+    with pytest.raises(MeasurementError):
+        comparator_trips(table["time"], table["difference"], table["v(hi)"], 1.8)
+
+
+def test_trips_need_hysteresis():
+    table = read_table(CASES / "sweep_good.txt")
+    with pytest.raises(MeasurementError):
+        comparator_trips(table["time"], -table["difference"], table["v(hi)"], 1.8)
+
+
+@pytest.mark.parametrize("lag", [40e-9, 80e-9])
+def test_trip_readout_takes_out_the_lag(lag):
+    # the record rises at 11 dB/us and falls at 14 dB/us, so HI's edges read 11 and 14 dB/us times the lag late
+    time, source, hi, difference, turn = trip_record(-31.0, -37.0, lag)
+    figures = ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, difference=difference,
+                           trips=(UP_TRIP, DOWN_TRIP))
+    assert figures["up_dbm"] == pytest.approx(-31.0, abs=0.02)
+    assert figures["down_dbm"] == pytest.approx(-37.0, abs=0.02)
+    assert figures["hysteresis_db"] == pytest.approx(6.0, abs=0.03)
+    assert figures["edge_up_dbm"] == pytest.approx(-31.0 + 11e6 * lag, abs=0.02)
+    assert figures["edge_down_dbm"] == pytest.approx(-37.0 - 14e6 * lag, abs=0.02)
+    assert figures["lag_up_ns"] == pytest.approx(lag * 1e9, abs=3)
+    assert figures["lag_down_ns"] == pytest.approx(lag * 1e9, abs=3)
+    assert figures["single_edges"] == 1
+
+
+def test_trip_readout_takes_the_last_passage():
+    time, source, hi, difference, turn = trip_record(-31.0, -37.0, 60e-9)
+    # an earlier excursion through the up-trip, 0.5 us before the last passage
+    bump = (time > 0.4e-6) & (time < 0.5e-6)
+    difference = np.where(bump, UP_TRIP + 1e-3, difference)
+    figures = ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, difference=difference,
+                           trips=(UP_TRIP, DOWN_TRIP))
+    assert figures["up_dbm"] == pytest.approx(-31.0, abs=0.02)
+
+
+def test_trip_readout_with_swapped_trips_fails():
+    time, source, hi, difference, turn = trip_record(-31.0, -37.0, 60e-9)
+    with pytest.raises(MeasurementError):
+        ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, difference=difference, trips=(DOWN_TRIP, UP_TRIP))
+
+
+def test_trip_readout_fails_where_the_trip_was_not_reached():
+    time, source, hi, difference, turn = trip_record(-31.0, -37.0, 60e-9)
+    with pytest.raises(MeasurementError, match="not passed"):
+        ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, difference=difference - 10e-3,
+                     trips=(UP_TRIP, DOWN_TRIP))
+
+
+def test_trip_readout_needs_both_inputs():
+    time, source, hi, difference, turn = trip_record(-31.0, -37.0, 60e-9)
+    with pytest.raises(MeasurementError):
+        ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, difference=difference)
+    with pytest.raises(MeasurementError):
+        ramp_figures(time, source, hi, 1.8, FREQUENCY, turn, trips=(UP_TRIP, DOWN_TRIP))
+
+
+def write_ramp(folder, time, source, hi, difference):
+    with open(folder / "ramp.txt", "w") as table:
+        table.write("time v(src) v(hi) v(vdd) difference\n")
+        for row in zip(time, source, hi, np.full_like(time, 1.8), difference):
+            table.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_post_reads_the_sweep(tmp_path, monkeypatch, capsys):
+    time, source, hi, difference, turn = trip_record(-30.0, -36.0, 60e-9)
+    # the sweep case's trips, 4.125 and -3.375 mV
+    difference = difference + np.where(hi > 0, -0.375e-3, 0.125e-3)
+    write_ramp(tmp_path, time, source, hi, difference)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ramp", "ramp.txt", "--sweep", str(CASES / "sweep_good.txt"), "--turn", str(turn)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["up_dbm"]) == pytest.approx(-30.0, abs=0.02)
+    assert float(printed["down_dbm"]) == pytest.approx(-36.0, abs=0.02)
+    assert float(printed["trip_up_mv"]) == pytest.approx(4.125, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["sweep_garbled.txt", "sweep_no_difference.txt", "sweep_absent.txt"])
+def test_post_fails_on_a_bad_sweep(tmp_path, monkeypatch, name):
+    time, source, hi, difference, turn = trip_record(-30.0, -36.0, 60e-9)
+    write_ramp(tmp_path, time, source, hi, difference)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ramp", "ramp.txt", "--sweep", str(CASES / name), "--turn", str(turn)]) == 1
 
 
 # loop step

@@ -127,6 +127,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make test       # unit tests, netlist, rules, signoff run on every configuration, then signoff/pending
     make model      # the behavioural model, build/model/lna.osdi
     make crossings  # short benches at the specification's crossings, into doc/crossings.rst (outside CI)
+    make ramp-reference  # loop_ramp and the same ramp at a quarter of its rate, tt and ff_cold (outside CI)
     make records    # model records at tt: two tones, loop ramp, step, IIP3 against current (model, and the transistors at stepped IBIAS), into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
