@@ -1929,3 +1929,19 @@ from about 35 to 58 CPU-minutes. ``loop_ramp`` took 103 s at tt and
 104 s at ff_cold, against 98 and 101 s for the bench of a875bdb on the
 same netlists, and 107 s a run over the 24 runs of its rows, of which
 the sweep is about 3 s.
+
+Ramp stretches trimmed
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the switch-down steps the benches grew past their 150 CPU-minutes
+of CI, so ``loop_ramp``'s slow stretches were trimmed to the edges they
+hold. The tone now moves at 6 dB/us from -35.2 to -27.6 dBm and from
+-34.5 to -39.6 dBm, at least 0.25 us of slow ramp either side of the
+edges of the four corners and the 20 samples at tt (up -33.1 to
+-29.2 dBm, down -36.3 to -38.0 dBm at HI's edge), and the ramp lasts
+2.72 us against 3.64 us. ``signoff sim signoff/lna.toml loop_ramp
+--samples 20 -j 7`` (extracted core) took 32.8 CPU-minutes for its 24
+runs, 82 s a run against 107 s, and every rate guard held. Each switch
+point moved by at most 0.0015 dB from the longer ramp (switch-up
+-29.44 dBm at ss_hot, hysteresis 4.02 dB at ff_cold, 5.23 to 6.50 dB
+over the samples), since the rate at the edges is unchanged.
