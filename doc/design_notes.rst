@@ -1942,6 +1942,6 @@ edges of the four corners and the 20 samples at tt (up -33.1 to
 2.72 us against 3.64 us. ``signoff sim signoff/lna.toml loop_ramp
 --samples 20 -j 7`` (extracted core) took 32.8 CPU-minutes for its 24
 runs, 82 s a run against 107 s, and every rate guard held. Each switch
-point moved by at most 0.0015 dB from the longer ramp (switch-up
+figure moved by at most 0.003 dB from the longer ramp (switch-up
 -29.44 dBm at ss_hot, hysteresis 4.02 dB at ff_cold, 5.23 to 6.50 dB
 over the samples), since the rate at the edges is unchanged.
