@@ -240,9 +240,11 @@ def full_run_tables(root):
     if not samples:
         raise DatasheetError(f"{spec}/loop_ramp: no mismatch samples")
     sampled = [printed(folder, ["up_dbm", "down_dbm", "hysteresis_db"]) for folder in samples]
-    window = {corner: [printed(folder, ["up_dbm"])["up_dbm"]
+    window = {corner: [printed(folder, ["up_dbm", "hysteresis_db"])
                        for folder in sorted((spec / "window").glob(f"{corner}_sample_*"))]
               for corner in CORNERS}
+    if not all(window.values()):
+        raise DatasheetError(f"{spec}/window: a corner has no mismatch samples")
     step = {corner: printed(spec / "loop_step" / corner, ["settle_up_db", "settle_down_db", "vce_max_v"])
             for corner in CORNERS}
     model = {corner: printed(spec / "model" / corner, ["iip3_low_dbm", "iip3_high_dbm", "ic_low_ma", "ic_high_ma"])
@@ -251,6 +253,7 @@ def full_run_tables(root):
     agreement = printed(spec / "agreement" / "tt", ["iip3_error_db", "iip3_model_dbm", "iip3_transistor_dbm"])
     startup = printed(spec / "startup" / "tt", ["power_low_mw"])
     stability = {corner: printed(spec / "sparam" / corner, ["mu_low_min", "mu_high_min"]) for corner in CORNERS}
+    gain_step = {corner: printed(spec / "sparam" / corner, ["gain_step_db"])["gain_step_db"] for corner in CORNERS}
     report = Path(root) / "lna_core" / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report}: no report of the drawn core")
@@ -287,9 +290,13 @@ def full_run_tables(root):
         lines += [f"   * - {label}", f"     - {loop['tt'][name]:.2f}", f"     - {corners}",
                   f"     - {span([sample[name] for sample in sampled])} ({len(sampled)} samples at tt)",
                   "     - ``loop_ramp``"]
-    every = [value for values in window.values() for value in values]
-    lines += ["   * - static switch-up (dBm)", f"     - {span(window['tt'])} (samples)",
-              f"     - {span(every)} (every corner)", f"     - {len(every)} samples", "     - ``window``"]
+    for label, name in (("static switch-up (dBm)", "up_dbm"), ("static hysteresis (dB)", "hysteresis_db")):
+        at_tt = [sample[name] for sample in window["tt"]]
+        every = [sample[name] for samples in window.values() for sample in samples]
+        lines += [f"   * - {label}", f"     - {span(at_tt)} (samples)", f"     - {span(every)} (every corner)",
+                  f"     - {len(every)} samples", "     - ``window``"]
+    lines += ["   * - gain step, high less low bias (dB)", f"     - {gain_step['tt']:.2f}",
+              f"     - {span(gain_step.values())} (every corner)", "     - not run", "     - ``sparam``"]
     for label, name in (("gain error 300 ns after the step up (dB)", "settle_up_db"),
                         ("gain error 300 ns after the step down (dB)", "settle_down_db"),
                         ("largest npn13G2 Vce under a -20 dBm tone (V)", "vce_max_v")):
