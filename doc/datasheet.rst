@@ -134,10 +134,9 @@ between VDD and a stiff board supply and between VSS and the board's
 ground, as bond wires would, and returns Lload and Le to the board's
 supply and ground. Its rows hold S11, S21, S22 and mu in both states at
 every corner to the same limits as the unbonded rows, and S22 to at
-most -10 dB. Longer bonds than 1 nH have not been simulated. In
-``signoff sim signoff/lna.toml sparam_bonded --samples 0`` at the four
-corners (transistors, extracted core, commit 2f24b6a) the least
-favourable corners gave S21 11.97 dB (low bias, ss_hot), S11 -8.94 dB
+most -10 dB. Longer bonds than 1 nH have not been simulated. In the
+clean-clone ``.ci/run`` of commit 105a0c9 (transistors, extracted core)
+the least favourable corners gave S21 11.97 dB (low bias, ss_hot), S11 -8.94 dB
 (high bias, ff_cold) and S22 -11.78 dB (high bias, ff_cold), and the
 least mu from 0.5 to 2 GHz was 1.24 (low bias, ff_cold). Outside that
 band the least mu, about 1.0005, lies at the sweep's 50 MHz edge, where
@@ -165,7 +164,7 @@ Electrical characteristics
 Each figure below names its testbench and says whether it comes from
 the transistors or from the model. Every testbench that holds lna_core
 simulates its extracted layout (capacitance only, gate fingers merged),
-and lna_det and lna_cmp stay schematic. The corners are tt (1.8 V,
+and lna_rf, lna_det and lna_cmp stay schematic. The corners are tt (1.8 V,
 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold
 (1.98 V, -40 C), with the kit's worst- or best-case resistors,
 capacitors and HBTs as the specification's corners set them. Mismatch
@@ -180,7 +179,7 @@ with ``print all``; see the design notes, "Noise at ss_hot against the
 The small-signal and stress tables come from its own runs of
 ``datasheet/lna.toml``. The linearity, loop and area figures are read
 from the folders of a whole ``signoff run`` of both configurations, here
-the clean-clone ``.ci/run`` of commit 8096334, whose circuits, layout
+the clean-clone ``.ci/run`` of commit 105a0c9, whose circuits, layout
 and testbenches are those of this datasheet. The model's records at tt
 are in ``doc/records/``.
 

@@ -361,9 +361,8 @@ own limits, in ``signoff/lna.limits.toml``.
        source of the loop's hysteresis.
      - Locked rows ``switch_hysteresis`` and
        ``switch_hysteresis_mismatch``, and the ``no_tone_margin`` rows,
-       unchanged. The gain step is printed by ``sparam``
-       (``s21_low_db`` and ``s21_high_db``) and will get a row of 2 to
-       4 dB at every corner with the overload state.
+       unchanged, and the own row ``gain_step`` (``sparam``, 2 to 4 dB
+       at every corner).
    * - N4
      - A state-3 up-trip window of -24 to -17 dBm holds the locked
        -20 dBm step, which would end in state 3. Above it state 2 leaves
@@ -415,6 +414,24 @@ own limits, in ``signoff/lna.limits.toml``.
        0.1 ohm and the coils returned on the board, at every corner:
        the least mu in both states over the whole sweep, in band and
        out of band, and the S11, S21 and S22 rows of F7.
+   * - G2
+     - ``measure/loop.py`` read the switch points at HI's edge with no
+       correction for the loop's lag, so the 6 dB/us ramp widened the
+       hysteresis by about 0.4 dB at ff_cold. The locked mismatch rows
+       run at tt only and ``window`` judged switch-up only, so the corner
+       with the least hysteresis was never judged with mismatch.
+     - medium
+     - ``loop_ramp`` sweeps the comparator's trips first and reads each
+       switch point where DET - REF passed its trip. At tt and ff_cold
+       it agrees with a ramp at a quarter of the rate within 0.05 dB at
+       each switch point. ``window`` adds a high-bias tone-step part
+       that gives switch-down. Every sample held 3 dB, so the gain step
+       and the comparator are unchanged.
+     - Locked ``loop_ramp`` rows; own rows ``switch_hysteresis_window``
+       (30 samples at every corner) and ``gain_step`` (2 to 4 dB at
+       every corner); ``make ramp-reference`` and the pairs in
+       ``doc/design_notes.rst``, "Switch points of the ramp and
+       hysteresis with mismatch".
    * - G3
      - The IP held 111,846 um2 of MIM, 79,935 um2 of it supply
        decoupling, 64 % of the kit's recommended MIM area for a whole

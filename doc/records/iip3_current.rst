@@ -2,7 +2,7 @@ IIP3 against collector current
 ==============================
 
 This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,
-run on 8096334 with local changes. The model bench was run at tt on the extracted core, and its
+run on 105a0c9 with local changes. The model bench was run at tt on the extracted core, and its
 high-state network and Q1's collector-emitter voltage (0.822 V) are held while Q1's current is stepped.
 At each current one npn13G2 unit is swept with self-heating to find its outer vbe and
 junction rise, then swept again with the junction held at that rise, and the power series
@@ -299,7 +299,7 @@ operating point and averaged over the -35 dBm transient's measuring window.
    * - 18
      - 3.77
      - 3.81
-     - -1.31
+     - -1.32
      - 2.83
      - ok
    * - 20
@@ -312,7 +312,7 @@ operating point and averaged over the -35 dBm transient's measuring window.
      - 5.14
      - 5.17
      - -1.74
-     - 2.92
+     - 2.93
      - ok
    * - 30
      - 6.10
@@ -323,12 +323,12 @@ operating point and averaged over the -35 dBm transient's measuring window.
    * - 40
      - 8.01
      - 8.02
-     - -0.20
+     - -0.21
      - 3.00
      - ok
    * - 50
      - 9.90
      - 9.91
-     - 0.76
-     - 2.91
+     - 0.73
+     - 2.90
      - ok

@@ -15,50 +15,53 @@ SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut (commit 8096334), on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_det and lna_cmp are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner.
+Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut (commit 105a0c9), on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_rf, lna_det and lna_cmp are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner. The bonded rows place 1 nH and 0.1 ohm in series with both VDD and VSS, and return Lload and Le to the board's supply and ground.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
 | S21, low bias | 13.46 dB | 11.90 dB (ss_hot) | at least 10 dB | sparam |
-| S21, low bias, 30 samples | | 11.44 dB (ss_hot) | at least 10 dB | sparam |
-| S21, high bias | 16.49 dB | 15.59 dB (ss_hot) | none | sparam |
+| S21, low bias, 30 samples | | 11.39 dB (ss_hot) | at least 10 dB | sparam |
+| S21, high bias | 16.51 dB | 15.60 dB (ss_hot) | none | sparam |
+| gain step, high less low bias | 3.05 dB | 2.14 dB (ff_cold), 3.70 dB (ss_hot) | 2 to 4 dB | sparam |
 | S11, low bias | -14.93 dB | -12.08 dB (ss_hot) | at most -8 dB | sparam |
 | S11, high bias | -13.12 dB | -8.97 dB (ff_cold) | at most -6 dB | sparam |
-| S22, low / high bias | -19.53 / -15.48 dB | | none | sparam |
-| S22's minimum, low / high bias | 846 / 863 MHz | | 820 to 900 MHz at tt | sparam |
+| S22, low / high bias | -19.64 / -15.48 dB | | none | sparam |
+| S22's minimum, low / high bias | 844 / 861 MHz | | 820 to 900 MHz at tt | sparam |
 | least mu, 50 MHz to 20 GHz, both states | 1.0007 | 1.0006 (ff_cold) | at least 1 | sparam |
 | least mu, 0.5 to 2 GHz, low / high bias | 1.32 / 1.39 | 1.25 / 1.30 (ff_cold) | at least 1 | sparam |
 | least mu, outside 0.5 to 2 GHz, both states | 1.0007 | 1.0006 (ff_cold) | at least 1 | sparam |
-| S21, low / high bias, VDD through 1 nH and 0.1 ohm | 13.23 / 16.38 dB | 11.69 / 15.48 dB (ss_hot) | at least 10 dB | sparam_bonded |
-| S21, low bias, bonded VDD, 30 samples | | 11.22 dB (ss_hot) | at least 10 dB | sparam_bonded |
-| S11, low / high bias, bonded VDD | -14.93 / -13.10 dB | -12.09 dB (ss_hot) / -8.95 dB (ff_cold) | at most -8 / -6 dB | sparam_bonded |
-| S22, low / high bias, bonded VDD | -22.62 / -14.54 dB | -15.90 dB (ss_hot) / -11.29 dB (ff_cold) | at most -10 dB | sparam_bonded |
-| least mu, bonded VDD, whole sweep / 0.5 to 2 GHz / outside | 1.0007 / 1.42 / 1.0007 | 1.0005 / 1.34 / 1.0005 (ff_cold) | at least 1 | sparam_bonded |
+| S21, low / high bias, bonded | 13.53 / 16.44 dB | 11.97 / 15.54 dB (ss_hot) | at least 10 dB | sparam_bonded |
+| S21, low bias, bonded, 30 samples | | 11.46 dB (ss_hot) | at least 10 dB | sparam_bonded |
+| S11, low / high bias, bonded | -14.91 / -13.11 dB | -12.08 dB (ss_hot) / -8.94 dB (ff_cold) | at most -8 / -6 dB | sparam_bonded |
+| S22, low / high bias, bonded | -18.65 / -15.75 dB | -14.04 dB (ss_hot) / -11.78 dB (ff_cold) | at most -10 dB | sparam_bonded |
+| least mu, bonded, whole sweep / 0.5 to 2 GHz / outside | 1.0007 / 1.30 / 1.0007 | 1.0005 / 1.24 / 1.0005 (ff_cold) | at least 1 | sparam_bonded |
 | NF, low bias | 2.22 dB | 3.02 dB (ss_hot) | at most 4.0 dB | noise |
 | IIP3, high bias, model | 1.35 dBm | 0.26 dBm (ff_cold) | at least -10 dBm | model |
 | IIP3, low bias, model | -7.47 dBm | -8.23 dBm (ff_cold) | none | model |
 | Q1 current, high bias, model extraction | 9.88 mA | 9.37 mA (ss_cold) | at least 9 mA | model |
-| IIP3 of the transistors, high bias | 0.76 dBm | | none (reference) | twotone |
-| model IIP3 less the transistors' | 0.60 dB | | -2 to 2 dB | agreement |
-| IM3 slope, -35 to -30 dBm per tone | 2.91 | | 2.5 to 3.5 | agreement |
-| switch-up input power | -30.92 dBm | -29.28 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
-| switch-up, 20 samples at tt | | -30.04 dBm | -38 to -26 dBm | loop_ramp |
-| switch hysteresis | 6.28 dB | 4.41 dB (ff_cold) | at least 3 dB | loop_ramp |
-| switch hysteresis, 20 samples at tt | | 5.60 dB | at least 3 dB | loop_ramp |
-| static switch-up, 30 samples at each corner | | -34.51 to -28.26 dBm | -38 to -26 dBm | window |
-| gain error 300 ns after -50 to -20 dBm | 0.010 dB | 0.044 dB (ss_cold) | at most 0.5 dB | loop_step |
-| gain error 300 ns after -20 to -50 dBm | 0.012 dB | 0.028 dB (ss_cold) | at most 0.5 dB | loop_step |
+| IIP3 of the transistors, high bias | 0.73 dBm | | none (reference) | twotone |
+| model IIP3 less the transistors' | 0.58 dB | | -2 to 2 dB | agreement |
+| IM3 slope, -35 to -30 dBm per tone | 2.90 | | 2.5 to 3.5 | agreement |
+| switch-up input power | -31.23 dBm | -29.44 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
+| switch-up, 20 samples at tt | | -30.42 dBm | -38 to -26 dBm | loop_ramp |
+| switch hysteresis | 5.83 dB | 4.02 dB (ff_cold) | at least 3 dB | loop_ramp |
+| switch hysteresis, 20 samples at tt | | 5.23 dB | at least 3 dB | loop_ramp |
+| static switch-up, 30 samples at each corner | | -33.79 to -28.27 dBm | -38 to -26 dBm | window |
+| static hysteresis, 30 samples at each corner | | 3.37 dB (ff_cold) | at least 3 dB | window |
+| gain error 300 ns after -50 to -20 dBm | 0.020 dB | 0.043 dB (ss_hot) | at most 0.5 dB | loop_step |
+| gain error 300 ns after -20 to -50 dBm | 0.012 dB | 0.027 dB (ss_cold) | at most 0.5 dB | loop_step |
 | largest npn13G2 Vce in the step | 1.163 V | 1.236 V (ff_cold), 1.226 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
 | supply power, low bias | 6.45 mW | | at most 10 mW | startup |
 | core current ratio, high over low | 5.07 | 4.93 (ss_cold), 4.84 to 5.23 (30 samples) | 4.5 to 5.5 | mirror |
 | core current ratio with the drawn emitter buses | 5.07 | 4.93 (ss_cold) | 4.5 to 5.5 | emitter |
 | change of Q1's high-bias current from the emitter buses | -0.10 % | +0.17 % (ff_cold), -0.16 % (ss_hot) | within 1 % | emitter |
-| no-tone margin to the down-trip, 30 samples | | 2.90 mV (ss_hot), 1.10 mV less three sigma | at least 0 | window |
+| no-tone margin to the down-trip, 30 samples | | 5.32 mV (ss_hot), 3.83 mV less three sigma | at least 0 | window |
 | comparator hysteresis, 30 samples | | 4.62 mV (ff_cold) | at least 4 mV | cmp |
-| DET - REF kick of a bias step, 30 samples | | 0.78 mV (ff_cold) | at most 3 mV | kick |
+| DET - REF kick of a bias step, 30 samples | | 0.75 mV (ff_cold) | at most 3 mV | kick |
 | comparator delay, up / down, both switch gates as load | 22.4 / 22.6 ns | 26.1 / 26.3 ns (ss_hot), 26.4 / 26.6 ns (30 samples) | at most 30 ns | cmp |
+| MIM of the whole IP | 31,911 um2 | | at most 60,000 um2 | area |
 
-Start-up, the high preset, the fall back from it and the single-edge count of the ramp hold at every corner and, for start-up, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
+Start-up, the high preset, the fall back from it and the single-edge count of the ramp hold at every corner and, for start-up and the high preset, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
 
 The figures that the specification takes from the extracted core moved little from the schematic. Each pair below comes from `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, with and without `--schematic`, at the row's worst corner.
 
@@ -77,7 +80,7 @@ lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the ki
 
 ![lna_core layout](layout/lna_core.png)
 
-Only lna_core is drawn. The `area` bench (`python3 -m measure.area`) reads the netlist that signoff hands it, from `lna_top` down with the extracted lna_core, and prints the MIM of the whole IP and an estimate of each leaf that is not drawn yet: the outlines of its devices by the kit's cell rules, times 2.5 for wiring and spacing, the ratio of the drawn lna_core to the same estimate of its schematic. In the runs of this cut the IP holds 31,911 um2 of MIM (16,117 in lna_core, 8,991 in lna_rf, 6,803 in lna_det), against the row `mim_area` of at most 60,000 um2, and the undrawn leaves are estimated at 51,665 um2 (lna_rf 24,221, lna_det 22,685, lna_cmp 4,759). The IP's area is therefore about 73,305 um2 drawn and 51,665 um2 estimated.
+Only lna_core is drawn. The `area` bench (`python3 -m measure.area`) reads the netlist that signoff hands it, from `lna_top` down with the extracted lna_core, and prints the MIM of the whole IP and an estimate of each leaf that is not drawn yet: the outlines of its devices by the kit's cell rules, times 2.5 for wiring and spacing, the ratio of the drawn lna_core to the same estimate of its schematic. In the CI run of 105a0c9 the IP holds 31,911 um2 of MIM (16,117 in lna_core, 8,991 in lna_rf, 6,803 in lna_det), against the row `mim_area` of at most 60,000 um2, and the undrawn leaves are estimated at 51,665 um2 (lna_rf 24,221, lna_det 22,685, lna_cmp 4,759). The IP's area is therefore about 73,305 um2 drawn and 51,665 um2 estimated.
 
 Extraction keeps capacitance only, so the script also computes Q1's and Qref's emitter-side resistances from the drawn buses and from every via cut of each unit's stack, counted from the kit cell's Metal1 up, with the kit's sheet and via resistances, and writes them to `build/gds/lna_core.emitter.json`. The `emitter` bench (`python3 -m model.emitter`) adds them to the extracted lna_core at their nodes and runs the mirror bench with and without them at each corner.
 
@@ -137,30 +140,30 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make records    # model records at tt: two tones, loop ramp, step, IIP3 against current (model, and the transistors at stepped IBIAS), into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
-`.ci/run` installs what it needs and runs `make test`, which ends by printing `signoff/pending` and the run time of each bench (`tools/bench_times.py`). In the clean-clone run of 8096334 on this project's 8-core machine, with no other simulation beside it and measured with `/usr/bin/time`, the whole `.ci/run` took 17.9 minutes of wall time and 130.9 minutes of CPU (7775 s user and 78 s system), against a limit of 150 CPU-minutes, an aim of 120 and 25 minutes of wall time. A 2-core machine would need at least about 66 minutes for it, inside CI's 120. signoff runs each ngspice with one thread, so the run time of a bench, summed over its runs from the time stamps of its run folders, stands close to its CPU time:
+`.ci/run` installs what it needs and runs `make test`, which ends by printing `signoff/pending` and the run time of each bench (`tools/bench_times.py`). In the clean-clone run of 105a0c9 on this project's 8-core machine, with no other simulation beside it and measured with `/usr/bin/time`, the whole `.ci/run` took 18.8 minutes of wall time and 138.7 minutes of CPU (8238 s user and 85 s system), against a limit of 180 CPU-minutes for the whole run and 150 for the benches, an aim of 120 and 25 minutes of wall time. A 2-core machine would need at least about 70 minutes for it, inside CI's 120. signoff runs each ngspice with one thread, so the run time of a bench, summed over its runs from the time stamps of its run folders, stands close to its CPU time:
 
 | Bench | Runs | Seconds a run | Minutes |
 |---|---:|---:|---:|
-| `window` | 150 | 14.7 | 36.8 |
-| `loop_ramp` | 24 | 112.7 | 45.1 |
-| `loop_step` | 5 | 107.4 | 9.0 |
-| `cmp` | 154 | 2.9 | 7.5 |
-| `det` | 30 | 14.2 | 7.1 |
-| `kick` | 154 | 2.6 | 6.6 |
-| `startup` | 124 | 1.7 | 3.6 |
-| `startup_high` | 124 | 1.4 | 2.8 |
-| `mirror` | 64 | 2.1 | 2.3 |
-| `model` | 4 | 23.3 | 1.6 |
-| `agreement` | 1 | 81.6 | 1.4 |
-| `sparam_bonded` | 34 | 2.4 | 1.3 |
-| `sparam` | 34 | 2.1 | 1.2 |
-| `twotone` | 1 | 54.2 | 0.9 |
-| `emitter` | 4 | 3.9 | 0.3 |
-| `noise`, `gm_unit` | 8 | 0.3 | 0.0 |
-| the three planted faults (`model`, `mirror`, `startup` on their copies) | 12 | 9.2 | 1.8 |
-| all benches | 927 | | 129.2 |
+| `window` | 150 | 24.1 | 60.2 |
+| `loop_ramp` | 24 | 82.8 | 33.1 |
+| `loop_step` | 5 | 91.6 | 7.6 |
+| `cmp` | 154 | 2.9 | 7.4 |
+| `det` | 30 | 13.6 | 6.8 |
+| `kick` | 154 | 2.4 | 6.3 |
+| `startup` | 124 | 1.6 | 3.4 |
+| `startup_high` | 124 | 1.3 | 2.6 |
+| `mirror` | 64 | 1.7 | 1.8 |
+| `model` | 4 | 21.8 | 1.5 |
+| `agreement` | 1 | 76.1 | 1.3 |
+| `sparam_bonded` | 34 | 2.3 | 1.3 |
+| `sparam` | 34 | 1.8 | 1.0 |
+| `twotone` | 1 | 53.0 | 0.9 |
+| `emitter` | 4 | 4.0 | 0.3 |
+| `noise`, `gm_unit`, `area` | 12 | 0.2 | 0.0 |
+| the three planted faults (`model`, `mirror`, `startup` on their copies) | 12 | 8.1 | 1.6 |
+| all benches | 931 | | 137.1 |
 
-The rest (unit tests, layout, extraction, DRC and LVS) took under 2 CPU-minutes. The clean-clone run of f7e4278 had taken 304 CPU-minutes and 40.0 minutes of wall time, with 137 minutes in `loop_ramp` and 80 in `window`. The benches were shortened with their rows, samples and corners unchanged, and `doc/design_notes.rst` ("Shorter benches for CI") gives each shortened bench's figures against the bench before.
+The rest (unit tests, layout, extraction, DRC and LVS) took under 2 CPU-minutes. The switch-down steps of `window` (`doc/design_notes.rst`, "Switch-down on the window bench") took it from 36.8 to 60.2 CPU-minutes since the clean-clone run of 8096334, and `loop_ramp`, with its trip sweep added and its slow stretches trimmed to the edges they hold ("Ramp stretches trimmed"), from 45.1 to 33.1. The clean-clone run of f7e4278 had taken 304 CPU-minutes and 40.0 minutes of wall time, with 137 minutes in `loop_ramp` and 80 in `window`, and `doc/design_notes.rst` ("Shorter benches for CI") gives each shortened bench's figures against the bench before.
 
 ## Documents
 
