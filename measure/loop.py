@@ -11,6 +11,11 @@ def _logic_events(time, hi, vdd):
     return transitions(time, hi, 0.3 * vdd, 0.7 * vdd)
 
 
+def _check_trips(up, down):
+    if up <= down:
+        raise MeasurementError(f"up-trip {up * 1e3:.3g} mV not above the down-trip {down * 1e3:.3g} mV")
+
+
 def comparator_trips(time, difference, hi, vdd):
     """The comparator's up-trip and down-trip, from a slow sweep of its input with HI rising once, then falling once."""
     events = _logic_events(time, hi, vdd)
@@ -18,8 +23,7 @@ def comparator_trips(time, difference, hi, vdd):
     if senses != [1, -1]:
         raise MeasurementError(f"the trip sweep has HI edges {senses}, not one rise then one fall")
     up, down = (float(np.interp(when, time, difference)) for when, _ in events)
-    if up <= down:
-        raise MeasurementError(f"up-trip {up * 1e3:.3g} mV not above the down-trip {down * 1e3:.3g} mV")
+    _check_trips(up, down)
     return up, down
 
 
@@ -71,8 +75,7 @@ def ramp_figures(time, source, hi, vdd, frequency, turn, slow=None, span=100e-9,
         if difference is None or trips is None:
             raise MeasurementError("a trip readout needs both DET - REF and the comparator's trips")
         up_trip, down_trip = trips
-        if up_trip <= down_trip:
-            raise MeasurementError(f"up-trip {up_trip * 1e3:.3g} mV not above the down-trip {down_trip * 1e3:.3g} mV")
+        _check_trips(up_trip, down_trip)
         readings["switch-up"] = trip_time(time, difference, up_trip, up_edge, 1, time[0], frequency)
         readings["switch-down"] = trip_time(time, difference, down_trip, down_edge, -1, turn, frequency)
 

@@ -24,7 +24,10 @@ def line_amplitude(time, values, frequency, start, stop):
     """
     if frequency <= 0:
         raise MeasurementError(f"frequency {frequency:g} Hz is not positive")
-    t, v = _window(time, values, start, stop)
+    return _correlation(*_window(time, values, start, stop), frequency)
+
+
+def _correlation(t, v, frequency):
     phase = 2 * math.pi * frequency * t
     span = t[-1] - t[0]
     in_phase = np.trapezoid(v * np.cos(phase), t) * 2 / span
@@ -47,10 +50,7 @@ def tone_amplitude(time, values, frequency, centre, periods=4):
         raise MeasurementError(f"fewer than 8 samples a period in {start:g} to {stop:g} s")
     t = np.concatenate([[start], time[inside], [stop]])
     v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
-    phase = 2 * math.pi * frequency * t
-    in_phase = np.trapezoid(v * np.cos(phase), t) * 2 / (stop - start)
-    quadrature = np.trapezoid(v * np.sin(phase), t) * 2 / (stop - start)
-    return math.hypot(in_phase, quadrature)
+    return _correlation(t, v, frequency)
 
 
 def envelope(time, values, frequency, centres, periods=8):
