@@ -14,7 +14,10 @@ review, by hand calculation, of the plan for strong signals; no
 simulation was made to find them, and N1, N2, N4, N5 and F10 wait for
 the overload state that the plan adds. Cases G1 to G5 were found by a
 review of the repaired core and the shortened benches, each reproduced
-with ``signoff sim`` on the extracted core. The last column names the row or run that
+with ``signoff sim`` on the extracted core. Cases P1 to P4 were found by a
+review of the plan for the package network and the overload state, by
+hand calculation with a few short runs on scratch copies, and P2 to P4
+wait for the overload state. The last column names the row or run that
 now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
 
@@ -468,8 +471,50 @@ own limits, in ``signoff/lna.limits.toml``.
        ``startup_high_preset_mismatch`` (30 samples at every corner). A
        run with the ``.ic`` lines removed, in which both were missed, is
        recorded in ``doc/design_notes.rst``.
+   * - P1
+     - The landed MIM was 111,846 um2, 31,911 um2 of it signal
+       capacitors. The overload state's load-feed bypass needs about
+       40 pF and its input detector about 3,500 um2 of MIM, so the MIM
+       would pass 60,000 um2 even with no supply decoupling.
+     - high
+     - The supply decoupling was removed once the coils returned on the
+       board (G3). Bypasses of the overload state go in sg13_hv NMOS
+       capacitance, MIM stays in the signal path. In the kit's model an
+       sg13_hv NMOS capacitor carries a fixed 35 ohm gate resistance per
+       instance, so its Q at 860 MHz is far below the plan's estimate
+       and a bypass needs several instances in parallel (design notes,
+       "Gate resistance of the sg13_hv MOS capacitor").
+     - Row ``mim_area`` (``area`` bench); the bonded rows of
+       ``sparam_bonded``. The bypass itself is not built yet.
+   * - P2
+     - At -11 dBm in state 2, Q2's collector swings 0.67 V each way at
+       tt, so no DC drop alone holds 1.25 V there.
+     - high
+     - A collector clamp that conducts only above the swing of the
+       locked -20 dBm step, with the DC drop placing the level.
+     - Not built yet. Once the overload state exists, a row on the
+       largest Vce in state 2 at -11 dBm at every corner.
+   * - P3
+     - With VDD and VSS bonded and Le on the board's ground, on-chip
+       VSS carries 0.14 to 0.30 of RFIN's amplitude, so an input
+       detector held on VSS reads high and shifts between states 2
+       and 3.
+     - medium
+     - The input detector and its replica on a ground pin of their own.
+     - Not built yet. Once the overload state exists, the state-3
+       up-trip and hysteresis with 30 samples at every corner, with the
+       package network of ``sparam_bonded``.
+   * - P4
+     - Separate whole-loop runs for every overload figure, with sampled
+       input-trip rows on a window-class bench, would take the CI past
+       180 CPU-minutes.
+     - medium
+     - One whole-loop staircase run a corner for the overload figures,
+       sampled rows on block benches.
+     - The CI's CPU-minutes in the README (138.7 in the clean-clone run
+       of 105a0c9, before the overload state).
 
-The same review found that 23 of 927 runs of a CI run warned of a
+The review of the repaired core also found that 23 of 927 runs of a CI run warned of a
 singular matrix at lna_det's threshold and lowpass nodes and at PB. The
 warning marks a failed first Newton solve of the operating point at
 nodes that rppd devices alone hold, after which gmin stepping converges
