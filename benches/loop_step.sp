@@ -15,7 +15,7 @@ vpower power 0 pwl(0 -50 0.5u -50 0.501u -20 1.5u -20 1.501u -50)
 bsource src 0 v = sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
-xtop rfin rfout vdd 0 ibias hi vdd 0 lna_top
+xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 
 .options method=gear
 .control

@@ -4,9 +4,9 @@ sparam_bonded two-port of lna_path in both bias states, every supply and ground 
 .include cells/coil.sp
 .include cells/lna_path.sp
 
-* The board's supply and ground are the ideal source and node 0. VDD and VSS reach them through a
-* bond each, and the load and degeneration coils return to them on the board, each coil taking in
-* the bond of its own pin.
+* The board's supply and ground are the ideal source and node 0. VDD, VSS and the input detector's
+* ground GIN reach them through a bond each. The degeneration coil returns to the board's ground and
+* takes in the bond of its own pin, and the load coil runs between two pins of the IP.
 vsupply supply 0 {vdd}
 
 * low bias copy, ports 1 and 2
@@ -14,24 +14,28 @@ lbond_vdd_low supply bond_vdd_low 1n
 rbond_vdd_low bond_vdd_low vdd_low 0.1
 lbond_vss_low vss_low bond_vss_low 1n
 rbond_vss_low bond_vss_low 0 0.1
+lbond_gin_low gin_low bond_gin_low 1n
+rbond_gin_low bond_gin_low 0 0.1
 ibias_low ibias_low 0 50u
 vswitch_low switch_low vss_low {vdd}
 rswitch_low switch_low hib_low 1k
 vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
-xlow rfin_low rfout_low vdd_low vss_low ibias_low hib_low det_low ref_low pb_low supply 0 lna_path
+xlow rfin_low rfout_low vdd_low vss_low ibias_low hib_low vss_low vdd_low det_low ref_low idet_low iref_low pb_low gin_low 0 lna_path
 
 * high bias copy, ports 3 and 4
 lbond_vdd_high supply bond_vdd_high 1n
 rbond_vdd_high bond_vdd_high vdd_high 0.1
 lbond_vss_high vss_high bond_vss_high 1n
 rbond_vss_high bond_vss_high 0 0.1
+lbond_gin_high gin_high bond_gin_high 1n
+rbond_gin_high bond_gin_high 0 0.1
 ibias_high ibias_high 0 50u
 vswitch_high switch_high vss_high 0
 rswitch_high switch_high hib_high 1k
 vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
-xhigh rfin_high rfout_high vdd_high vss_high ibias_high hib_high det_high ref_high pb_high supply 0 lna_path
+xhigh rfin_high rfout_high vdd_high vss_high ibias_high hib_high vss_high vdd_high det_high ref_high idet_high iref_high pb_high gin_high 0 lna_path
 
 * comparator input load
 cdet_low det_low vss_low 20f

@@ -10,7 +10,7 @@ rsupply supply vdd 1
 ibias ibias 0 pwl(0 0 1u 50u)
 rsource rfin 0 50
 rload rfout 0 50
-xtop rfin rfout vdd 0 ibias hi vdd 0 lna_top
+xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 
 .options method=gear
 .control

@@ -10,7 +10,7 @@ rsupply supply vdd 1
 ibias ibias 0 50u
 rsource rfin 0 50
 rload rfout 0 50
-xtop rfin rfout vdd 0 ibias hi vdd 0 lna_top
+xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 
 * latch and inverters held in the high state for the operating point, then released
 .ic v(xtop.xcmp.latch_p)=0.9 v(xtop.xcmp.latch_n)=0.3 v(xtop.xcmp.decision)={vdd}

@@ -1,32 +1,87 @@
 * lna_rf on-chip rf parts around the core
 
-.subckt lna_rf RFIN FEED C RFOUT VDD VSS HIB
+.subckt lna_rf RFIN FEED B E C RFOUT LF VDD VSS HIB OVL OVLB
 
 * input dc block
 xc_block1 RFIN FEED cap_cmim w=57.7u l=57.7u ; 5 pf, half of cblk
 xc_block2 RFIN FEED cap_cmim w=57.7u l=57.7u ; 5 pf, half of cblk
 
 * output match series arm
-xc_out C RFOUT cap_cmim w=43.2u l=43.2u ; 2.8 pf, with lload centres s22 on 860 MHz
+xc_out C RFOUT cap_cmim w=44.7u l=44.7u ; 3 pf, with lload centres s22 on 860 MHz
+
+* load feed
+* The load coil is fed from LF, one drop below the supply, so q2's collector rests 0.25 V lower in the
+* high state and its swing has that much more room before 1.25 V. LF is an ac ground for the coil and
+* both collector shunts, bypassed in gate capacitance, which may sit under the mim.
+xr_drop VDD LF VSS rppd w=40u l=3.6u b=0 ; 25 ohm, 0.25 V at 10 mA and 50 mV at 2 mA
+xmn_bypass1 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty, 1 pf each, so the 35 ohm gate resistance of each instance adds under 1 ohm
+xmn_bypass2 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass3 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass4 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass5 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass6 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass7 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass8 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass9 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass10 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass11 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass12 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass13 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass14 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass15 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass16 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass17 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass18 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass19 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass20 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass21 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass22 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass23 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass24 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass25 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass26 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass27 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass28 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass29 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass30 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass31 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass32 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass33 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass34 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass35 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass36 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass37 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass38 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass39 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass40 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
 
 * collector shunt
-xr_collector VDD C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
+xr_collector LF C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
 
 * high-bias collector shunt
-* In the high state a second shunt brings the collector down to about 120 ohm, so the swing under a
-* strong tone keeps q2 below 1.25 V. The switch sits on the supply side, behind the resistor, so its
-* capacitance barely loads the collector in the low state. The capacitor across the resistor loads
-* the collector in the high state only and brings that state's output match down to the low state's
-* centre, which the lower resistance alone would move about 60 MHz up.
-xr_shunt C shunt VSS rppd w=4u l=3.6u b=0 ; 250 ohm, with the switch about 290 ohm
+* In the high state a second shunt brings the collector down to about 120 ohm. The switch sits on the
+* feed side, behind the resistor, so its capacitance barely loads the collector in the low state. The
+* capacitor across the resistor loads the collector in the high state only and brings that state's
+* output match down to the low state's centre, which the lower resistance alone would move about 60 MHz up.
+xr_shunt C shunt VSS rppd w=4u l=3.2u b=0 ; 225 ohm, with the switch about 270 ohm, holds the gain step under 4 dB at ss_hot
 xc_shunt C shunt cap_cmim w=21.6u l=21.6u ; 0.7 pf, s22 of both states within 20 MHz
-xmp_shunt shunt HIB VDD VDD sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; about 40 ohm on
+xmp_shunt shunt HIB LF VDD sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; about 40 ohm on
 
-* No supply decoupling is placed. The load coil and Le return on the board, so only the collector
-* shunts' current reaches the bonds of VDD and VSS. The bonded rows, the kick and a bonded loop step
-* read the same with 24 pF of MIM, with 96 pF of damped gate capacitance, or with none.
+* collector and emitter clamps
+* A strong input drives q2's collector above its room and q1's emitter below ground. Both clamps act
+* within the rf period, before any detector, and stay off under the -20 dBm tone.
+xd_collector C LF VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10 ; 14 ohm, holds q2 under 1.25 V at -11 dBm in the high state
+xd_emitter VSS E VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10 ; 14 ohm, holds q1 under 1.6 V at 0 dBm before the overload switches close
+
+* overload switches
+xmp_load C OVLB LF VDD sg13_hv_pmos w=1000u l=0.45u ng=200 as=300p ad=300p ps=2000.6u pd=2000.6u ; 12 ohm at tt, 19 ohm at ss_hot
+xc_attenuator B attenuator cap_cmim w=57.7u l=57.7u ; 5 pf, a few ohm at 860 MHz against the 50 ohm of cin
+xmn_attenuator attenuator OVL E VSS sg13_hv_nmos w=100u l=0.45u ng=20 as=30p ad=30p ps=200.6u pd=200.6u ; 23 ohm at tt, q1 stays under 1.15 V at 0 dBm with the emitter clamp
+xr_attenuator attenuator E VSS rppd w=0.5u l=40u b=0 ; 20 kohm, holds the switch's drain at the emitter when open
 
 * wire loads
 xcw_shunt shunt VSS cparasitic c=10f
+xcw_attenuator attenuator VSS cparasitic c=10f
+xcw_lf LF VSS cparasitic c=20f
 
 .ends lna_rf
