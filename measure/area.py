@@ -16,6 +16,10 @@ CONFIG = ROOT / "signoff" / "lna.toml"
 HIERARCHY = (ROOT / "cells" / "lna_path.sp", ROOT / "cells" / "lna_top.sp")
 TOP = "lna_top"
 
+# library cells that lna_top does not place yet
+# They are left out of the leaves, so placing one before it is taken off this list stops the count.
+NOT_PLACED = {"lna_ctl": "overload decoder, placed with the third state"}
+
 # instances in the hierarchy that take no area on the die
 NO_AREA = {"coil": "board coil", "cparasitic": "estimated wire load"}
 
@@ -295,7 +299,7 @@ def configured_cells(config):
     """The library's leaves and those of them that have a layout."""
     try:
         settings = tomllib.loads(Path(config).read_text())
-        leaves = list(settings["library"]["cells"])
+        leaves = [cell for cell in settings["library"]["cells"] if cell not in NOT_PLACED]
         drawn = [cell["name"] for cell in settings.get("cell", []) if "layout" in cell]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise AreaError(f"{config}: no library cells ({error})") from None
