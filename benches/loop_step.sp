@@ -17,16 +17,26 @@ rsource src rfin 50
 rload rfout 0 50
 xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 
-.options method=gear
+* The decoder's hold and schmitt trigger give the operating point more than one solution, so the rest
+* state is set. At ff_cold the operating point failed even then with the default gmin of 1e-12.
+.nodeset v(xtop.hib)={vdd}
+.options method=gear gmin=1e-11
 .control
-save v(src) v(rfout) v(hi) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
+save v(src) v(rfout) v(hi) v(ovl) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
 save v(xtop.xpath.e) v(xtop.xpath.c) v(xtop.xpath.xcore.cascode) v(xtop.xpath.xcore.x)
 save v(xtop.xpath.xdet.rail) v(xtop.xpath.xdet.emitter_det) v(xtop.xpath.xdet.emitter_ref) v(xtop.xpath.xdet.diode)
+save v(xtop.xpath.xind.rail) v(xtop.xpath.xind.emitter_det) v(xtop.xpath.xind.emitter_ref) v(xtop.xpath.xind.diode)
 tran 40p 2.5u 0 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(src) v(rfout) v(hi) v(vdd) icore
+
+* overload flag, which the -20 dBm tone must leave low
+meas tran ovl_peak max v(ovl)
+meas tran supply_level avg v(vdd)
+let ovl_peak_frac = ovl_peak / supply_level
+echo "ovl_peak_frac = $&ovl_peak_frac"
 
 * detector peak under the strong tone
 meas tran det_peak_v max v(xtop.det) from=0.5u to=1.5u
@@ -40,6 +50,10 @@ let vce_rail = v(vdd) - v(xtop.xpath.xdet.rail)
 let vce_det = v(xtop.xpath.xdet.rail) - v(xtop.xpath.xdet.emitter_det)
 let vce_replica = v(xtop.xpath.xdet.rail) - v(xtop.xpath.xdet.emitter_ref)
 let vce_diode = v(xtop.xpath.xdet.diode)
+let vce_input_rail = v(vdd) - v(xtop.xpath.xind.rail)
+let vce_input_det = v(xtop.xpath.xind.rail) - v(xtop.xpath.xind.emitter_det)
+let vce_input_replica = v(xtop.xpath.xind.rail) - v(xtop.xpath.xind.emitter_ref)
+let vce_input_diode = v(xtop.xpath.xind.diode)
 meas tran q1_max max vce_q1
 meas tran q2_max max vce_q2
 meas tran qref_max max vce_qref
@@ -47,7 +61,12 @@ meas tran rail_max max vce_rail
 meas tran det_max max vce_det
 meas tran replica_max max vce_replica
 meas tran diode_max max vce_diode
-let vce_max_v = max(max(max(q1_max, q2_max), max(qref_max, rail_max)), max(max(det_max, replica_max), diode_max))
+meas tran input_rail_max max vce_input_rail
+meas tran input_det_max max vce_input_det
+meas tran input_replica_max max vce_input_replica
+meas tran input_diode_max max vce_input_diode
+let vce_input_max = max(max(input_rail_max, input_det_max), max(input_replica_max, input_diode_max))
+let vce_max_v = max(max(max(max(q1_max, q2_max), max(qref_max, rail_max)), max(max(det_max, replica_max), diode_max)), vce_input_max)
 echo "vce_q1_max_v = $&q1_max"
 echo "vce_q2_max_v = $&q2_max"
 echo "vce_max_v = $&vce_max_v"

@@ -14,46 +14,16 @@ xc_out C RFOUT cap_cmim w=44.7u l=44.7u ; 3 pf, with lload centres s22 on 860 MH
 * high state and its swing has that much more room before 1.25 V. LF is an ac ground for the coil and
 * both collector shunts, bypassed in gate capacitance, which may sit under the mim.
 xr_drop VDD LF VSS rppd w=40u l=3.6u b=0 ; 25 ohm, 0.25 V at 10 mA and 50 mV at 2 mA
-xmn_bypass1 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty, 1 pf each, so the 35 ohm gate resistance of each instance adds under 1 ohm
-xmn_bypass2 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass3 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass4 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass5 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass6 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass7 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass8 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass9 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass10 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass11 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass12 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass13 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass14 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass15 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass16 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass17 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass18 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass19 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass20 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass21 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass22 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass23 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass24 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass25 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass26 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass27 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass28 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass29 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass30 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass31 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass32 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass33 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass34 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass35 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass36 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass37 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass38 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass39 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
-xmn_bypass40 VSS LF VSS VSS sg13_hv_nmos w=60u l=4u ng=6 as=18p ad=18p ps=126u pd=126u ; one of forty
+xmn_bypass1 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten, 4 pf each, so the 35 ohm gate resistance of each instance adds 3.5 ohm in all
+xmn_bypass2 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass3 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass4 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass5 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass6 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass7 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass8 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass9 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
+xmn_bypass10 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
 
 * collector shunt
 xr_collector LF C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
