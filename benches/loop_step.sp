@@ -18,8 +18,9 @@ rload rfout 0 50
 xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 
 * The decoder's hold and schmitt trigger give the operating point more than one solution, so the rest
-* state is set. At ff_cold the operating point failed even then with the default gmin of 1e-12.
-.nodeset v(xtop.hib)={vdd}
+* state is set on every output of the decoder and the comparators. At ff_cold the operating point failed
+* with HIB alone set.
+.nodeset v(xtop.hib)={vdd} v(xtop.hi)=0 v(xtop.up)=0 v(xtop.over)=0 v(xtop.ovl)=0 v(xtop.ovlb)={vdd}
 .options method=gear gmin=1e-11
 .control
 save v(src) v(rfout) v(hi) v(ovl) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
@@ -30,13 +31,7 @@ tran 40p 2.5u 0 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(src) v(rfout) v(hi) v(vdd) icore
-
-* overload flag, which the -20 dBm tone must leave low
-meas tran ovl_peak max v(ovl)
-meas tran supply_level avg v(vdd)
-let ovl_peak_frac = ovl_peak / supply_level
-echo "ovl_peak_frac = $&ovl_peak_frac"
+wrdata step.txt v(src) v(rfout) v(hi) v(ovl) v(vdd) icore
 
 * detector peak under the strong tone
 meas tran det_peak_v max v(xtop.det) from=0.5u to=1.5u

@@ -11,19 +11,9 @@ xc_out C RFOUT cap_cmim w=44.7u l=44.7u ; 3 pf, with lload centres s22 on 860 MH
 
 * load feed
 * The load coil is fed from LF, one drop below the supply, so q2's collector rests 0.25 V lower in the
-* high state and its swing has that much more room before 1.25 V. LF is an ac ground for the coil and
-* both collector shunts, bypassed in gate capacitance, which may sit under the mim.
+* high state and its swing has that much more room before 1.25 V. LF is bypassed on the board, where the
+* load coil returns, so the load's rf current never flows through the bond of VDD or VSS.
 xr_drop VDD LF VSS rppd w=40u l=3.6u b=0 ; 25 ohm, 0.25 V at 10 mA and 50 mV at 2 mA
-xmn_bypass1 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten, 4 pf each, so the 35 ohm gate resistance of each instance adds 3.5 ohm in all
-xmn_bypass2 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass3 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass4 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass5 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass6 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass7 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass8 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass9 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
-xmn_bypass10 VSS LF VSS VSS sg13_hv_nmos w=480u l=2u ng=48 as=144p ad=144p ps=966u pd=966u ; one of ten
 
 * collector shunt
 xr_collector LF C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
@@ -33,14 +23,14 @@ xr_collector LF C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
 * feed side, behind the resistor, so its capacitance barely loads the collector in the low state. The
 * capacitor across the resistor loads the collector in the high state only and brings that state's
 * output match down to the low state's centre, which the lower resistance alone would move about 60 MHz up.
-xr_shunt C shunt VSS rppd w=4u l=3.2u b=0 ; 225 ohm, with the switch about 270 ohm, holds the gain step under 4 dB at ss_hot
+xr_shunt C shunt VSS rppd w=4u l=2.9u b=0 ; 205 ohm, with the switch about 245 ohm, centres the gain step between 2 dB at ff_cold and 4 dB at ss_hot
 xc_shunt C shunt cap_cmim w=21.6u l=21.6u ; 0.7 pf, s22 of both states within 20 MHz
 xmp_shunt shunt HIB LF VDD sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; about 40 ohm on
 
 * collector and emitter clamps
 * A strong input drives q2's collector above its room and q1's emitter below ground. Both clamps act
 * within the rf period, before any detector, and stay off under the -20 dBm tone.
-xd_collector C LF VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10 ; 14 ohm, holds q2 under 1.25 V at -11 dBm in the high state
+xd_collector C LF VSS schottky_nbl1 l=1u w=0.3u Nx=20 Ny=10 ; 7 ohm, holds q2 under 1.25 V at -11 dBm in the high state against the feed bond
 xd_emitter VSS E VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10 ; 14 ohm, holds q1 under 1.6 V at 0 dBm before the overload switches close
 
 * overload switches

@@ -17,10 +17,11 @@ HIERARCHY = (ROOT / "cells" / "lna_path.sp", ROOT / "cells" / "lna_top.sp")
 TOP = "lna_top"
 
 # instances in the hierarchy that take no area on the die
-NO_AREA = {"coil": "board coil", "cparasitic": "estimated wire load"}
+NO_AREA = {"coil": "board coil", "board_capacitor": "board capacitor", "cparasitic": "estimated wire load"}
 
 # terminals of each device that a leaf may hold
-TERMINALS = {"npn13g2": 4, "rppd": 3, "cap_cmim": 2, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "cparasitic": 2}
+TERMINALS = {"npn13g2": 4, "rppd": 3, "cap_cmim": 2, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "schottky_nbl1": 3,
+             "cparasitic": 2}
 
 # outlines of the kit's cells, um
 NPN_CELL = (6.7, 7.11)
@@ -29,6 +30,10 @@ MIM_ENCLOSURE = 0.6
 MOS_GATE_PITCH = 0.38
 MOS_ENDS = (0.46, 1.04)
 NWELL_EXTRA = (0.7, 0.2)
+
+# the kit model's substrate outline of one schottky_nbl1 unit, l + 2 um by w + 1.7 um, and its 0.5 um border
+SCHOTTKY_UNIT = (2.0, 1.7)
+SCHOTTKY_BORDER = 0.5
 
 # drawn lna_core (73,305 um2) over the same estimate of cells/lna_core.sp (29,290 um2)
 ROUTING = 2.5
@@ -188,6 +193,10 @@ def footprint(device):
         if model == "sg13_hv_pmos":
             across, along = across + NWELL_EXTRA[0], along + NWELL_EXTRA[1]
         return across * along
+    if model == "schottky_nbl1":
+        across = count(device, "nx", 1) * (length(device, "l") + SCHOTTKY_UNIT[0]) + SCHOTTKY_BORDER
+        along = count(device, "ny", 1) * (length(device, "w") + SCHOTTKY_UNIT[1]) + SCHOTTKY_BORDER
+        return across * along
     return 0.0
 
 
@@ -197,7 +206,8 @@ def leaf_estimate(subcircuit):
     Each device takes the outline of the kit's own cell for its parameters: the fixed npn13G2
     cell (6.7 by 7.11 um), rppd w by l with 0.4 um across and 1.22 um along for its heads, once
     for each of its b + 1 legs, a MOS (ng l + 0.38 um (ng + 1) + 0.46 um) across by (w / ng +
-    1.04 um) along its fingers, with 0.7 and 0.2 um more for a PMOS's NWell, and a MIM w by l
+    1.04 um) along its fingers, with 0.7 and 0.2 um more for a PMOS's NWell, a schottky_nbl1 the
+    outline of its substrate diode in the kit model (nx (l + 2 um) + 0.5 um by ny (w + 1.7 um) + 0.5 um), and a MIM w by l
     with its 0.6 um Metal5 enclosure on each side. A MOS whose drain, source and bulk share one node
     is a capacitor and can sit under the MIM, so the leaf's capacitors count only the larger of
     the two sums. Estimated wire loads take none. The sum is multiplied by the routing factor,

@@ -172,8 +172,11 @@ def settle_time(time, values, start, stop, share, period=None):
     return float(t[min(outside[-1] + 1, len(t) - 1)] - start)
 
 
-def step_figures(time, source, output, hi, current, vdd, frequency, on, off, delay=300e-9):
-    """Figures of the loop's response to a strong tone switched on at `on` and off at `off`."""
+def step_figures(time, source, output, hi, current, vdd, frequency, on, off, delay=300e-9, overload=None):
+    """Figures of the loop's response to a strong tone switched on at `on` and off at `off`.
+
+    With the OVL waveform, its edges are counted too.
+    """
     end = time[-1]
     events = _logic_events(time, hi, vdd)
     rises_on = count(events, 1, on, off)
@@ -193,6 +196,8 @@ def step_figures(time, source, output, hi, current, vdd, frequency, on, off, del
         "current_high_ma": high_current * 1e3,
         "hi_edges": len(events),
     }
+    if overload is not None:
+        figures["ovl_edges"] = len(_logic_events(time, overload, vdd))
 
     # a settling figure is only given when HI made the edge it times, so a stuck loop reads as missing
     if rises_on:
@@ -206,3 +211,52 @@ def step_figures(time, source, output, hi, current, vdd, frequency, on, off, del
         figures["hi_fall_ns"] = (fall - off) * 1e9
         figures["current_settle_down_ns"] = settle_time(time, current, fall, end, 0.02, 1 / frequency) * 1e9
     return figures
+
+
+def state_sequence(time, hi, overload, vdd, tolerance=5e-9):
+    """The decoded states in the order they were entered: 1 low bias, 2 high bias, 3 overload.
+
+    HI and OVL are read with the same dead band as HI alone, and OVL high is state 3 whatever HI
+    reads, because the two edges of an entry are a few gate delays apart. OVL high with HI low
+    for longer than `tolerance` in all is no state of the decoder and fails.
+    """
+    changes = sorted([(when, "hi", sense) for when, sense in _logic_events(time, hi, vdd)]
+                     + [(when, "ovl", sense) for when, sense in _logic_events(time, overload, vdd)])
+    levels = {"hi": _start_level(hi, vdd), "ovl": _start_level(overload, vdd)}
+    states = [_decoded(levels)]
+    invalid, since = 0.0, time[0] if levels["ovl"] and not levels["hi"] else None
+    for when, signal, sense in changes:
+        levels[signal] = 1 if sense > 0 else 0
+        if since is not None:
+            invalid += when - since
+            since = None
+        if levels["ovl"] and not levels["hi"]:
+            since = when
+        state = _decoded(levels)
+        if state != states[-1]:
+            states.append(state)
+    if since is not None:
+        invalid += time[-1] - since
+    if invalid > tolerance:
+        raise MeasurementError(f"OVL high with HI low for {invalid * 1e9:.1f} ns")
+    return states
+
+
+def _start_level(values, vdd):
+    if values[0] <= 0.3 * vdd:
+        return 0
+    if values[0] >= 0.7 * vdd:
+        return 1
+    raise MeasurementError(f"a logic signal starts at {values[0]:.3g} V, between the thresholds")
+
+
+def _decoded(levels):
+    return 3 if levels["ovl"] else 1 + levels["hi"]
+
+
+def sequence_figures(states, expected):
+    return {
+        "state_sequence": int("".join(str(state) for state in states)),
+        "state_changes": len(states) - 1,
+        "states_in_order": int(states == list(expected)),
+    }

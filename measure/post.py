@@ -1,7 +1,8 @@
 """Figures from the waveforms that a testbench wrote into $SIGNOFF_DIR.
 
     python3 -m measure.post ramp FILE --frequency F --turn T [--slow DB_PER_S] [--sweep FILE]
-    python3 -m measure.post step FILE --frequency F --on T --off T
+    python3 -m measure.post step FILE --frequency F --on T --off T [--overload]
+    python3 -m measure.post states FILE
     python3 -m measure.post twotone FILE [FILE ...] --f1 F --f2 F --start T --stop T
 """
 import argparse
@@ -10,9 +11,13 @@ import sys
 from pathlib import Path
 
 from . import MeasurementError
-from .loop import comparator_trips, ramp_figures, step_figures
+from .loop import comparator_trips, ramp_figures, sequence_figures, state_sequence, step_figures
 from .twotone import twotone_figures, twotone_point
 from .waveform import column, read_table, supply
+
+
+# a ramp from no signal to overload and back passes each state once each way
+EXPECTED_STATES = (1, 2, 3, 2, 1)
 
 
 def _path(name):
@@ -27,7 +32,7 @@ def _print(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.post")
-    parser.add_argument("kind", choices=["ramp", "step", "twotone"])
+    parser.add_argument("kind", choices=["ramp", "step", "states", "twotone"])
     parser.add_argument("files", nargs="+")
     parser.add_argument("--frequency", type=float, default=860e6)
     parser.add_argument("--turn", type=float)
@@ -35,6 +40,7 @@ def main(argv=None):
     parser.add_argument("--sweep")
     parser.add_argument("--on", type=float)
     parser.add_argument("--off", type=float)
+    parser.add_argument("--overload", action="store_true")
     parser.add_argument("--f1", type=float, default=840e6)
     parser.add_argument("--f2", type=float, default=880e6)
     parser.add_argument("--start", type=float)
@@ -59,10 +65,15 @@ def main(argv=None):
                                    _need(arguments.turn, "--turn"), arguments.slow,
                                    difference=difference, trips=trips)
         elif arguments.kind == "step":
+            overload = column(table, "v(ovl)") if arguments.overload else None
             figures = step_figures(time, column(table, "v(src)"), column(table, "v(rfout)"),
                                    column(table, "v(hi)"), column(table, "icore"),
                                    supply(table), arguments.frequency,
-                                   _need(arguments.on, "--on"), _need(arguments.off, "--off"))
+                                   _need(arguments.on, "--on"), _need(arguments.off, "--off"),
+                                   overload=overload)
+        elif arguments.kind == "states":
+            states = state_sequence(time, column(table, "v(hi)"), column(table, "v(ovl)"), supply(table))
+            figures = sequence_figures(states, EXPECTED_STATES)
         else:
             start, stop = _need(arguments.start, "--start"), _need(arguments.stop, "--stop")
             figures = twotone_figures([

@@ -73,6 +73,8 @@ def test_leaf_estimates():
     ("x1 a b c d sg13_hv_nmos w=16u l=1u ng=4", 6.36 * 5.04),
     ("x1 a b c d sg13_hv_pmos w=160u l=1u ng=16", 23.62 * 11.24),
     ("x1 a b c d sg13_hv_pmos w=160u l=0.45u ng=16", 14.82 * 11.24),
+    ("x1 a b c schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10", 30.5 * 20.5),
+    ("x1 a b c schottky_nbl1 l=1u w=0.3u Nx=2 Ny=1", 6.5 * 2.5),
     ("x1 a b cparasitic c=10f", 0),
 ])
 def test_footprint(line, outline):
@@ -271,10 +273,13 @@ def test_main_without_a_netlist_fails(monkeypatch, capsys):
 
 # the project's own cells
 
-def test_project_hierarchy_places_each_leaf_once():
+def test_project_hierarchy_places_each_leaf():
     leaves, drawn = configured_cells(ROOT / "signoff" / "lna.toml")
     netlist = "\n".join((ROOT / "cells" / f"{name}.sp").read_text() for name in leaves)
     hierarchy = [(name, (ROOT / "cells" / name).read_text()) for name in ("lna_path.sp", "lna_top.sp")]
     result = area_figures(netlist, hierarchy, leaves, drawn)
-    assert [result[f"instances_{name}"] for name in leaves] == [1] * len(leaves)
+
+    # one comparator for the collector detector and one for the input detector
+    expected = [2 if name == "lna_cmp" else 1 for name in leaves]
+    assert [result[f"instances_{name}"] for name in leaves] == expected
     assert result["mim_um2"] > 0

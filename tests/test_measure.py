@@ -5,7 +5,8 @@ import pytest
 
 from measure import MeasurementError
 from measure.edges import count, first, transitions
-from measure.loop import (comparator_trips, period_average, ramp_figures, settle_error_db, settle_time,
+from measure.loop import (comparator_trips, period_average, ramp_figures, sequence_figures, settle_error_db,
+                          settle_time, state_sequence,
                           step_figures)
 from measure.post import main
 from measure.rf import available_dbm, dbm, iip3_dbm, line_amplitude, tone_amplitude
@@ -403,3 +404,83 @@ def test_post_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
 def test_post_fails_without_its_options(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     assert main(["step", "table_good.txt"]) == 1
+
+
+# decoded states
+
+def logic(time, spans):
+    return np.where(np.any([(time > start) & (time < stop) for start, stop in spans], axis=0), 1.8, 0.0)
+
+
+def test_states_of_a_ramp_through_overload():
+    time = np.linspace(0, 10, 2001)
+    hi = logic(time, [(2, 8)])
+    overload = logic(time, [(4, 6)])
+    states = state_sequence(time, hi, overload, 1.8)
+    assert states == [1, 2, 3, 2, 1]
+    assert sequence_figures(states, (1, 2, 3, 2, 1)) == {
+        "state_sequence": 12321, "state_changes": 4, "states_in_order": 1}
+
+
+def test_states_skipping_state_two_on_the_way_down():
+    time = np.linspace(0, 10, 2001)
+    hi = logic(time, [(2, 6)])
+    overload = logic(time, [(4, 6)])
+    states = state_sequence(time, hi, overload, 1.8)
+    assert states == [1, 2, 3, 1]
+    assert sequence_figures(states, (1, 2, 3, 2, 1))["states_in_order"] == 0
+
+
+def test_states_count_a_second_overload():
+    time = np.linspace(0, 10, 2001)
+    hi = logic(time, [(2, 9)])
+    overload = logic(time, [(3, 4), (5, 6)])
+    figures = sequence_figures(state_sequence(time, hi, overload, 1.8), (1, 2, 3, 2, 1))
+    assert figures["state_sequence"] == 1232321 and figures["states_in_order"] == 0
+
+
+def test_overload_without_high_bias_fails():
+    time = np.linspace(0, 10e-6, 2001)
+    with pytest.raises(MeasurementError, match="OVL high with HI low"):
+        state_sequence(time, logic(time, [(2e-6, 8e-6)]), logic(time, [(1e-6, 6e-6)]), 1.8)
+
+
+def test_overload_a_gate_delay_before_high_bias_is_state_three():
+    time = np.linspace(0, 10e-6, 20001)
+    states = state_sequence(time, logic(time, [(2.002e-6, 8e-6)]), logic(time, [(2e-6, 6e-6)]), 1.8)
+    assert states == [1, 3, 2, 1]
+
+
+def test_states_from_a_signal_between_the_thresholds_fails():
+    time = np.linspace(0, 10, 2001)
+    with pytest.raises(MeasurementError, match="between the thresholds"):
+        state_sequence(time, np.full_like(time, 0.9), np.zeros_like(time), 1.8)
+
+
+def test_post_reads_the_states(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-6, 2001)
+    with open(tmp_path / "states.txt", "w") as table:
+        table.write("time v(hi) v(ovl) v(vdd)\n")
+        for row in zip(time, logic(time, [(2e-6, 8e-6)]), logic(time, [(4e-6, 6e-6)]), np.full_like(time, 1.8)):
+            table.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["states", "states.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["states_in_order"] == "1" and printed["state_sequence"] == "12321"
+
+
+def test_post_states_needs_the_overload_column(tmp_path, monkeypatch):
+    with open(tmp_path / "states.txt", "w") as table:
+        table.write("time v(hi) v(vdd)\n0 0 1.8\n1 0 1.8\n2 0 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["states", "states.txt"]) == 1
+
+
+def test_step_counts_overload_edges():
+    time, source, output, hi, current, on, off = step_record(40e-9, 40e-9)
+    overload = np.where((time > on + 20e-9) & (time < off + 10e-9), 1.8, 0.0)
+    figures = step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off, overload=overload)
+    assert figures["ovl_edges"] == 2
+    quiet = step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off, overload=np.zeros_like(time))
+    assert quiet["ovl_edges"] == 0
+    assert "ovl_edges" not in step_figures(time, source, output, hi, current, 1.8, FREQUENCY, on, off)
