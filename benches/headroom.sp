@@ -1,4 +1,4 @@
-headroom: largest vce of every npn13G2 and the gain in state 2, held, from -30 to -11 dBm
+headroom: largest vce of every npn13G2 and the gain in state 2 from -30 to -11 dBm, then in the overload state at 0 dBm, each held
 
 * maxstep 40 ps (29 points an rf period), reltol 1e-4 (project options)
 .include cells/coil.sp
@@ -8,24 +8,25 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 ibias ibias 0 50u
 
-* state 2 held through the path's control pins, overload switches open
+* state 2 held through the path's control pins, then the overload state from 140 ns
 vcontrol hib 0 0
-vovl ovl 0 0
-vovlb ovlb 0 {vdd}
+vovl ovl 0 pwl(0 0 140n 0 141n {vdd})
+vovlb ovlb 0 pwl(0 {vdd} 140n {vdd} 141n 0)
 
 * 860 MHz tone in steps, power in dBm on node power
-vpower power 0 pwl(0 -30 40n -30 40.1n -20 65n -20 65.1n -17 90n -17 90.1n -14 115n -14 115.1n -11 140n -11)
+vpower power 0 pwl(0 -30 40n -30 40.1n -20 65n -20 65.1n -17 90n -17 90.1n -14 115n -14 115.1n -11 141n -11 141.1n 0)
 bsource src 0 v = sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
-xpath rfin rfout vdd 0 ibias hib ovl ovlb det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib ovl ovlb det ref pb 0 lna_path
+xinput rfin idet iref vdd 0 pb lna_ind
 
 .options method=gear
 .control
 save v(rfout) v(vdd) v(xpath.e) v(xpath.c) v(xpath.xcore.cascode) v(xpath.xcore.x)
 save v(xpath.xdet.rail) v(xpath.xdet.emitter_det) v(xpath.xdet.emitter_ref) v(xpath.xdet.diode)
-save v(xpath.xind.rail) v(xpath.xind.emitter_det) v(xpath.xind.emitter_ref) v(xpath.xind.diode)
-tran 40p 140n 0 40p
+save v(xinput.rail) v(xinput.emitter_det) v(xinput.emitter_ref) v(xinput.diode)
+tran 40p 300n 0 40p
 
 * gain of each step over its last eight periods, from the source's open-circuit amplitude
 let period = 1/860e6
@@ -93,10 +94,10 @@ let vce_rail = v(vdd) - v(xpath.xdet.rail)
 let vce_det = v(xpath.xdet.rail) - v(xpath.xdet.emitter_det)
 let vce_replica = v(xpath.xdet.rail) - v(xpath.xdet.emitter_ref)
 let vce_diode = v(xpath.xdet.diode)
-let vce_input_rail = v(vdd) - v(xpath.xind.rail)
-let vce_input_det = v(xpath.xind.rail) - v(xpath.xind.emitter_det)
-let vce_input_replica = v(xpath.xind.rail) - v(xpath.xind.emitter_ref)
-let vce_input_diode = v(xpath.xind.diode)
+let vce_input_rail = v(vdd) - v(xinput.rail)
+let vce_input_det = v(xinput.rail) - v(xinput.emitter_det)
+let vce_input_replica = v(xinput.rail) - v(xinput.emitter_ref)
+let vce_input_diode = v(xinput.diode)
 meas tran q2_20 max vce_q2 from=45n to=65n
 echo "vce_q2_20_v = $&q2_20"
 meas tran q1_max max vce_q1 from=115.1n to=140n
@@ -115,5 +116,15 @@ let vce_max_v = max(max(max(q1_max, q2_max), qref_max), vce_detectors)
 echo "vce_q1_max_v = $&q1_max"
 echo "vce_q2_max_v = $&q2_max"
 echo "vce_max_v = $&vce_max_v"
+
+* largest vce of every npn13G2 over the last 100 ns at 0 dBm in the overload state
+let vce_core = max(max(vce_q1, vce_q2), vce_qref)
+let vce_all = max(vce_core, max(max(max(vce_rail, vce_det), max(vce_replica, vce_diode)), max(max(vce_input_rail, vce_input_det), max(vce_input_replica, vce_input_diode))))
+meas tran vce_overload_v max vce_all from=200n to=300n
+meas tran vce_q1_overload_v max vce_q1 from=200n to=300n
+meas tran vce_q2_overload_v max vce_q2 from=200n to=300n
+echo "vce_overload_v = $&vce_overload_v"
+echo "vce_q1_overload_v = $&vce_q1_overload_v"
+echo "vce_q2_overload_v = $&vce_q2_overload_v"
 .endc
 .end

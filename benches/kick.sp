@@ -14,7 +14,7 @@ rload rfout 0 50
 * switch control as the comparator's inverter would drive it
 vcontrol control 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.2u 0 1.201u {vdd})
 rcontrol control hib 1k
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
 
 .options method=gear
 .control

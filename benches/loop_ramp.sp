@@ -25,7 +25,7 @@ rload rfout 0 50
 * the loop of lna_top, with a differential shift between the detector and the comparator for the trip sweep
 * The ramp stays more than 10 dB below the overload trip, so the overload switches are held open and the
 * input comparator and the decoder, which add a few ns to HI's edges, are left out to save run time.
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
 vshift_p inp det pwl(0 0 1u 0 25u {15m*sweep} 49u 0)
 vshift_n inn ref pwl(0 0 1u 0 25u {-15m*sweep} 49u 0)
 xcomparator inp inn hi hib vdd 0 pb lna_cmp

@@ -26,7 +26,7 @@ xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 save v(src) v(rfout) v(hi) v(ovl) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
 save v(xtop.xpath.e) v(xtop.xpath.c) v(xtop.xpath.xcore.cascode) v(xtop.xpath.xcore.x)
 save v(xtop.xpath.xdet.rail) v(xtop.xpath.xdet.emitter_det) v(xtop.xpath.xdet.emitter_ref) v(xtop.xpath.xdet.diode)
-save v(xtop.xpath.xind.rail) v(xtop.xpath.xind.emitter_det) v(xtop.xpath.xind.emitter_ref) v(xtop.xpath.xind.diode)
+save v(xtop.xind.rail) v(xtop.xind.emitter_det) v(xtop.xind.emitter_ref) v(xtop.xind.diode)
 tran 40p 2.5u 0 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
@@ -45,10 +45,10 @@ let vce_rail = v(vdd) - v(xtop.xpath.xdet.rail)
 let vce_det = v(xtop.xpath.xdet.rail) - v(xtop.xpath.xdet.emitter_det)
 let vce_replica = v(xtop.xpath.xdet.rail) - v(xtop.xpath.xdet.emitter_ref)
 let vce_diode = v(xtop.xpath.xdet.diode)
-let vce_input_rail = v(vdd) - v(xtop.xpath.xind.rail)
-let vce_input_det = v(xtop.xpath.xind.rail) - v(xtop.xpath.xind.emitter_det)
-let vce_input_replica = v(xtop.xpath.xind.rail) - v(xtop.xpath.xind.emitter_ref)
-let vce_input_diode = v(xtop.xpath.xind.diode)
+let vce_input_rail = v(vdd) - v(xtop.xind.rail)
+let vce_input_det = v(xtop.xind.rail) - v(xtop.xind.emitter_det)
+let vce_input_replica = v(xtop.xind.rail) - v(xtop.xind.emitter_ref)
+let vce_input_diode = v(xtop.xind.diode)
 meas tran q1_max max vce_q1
 meas tran q2_max max vce_q2
 meas tran qref_max max vce_qref

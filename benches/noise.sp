@@ -13,7 +13,8 @@ rswitch switch hib 1k
 vsource source 0 dc 0 ac 1
 rsource source rfin 50
 rload rfout 0 50
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
+xinput rfin idet iref vdd 0 pb lna_ind
 cdet det 0 20f
 cref ref 0 20f
 

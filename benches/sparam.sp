@@ -1,4 +1,4 @@
-sparam two-port of lna_path in both bias states
+sparam two-port of lna_path in both bias states and in the overload state
 
 * small signal only, reltol 1e-4 from the configuration
 .include cells/coil.sp
@@ -8,6 +8,7 @@ sparam two-port of lna_path in both bias states
 vsupply supply 0 {vdd}
 ibias_low ibias_low 0 50u
 ibias_high ibias_high 0 50u
+ibias_overload ibias_overload 0 50u
 
 * low bias copy, ports 1 and 2
 rsupply_low supply vdd_low 1
@@ -15,7 +16,8 @@ vswitch_low switch_low 0 {vdd}
 rswitch_low switch_low hib_low 1k
 vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
-xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low idet_low iref_low pb_low 0 0 lna_path
+xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low pb_low 0 lna_path
+xinput_low rfin_low idet_low iref_low vdd_low 0 pb_low lna_ind
 
 * high bias copy, ports 3 and 4
 rsupply_high supply vdd_high 1
@@ -23,13 +25,28 @@ vswitch_high switch_high 0 0
 rswitch_high switch_high hib_high 1k
 vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
-xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high idet_high iref_high pb_high 0 0 lna_path
+xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high pb_high 0 lna_path
+xinput_high rfin_high idet_high iref_high vdd_high 0 pb_high lna_ind
+
+* overload copy, ports 5 and 6
+vsupply_overload supply_overload 0 {vdd}
+rsupply_overload supply_overload vdd_overload 1
+vswitch_overload switch_overload 0 0
+rswitch_overload switch_overload hib_overload 1k
+vovl_overload ovl_overload 0 {vdd}
+vovlb_overload ovlb_overload 0 0
+vport5 rfin_overload 0 dc 0 ac 0 portnum 5 z0 50
+vport6 rfout_overload 0 dc 0 ac 0 portnum 6 z0 50
+xoverload rfin_overload rfout_overload vdd_overload 0 ibias_overload hib_overload ovl_overload ovlb_overload det_overload ref_overload pb_overload 0 lna_path
+xinput_overload rfin_overload idet_overload iref_overload vdd_overload 0 pb_overload lna_ind
 
 * comparator input load
 cdet_low det_low 0 20f
 cref_low ref_low 0 20f
 cdet_high det_high 0 20f
 cref_high ref_high 0 20f
+cdet_overload det_overload 0 20f
+cref_overload ref_overload 0 20f
 
 .control
 op
@@ -54,6 +71,10 @@ echo "s11_high_db = $&s11_high_db"
 echo "s21_high_db = $&s21_high_db"
 echo "s22_low_db = $&s22_low_db"
 echo "s22_high_db = $&s22_high_db"
+let s21_overload_db = db(S_6_5)
+let s11_overload_db = db(S_5_5)
+echo "s21_overload_db = $&s21_overload_db"
+echo "s11_overload_db = $&s11_overload_db"
 let gain_step_db = s21_high_db - s21_low_db
 echo "gain_step_db = $&gain_step_db"
 echo "re_zin_low_ohm = $&re_zin_low_ohm"

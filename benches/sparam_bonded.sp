@@ -21,7 +21,8 @@ vswitch_low switch_low vss_low {vdd}
 rswitch_low switch_low hib_low 1k
 vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
-xlow rfin_low rfout_low vdd_low vss_low ibias_low hib_low vss_low vdd_low det_low ref_low idet_low iref_low pb_low gin_low 0 lna_path
+xlow rfin_low rfout_low vdd_low vss_low ibias_low hib_low vss_low vdd_low det_low ref_low pb_low 0 lna_path
+xinput_low rfin_low idet_low iref_low vdd_low gin_low pb_low lna_ind
 
 * high bias copy, ports 3 and 4
 lbond_vdd_high supply bond_vdd_high 1n
@@ -35,7 +36,8 @@ vswitch_high switch_high vss_high 0
 rswitch_high switch_high hib_high 1k
 vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
-xhigh rfin_high rfout_high vdd_high vss_high ibias_high hib_high vss_high vdd_high det_high ref_high idet_high iref_high pb_high gin_high 0 lna_path
+xhigh rfin_high rfout_high vdd_high vss_high ibias_high hib_high vss_high vdd_high det_high ref_high pb_high 0 lna_path
+xinput_high rfin_high idet_high iref_high vdd_high gin_high pb_high lna_ind
 
 * comparator input load
 cdet_low det_low vss_low 20f

@@ -15,7 +15,7 @@ vamplitude amplitude 0 0.01
 bsource src 0 v = v(amplitude) * (sin(2 * pi * 840e6 * time) + sin(2 * pi * 880e6 * time))
 rsource src rfin 50
 rload rfout 0 50
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control

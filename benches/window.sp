@@ -20,7 +20,7 @@ vpower power 0 pwl(0 {first} 70n {first} 70.1n {first+4} 140n {first+4} 140.1n {
 bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
 
 * differential shift between the detector and the comparator, swept with no tone
 vshift_p inp det pwl(0 {-1m*sweep} 1u {-1m*sweep} 25u {14m*sweep} 49u {-1m*sweep})

@@ -21,7 +21,7 @@ rsource src rfin 50
 rload rfout 0 50
 
 * the loop of lna_top, with a differential shift between the detector and the comparator for the trip sweep
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
 vshift_p inp det pwl(0 0 1u 0 25u {15m*sweep} 49u 0)
 vshift_n inn ref pwl(0 0 1u 0 25u {-15m*sweep} 49u 0)
 xcomparator inp inn hi hib vdd 0 pb lna_cmp

@@ -12,7 +12,8 @@ vswitch_low switch_low 0 {vdd}
 rswitch_low switch_low hib_low 1k
 vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
-xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low idet_low iref_low pb_low 0 0 lna_path
+xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low pb_low 0 lna_path
+xinput_low rfin_low idet_low iref_low vdd_low 0 pb_low lna_ind
 
 ibias_high ibias_high 0 50u
 vsupply_high supply_high 0 {vdd}
@@ -21,7 +22,8 @@ vswitch_high switch_high 0 0
 rswitch_high switch_high hib_high 1k
 vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
-xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high idet_high iref_high pb_high 0 0 lna_path
+xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high pb_high 0 lna_path
+xinput_high rfin_high idet_high iref_high vdd_high 0 pb_high lna_ind
 
 * noise copies with a plain 50 ohm source
 ibias_nlow ibias_nlow 0 50u
@@ -32,7 +34,8 @@ rswitch_nlow switch_nlow hib_nlow 1k
 vsource_low source_low 0 dc 0 ac 1
 rsource_low source_low rfin_nlow 50
 rload_low rfout_nlow 0 50
-xnlow rfin_nlow rfout_nlow vdd_nlow 0 ibias_nlow hib_nlow 0 vdd_nlow det_nlow ref_nlow idet_nlow iref_nlow pb_nlow 0 0 lna_path
+xnlow rfin_nlow rfout_nlow vdd_nlow 0 ibias_nlow hib_nlow 0 vdd_nlow det_nlow ref_nlow pb_nlow 0 lna_path
+xinput_nlow rfin_nlow idet_nlow iref_nlow vdd_nlow 0 pb_nlow lna_ind
 
 ibias_nhigh ibias_nhigh 0 50u
 vsupply_nhigh supply_nhigh 0 {vdd}
@@ -42,7 +45,8 @@ rswitch_nhigh switch_nhigh hib_nhigh 1k
 vsource_high source_high 0 dc 0 ac 1
 rsource_high source_high rfin_nhigh 50
 rload_high rfout_nhigh 0 50
-xnhigh rfin_nhigh rfout_nhigh vdd_nhigh 0 ibias_nhigh hib_nhigh 0 vdd_nhigh det_nhigh ref_nhigh idet_nhigh iref_nhigh pb_nhigh 0 0 lna_path
+xnhigh rfin_nhigh rfout_nhigh vdd_nhigh 0 ibias_nhigh hib_nhigh 0 vdd_nhigh det_nhigh ref_nhigh pb_nhigh 0 lna_path
+xinput_nhigh rfin_nhigh idet_nhigh iref_nhigh vdd_nhigh 0 pb_nhigh lna_ind
 
 * comparator input load
 cdet_low det_low 0 20f

@@ -20,7 +20,7 @@ vswitch_low switch_low 0 {vdd}
 rswitch_low switch_low hib_low 1k
 rsource_low src rfin_low 50
 rload_low rfout_low 0 50
-xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low idet_low iref_low pb_low 0 0 lna_path
+xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low pb_low 0 lna_path
 
 vsupply_high supply_high 0 {vdd}
 rsupply_high supply_high vdd_high 1
@@ -29,7 +29,7 @@ vswitch_high switch_high 0 0
 rswitch_high switch_high hib_high 1k
 rsource_high src rfin_high 50
 rload_high rfout_high 0 50
-xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high idet_high iref_high pb_high 0 0 lna_path
+xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high pb_high 0 lna_path
 
 cdet_low det_low 0 20f
 cref_low ref_low 0 20f

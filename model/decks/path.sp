@@ -16,7 +16,8 @@ vswitch_low switch_low 0 {vdd}
 rswitch_low switch_low hib_low 1k
 vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
-xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low idet_low iref_low pb_low 0 0 lna_path
+xlow rfin_low rfout_low vdd_low 0 ibias_low hib_low 0 vdd_low det_low ref_low pb_low 0 lna_path
+xinput_low rfin_low idet_low iref_low vdd_low 0 pb_low lna_ind
 
 * high bias copy, ports 3 and 4
 rsupply_high supply vdd_high 1
@@ -24,7 +25,8 @@ vswitch_high switch_high 0 0
 rswitch_high switch_high hib_high 1k
 vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
-xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high idet_high iref_high pb_high 0 0 lna_path
+xhigh rfin_high rfout_high vdd_high 0 ibias_high hib_high 0 vdd_high det_high ref_high pb_high 0 lna_path
+xinput_high rfin_high idet_high iref_high vdd_high 0 pb_high lna_ind
 
 * comparator input load
 cdet_low det_low 0 20f

@@ -15,7 +15,7 @@ vcontrol control 0 pwl(0 {vdd} @UP@ {vdd} {@UP@+1n} 0 @DOWN@ 0 {@DOWN@+1n} {vdd}
 rcontrol control hib 1k
 rsource rfin 0 50
 rload rfout 0 50
-xpath rfin rfout vdd 0 ibias hib 0 vdd det ref idet iref pb 0 0 lna_path
+xpath rfin rfout vdd 0 ibias hib 0 vdd det ref pb 0 lna_path
 cdet det 0 20f
 cref ref 0 20f
 
