@@ -18,10 +18,11 @@ rsource src rfin 50
 rload rfout 0 50
 xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 
-* The decoder's hold and schmitt trigger give the operating point more than one solution, so the rest
-* state is set on every output of the decoder and the comparators.
-.nodeset v(xtop.hib)={vdd} v(xtop.hi)=0 v(xtop.up)=0 v(xtop.over)=0 v(xtop.ovl)=0 v(xtop.ovlb)={vdd}
-.options method=gear gmin=1e-11
+* The decoder's hold and schmitt trigger and the two comparators give the operating point more than one
+* solution, so the rest state is set on each of their outputs. The 10 Gohm shunts on every node let the
+* operating point converge at every corner, where without them it failed at ff_cold or at 85 C.
+.nodeset v(xtop.hib)={vdd} v(hi)=0 v(xtop.up)=0 v(xtop.over)=0 v(ovl)=0 v(xtop.ovlb)={vdd}
+.options method=gear rshunt=1e10
 .control
 save v(hi) v(ovl) v(vdd)
 tran 40p 1.5u 0 40p
