@@ -23,14 +23,14 @@ xr_collector LF C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
 * feed side, behind the resistor, so its capacitance barely loads the collector in the low state. The
 * capacitor across the resistor loads the collector in the high state only and brings that state's
 * output match down to the low state's centre, which the lower resistance alone would move about 60 MHz up.
-xr_shunt C shunt VSS rppd w=4u l=2.9u b=0 ; 205 ohm, with the switch about 245 ohm, centres the gain step between 2 dB at ff_cold and 4 dB at ss_hot
+xr_shunt C shunt VSS rppd w=4u l=3.1u b=0 ; 215 ohm, with the switch about 255 ohm, centres the gain step between 2 dB at ff_cold and 4 dB at ss_hot
 xc_shunt C shunt cap_cmim w=21.6u l=21.6u ; 0.7 pf, s22 of both states within 20 MHz
 xmp_shunt shunt HIB LF VDD sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; about 40 ohm on
 
 * collector and emitter clamps
 * A strong input drives q2's collector above its room and q1's emitter below ground. Both clamps act
 * within the rf period, before any detector, and stay off under the -20 dBm tone.
-xd_collector C LF VSS schottky_nbl1 l=1u w=0.3u Nx=20 Ny=10 ; 7 ohm, holds q2 under 1.25 V at -11 dBm in the high state against the feed bond
+xd_collector C LF VSS schottky_nbl1 l=1u w=0.3u Nx=20 Ny=20 ; 3.4 ohm, holds q2 under 1.25 V at -11 dBm in state 2 and under 1.6 V at a step to 0 dBm, against the feed bond
 xd_emitter VSS E VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10 ; 14 ohm, holds q1 under 1.6 V at 0 dBm before the overload switches close
 
 * overload switches
