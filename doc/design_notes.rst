@@ -1945,3 +1945,152 @@ runs, 82 s a run against 107 s, and every rate guard held. Each switch
 figure moved by at most 0.003 dB from the longer ramp (switch-up
 -29.44 dBm at ss_hot, hysteresis 4.02 dB at ff_cold, 5.23 to 6.50 dB
 over the samples), since the rate at the edges is unchanged.
+
+Input detector for the overload state
+-------------------------------------
+
+The overload state is entered when the input detector ``lna_ind``, tapped
+at RFIN and held to its own ground GIN, rises past the up-trip of a
+second ``lna_cmp``. The ``overload`` bench reads the gain from the
+source's EMF to RFIN - GIN of the bonded path at 860 MHz in state 2 and
+in state 3 (small signal), sweeps a differential shift between the
+detector and the comparator with no tone for the comparator's own trips,
+and then steps a tone at the detector alone in 4 dB steps. The RFIN
+amplitudes where the rise meets the two trip shifts are referred to the
+source through the state-2 gain (up) and the state-3 gain (down). Unless
+said otherwise, figures below are from ``signoff sim signoff/lna.toml
+overload`` on the schematic of ``lna_ind`` with the extracted core.
+
+Hysteresis of the first cut at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut, brought down to four follower units a side, three diode
+units and smaller capacitors, kept ``lna_det``'s threshold, a current from the diode through a
+resistor, which falls with temperature. An earlier form of the bench
+(2 dB steps of 50 ns) gave up-trips from -17.84 dBm (ff_cold) to
+-16.17 dBm (ss_hot), but a hysteresis of 1.66 dB at ff_cold, and 1.08 to
+2.25 dB over 30 samples there (``--corner ff_cold --samples 30``).
+
+Closing the overload switches raises RFIN - GIN far less than expected:
+the bench's small-signal gain rises by 0.68 dB at tt, 1.55 dB at ss_hot
+and 1.32 dB at ss_cold, and falls by 0.47 dB at ff_cold. The hysteresis
+therefore comes almost wholly from the comparator's window, which is
+narrowest cold (about 2.9 mV either side of its centre, against 4.4 mV
+at ss_hot), and there the falling threshold was largest (13.95 mV). The
+threshold now rises with temperature: the replica runs at a lower
+current than the detector, which gives a drop in proportion to absolute
+temperature, and a PMOS copy of PB feeds a flat drop through the
+threshold resistor.
+
+Offset spread with four units a side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rising threshold, 29 of 30 samples at ff_cold gave a no-tone
+margin from 1.34 to 7.29 mV (sigma 1.34 mV) and a hysteresis down to
+2.26 dB; the thirtieth stopped (see bench faults).
+The comparator's own offset (0.8 to 1.1 mV sigma, ``cmp``) and the
+four-unit followers' Vbe mismatch add against a half-window of 2.9 mV,
+and a sample with a high margin trips up at a large rise, where the
+square law leaves little hysteresis. A resistor across DET and REF now
+divides the followers' difference, so less of their offset reaches the
+comparator and they work at a larger rise, where the law is less steep.
+With a division of 0.5 the margin sigma at ff_cold fell to 0.87 mV and
+the least hysteresis rose to 2.89 dB.
+
+Trip spread over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the division of 0.5 and a 0.5 pF hold, 30 samples at each corner
+(``--corner tt,ss_hot,ss_cold,ff_cold --samples 30``) gave up-trips from
+-19.17 dBm (ff_cold) to -11.54 dBm (ss_hot), 8 of 120 outside the -19 to
+-12 dBm window. The detector is most sensitive cold, the state-2 match
+puts 1.56 dB more of the source on RFIN at ff_cold than at ss_hot, and
+the window is widest at ss_hot; mismatch adds about 0.6 dB sigma at each
+corner. The holds are now 0.3 pF with 25 uA in the detector's followers,
+so the emitters follow part of the tone, most where the followers' gm is
+highest, cold. This took about 1 dB off the nominal spread (4.98 to
+3.97 dB). The division was raised to 0.6 to hold the trip level, as the
+coupling is near the point where it no longer raises the amplitude at
+the bases.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/lna.toml overload --corner tt,ss_hot,ss_cold,ff_cold
+--samples 30 -j 3`` (schematic ``lna_ind``, extracted core) gave:
+
+.. list-table:: Overload trip, 30 samples at each corner
+   :header-rows: 1
+
+   * - Corner
+     - up-trip (dBm)
+     - hysteresis (dB)
+     - no-tone margin (mV)
+   * - tt
+     - -16.27 to -14.05
+     - 4.15 to 10.38
+     - 0.93 to 5.83
+   * - ss_hot
+     - -14.30 to -12.22
+     - 5.23 to 10.81
+     - 1.26 to 6.57
+   * - ss_cold
+     - -17.37 to -15.21
+     - 4.18 to 8.28
+     - 1.47 to 5.71
+   * - ff_cold
+     - -18.71 to -16.20
+     - 2.55 to 8.98
+     - 0.73 to 5.11
+
+``overload_up`` and ``overload_margin`` are met in every sample.
+``overload_hysteresis`` is missed in 2 of the 30 samples at ff_cold
+(2.55 and 2.98 dB), the two with the highest margins (5.11 and 3.77 mV).
+Each change that lengthened the hysteresis at ff_cold widened the
+up-trip's spread past the 7 dB window: with the 0.5 pF hold the least
+hysteresis at ff_cold was 2.99 dB, but the up-trip spread over 7.6 dB. The
+cell holds 12 npn13G2 units and 2,747 um2 of MIM (the first cut held 25
+and 6,391 um2), and a run of the bench takes 4.8 to 5.2 s of CPU.
+
+``signoff sim signoff/lna.toml loop_step --corner tt --samples 0`` kept
+OVL at 0.13 % of the supply under the -20 dBm step (0.15 % at 85 C),
+and its rows were met.
+
+The tap costs 0.014 dB of noise figure at ss_hot: ``signoff sim
+signoff/lna.toml noise --corner ss_hot --samples 0`` gave 3.266 dB, and
+3.253 dB with the ``xind`` line taken out of a copy of ``lna_path``
+(the first cut cost 0.042 dB). Over the four corners, ``sparam`` gave a
+worst S11 of -11.64 dB at low bias and -9.49 dB at high bias (first cut
+-11.60 and -9.65 dB), and ``sparam_bonded`` -11.59 and -10.11 dB (first
+cut -11.55 and -10.28 dB), all at ss_hot and ff_cold.
+
+Agreement with the path
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench was checked at tt against a transient of the whole bonded
+path (``datasheet/benches/overload_path.sp``, schematic with the
+extracted core, nominal, run by hand with the bench's tt header and
+cells), held in state 2 and then in state 3, with the
+tone stepped in 2 dB steps of 40 ns from -18 dBm and from -26 dBm and
+the rise of IDET - IREF read against the bench's trip shifts (10.59 and
+3.04 mV). The path put the up-trip at -14.31 dBm against the bench's
+-14.65 dBm, and the down-trip at -21.23 dBm against -21.15 dBm, so the
+bench reads the up-trip 0.34 dB low and the down-trip 0.08 dB high, and
+its hysteresis (6.50 dB) 0.41 dB short of the path's (6.91 dB). The
+offset of the up-trip was not traced.
+
+Bench faults
+~~~~~~~~~~~~
+
+At the default trtol, sample 12 at ff_cold stopped in the no-tone sweep
+(timestep too small in a diode unit of ``lna_ind``). The bench sets
+trtol to 1, as ``window`` does. An NMOS in place of the divider resistor,
+meant to give the division a rise with temperature, stopped the same
+sweep at 160 ns at all four corners, and was dropped; the cause was not
+traced.
+
+The first bench stepped the tone in nine 2 dB steps of 50 ns behind an
+8 kohm, 8 ns filter that had not settled within a step, and took 7.6 s of
+CPU a run at ff_cold. The faster divider filter settles within 24 ns, and
+six 4 dB steps of 32 ns read the trips within 0.04 dB of 3 dB steps of
+40 ns.
