@@ -9,7 +9,7 @@
 * board coils
 xl_gate feed B coil l=16n ; resonates cblk in series with cin
 xle E GROUND coil l=1n ; sets gm le / cin between the states
-xl_load board_feed C coil l=12.5n ; shunt arm of the l-match, centres s22 on 860 MHz with cout and the load switch
+xl_load board_feed C coil l=12n ; shunt arm of the l-match, centres s22 on 860 MHz with cout and the load switch
 xl_feed LF board_feed coil l=1.5n ; bond and trace of the feed pin and the bypass capacitor's own inductance
 xc_feed board_feed GROUND board_capacitor c=1n ; bypass of the feed, resonant with its inductance near 130 MHz
 

@@ -23,7 +23,7 @@ xr_collector LF C VSS rppd w=4u l=3.5u b=0 ; 250 ohm, sets the low-bias gain
 * feed side, behind the resistor, so its capacitance barely loads the collector in the low state. The
 * capacitor across the resistor loads the collector in the high state only and brings that state's
 * output match down to the low state's centre, which the lower resistance alone would move about 60 MHz up.
-xr_shunt C shunt VSS rppd w=4u l=3.1u b=0 ; 215 ohm, with the switch about 255 ohm, centres the gain step between 2 dB at ff_cold and 4 dB at ss_hot
+xr_shunt C shunt VSS rppd w=4u l=2.9u b=0 ; 205 ohm, with the switch about 245 ohm, centres the gain step between 2 dB at ff_cold and 4 dB at ss_hot
 xc_shunt C shunt cap_cmim w=21.6u l=21.6u ; 0.7 pf, s22 of both states within 20 MHz
 xmp_shunt shunt HIB LF VDD sg13_hv_pmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; about 40 ohm on
 
@@ -35,8 +35,9 @@ xd_emitter VSS E VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=10 ; 14 ohm, holds q1 un
 
 * overload switches
 xmp_load C OVLB LF VDD sg13_hv_pmos w=1000u l=0.45u ng=200 as=300p ad=300p ps=2000.6u pd=2000.6u ; 12 ohm at tt, 19 ohm at ss_hot
-xc_attenuator B attenuator cap_cmim w=57.7u l=57.7u ; 5 pf, a few ohm at 860 MHz against the 50 ohm of cin
-xmn_attenuator attenuator OVL E VSS sg13_hv_nmos w=100u l=0.45u ng=20 as=30p ad=30p ps=200.6u pd=200.6u ; 23 ohm at tt, q1 stays under 1.15 V at 0 dBm with the emitter clamp
+xc_attenuator1 B attenuator cap_cmim w=57.7u l=57.7u ; 5 pf, half of 10 pf, 18 ohm at 860 MHz against the 50 ohm of cin
+xc_attenuator2 B attenuator cap_cmim w=57.7u l=57.7u ; 5 pf, half of 10 pf
+xmn_attenuator attenuator OVL E VSS sg13_hv_nmos w=200u l=0.45u ng=40 as=60p ad=60p ps=400.6u pd=400.6u ; 12 ohm at tt, takes the input's match away enough for 3 dB of overload hysteresis at ff_cold
 xr_attenuator attenuator E VSS rppd w=0.5u l=40u b=0 ; 20 kohm, holds the switch's drain at the emitter when open
 
 * wire loads
