@@ -11,7 +11,7 @@ rsupply supply vdd 1
 ibias ibias 0 50u
 
 * 860 MHz source, power in dBm on node power
-vpower power 0 pwl(0 -50 0.5u -50 0.501u -20 1.5u -20 1.501u -50)
+vpower power 0 pwl(0 -50 0.25u -50 0.251u -20 0.95u -20 0.951u -50)
 bsource src 0 v = sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
@@ -27,14 +27,14 @@ save v(src) v(rfout) v(hi) v(ovl) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
 save v(xtop.xpath.e) v(xtop.xpath.c) v(xtop.xpath.xcore.cascode) v(xtop.xpath.xcore.x)
 save v(xtop.xpath.xdet.rail) v(xtop.xpath.xdet.emitter_det) v(xtop.xpath.xdet.emitter_ref) v(xtop.xpath.xdet.diode)
 save v(xtop.xind.rail) v(xtop.xind.emitter_det) v(xtop.xind.emitter_ref) v(xtop.xind.diode)
-tran 40p 2.5u 0 40p
+tran 40p 1.65u 0 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(src) v(rfout) v(hi) v(ovl) v(vdd) icore
 
 * detector peak under the strong tone
-meas tran det_peak_v max v(xtop.det) from=0.5u to=1.5u
+meas tran det_peak_v max v(xtop.det) from=0.25u to=0.95u
 echo "det_peak_v = $&det_peak_v"
 
 * largest vce of every npn13G2, units in parallel share their nodes
