@@ -3,7 +3,7 @@ CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := gm_unit mirror sparam noise det cmp kick startup startup_high twotone loop_step loop_ramp
 
-.PHONY: all test unit signoff sim layout netlist rules crossings ramp-reference model records datasheet clean
+.PHONY: all test unit signoff sim layout netlist rules crossings ramp-reference rating model records datasheet clean
 
 all: test
 
@@ -34,6 +34,11 @@ sim:
 ramp-reference:
 	signoff sim $(CONFIG) loop_ramp --corner tt,ff_cold --samples 0 -j 2 --out build/signoff/lna.ramp_reference.fast
 	signoff sim datasheet/lna.toml loop_ramp_slow --corner tt,ff_cold --samples 0 -j 2 --out build/signoff/lna.ramp_reference.slow
+
+# outside CI: largest Vce in the overload state from 0 to +12 dBm at every corner and at 85 C, for the input ratings
+rating:
+	signoff sim datasheet/lna.toml rating --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 --out build/signoff/lna.rating
+	signoff sim datasheet/lna.toml rating --corner ff_cold --at temp=85 --samples 0 --out build/signoff/lna.rating_hot
 
 # outside CI: short benches at the specification's crossings, recorded in doc/crossings.rst
 crossings:

@@ -12,12 +12,14 @@ rsupply supply vdd 1
 ibias ibias 0 50u
 
 * 860 MHz source, power in dBm on node power
-* The tone moves at 6 dB/us from -35.2 to -27.6 dBm and from -34.5 to -39.6 dBm, where the loop switches up
-* and down. Between them it moves about 40 dB/us. The post script fails a reading where the tone moved faster
+* The tone moves at 6 dB/us from -35.2 to -26.4 dBm and from -34.5 to -39.6 dBm, where the loop switches up
+* and down. Between them it turns and moves 40 dB/us, and before them it starts at -37.7 dBm from the
+* operating point. The post script fails a reading where the tone moved faster
 * than 7 dB/us over the 100 ns either side, so an edge outside the slow stretches, or within about 6 ns of
 * their ends, fails. Each stretch holds at least 0.25 us of slow ramp either side of the edges of the corners
-* and the 20 samples at tt (up -33.1 to -29.2 dBm, down -36.3 to -38.0 dBm at HI's edge).
-vpower power 0 pwl(0 -45 0.2u -35.2 1.4667u -27.6 1.5667u -23 1.8667u -34.5 2.7167u -39.6)
+* and the 20 samples at tt (up -32.1 to -27.9 dBm, down -35.4 to -37.8 dBm at HI's edge, ss_hot the
+* highest switch-up).
+vpower power 0 pwl(0 -37.7 0.05u -35.2 1.5167u -26.4 1.7192u -34.5 2.5692u -39.6)
 bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
@@ -54,7 +56,7 @@ alterparam sweep = 0
 alterparam tone = 1
 reset
 option method=trap trtol=7
-tran 40p 2.7167u 0 40p
+tran 40p 2.5692u 0 40p
 let difference = v(inp) - v(inn)
 wrdata ramp.txt v(src) v(hi) v(vdd) difference
 .endc

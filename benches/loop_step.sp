@@ -27,7 +27,7 @@ save v(src) v(rfout) v(hi) v(ovl) v(vdd) v(xtop.det) l.xtop.xpath.xle.l1#branch
 save v(xtop.xpath.e) v(xtop.xpath.c) v(xtop.xpath.xcore.cascode) v(xtop.xpath.xcore.x)
 save v(xtop.xpath.xdet.rail) v(xtop.xpath.xdet.emitter_det) v(xtop.xpath.xdet.emitter_ref) v(xtop.xpath.xdet.diode)
 save v(xtop.xind.rail) v(xtop.xind.emitter_det) v(xtop.xind.emitter_ref) v(xtop.xind.diode)
-tran 40p 1.65u 0 40p
+tran 40p 1.45u 0 40p
 let icore = l.xtop.xpath.xle.l1#branch
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,8 @@ xtop rfin rfout vdd 0 ibias hi ovl 0 0 lna_top
 .ic v(xtop.xcmp.latch_p)=0.9 v(xtop.xcmp.latch_n)=0.3 v(xtop.xcmp.decision)={vdd}
 + v(xtop.xcmp.decision_bar)=0 v(hi)={vdd} v(xtop.hib)=0
 
-.options method=gear
+* 10 Gohm shunts on every node, with which the operating point of two mismatch samples converged
+.options method=gear rshunt=1e10
 .control
 save v(vdd) v(hi) l.xtop.xpath.xle.l1#branch
 tran 1n 2u 0 2n

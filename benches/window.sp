@@ -14,9 +14,11 @@ ibias ibias 0 50u
 vcontrol control 0 {low_bias*vdd}
 rcontrol control hib 1k
 
-* 860 MHz tone stepped in 4 dB steps from first, power in dBm on node power
-vpower power 0 pwl(0 {first} 70n {first} 70.1n {first+4} 140n {first+4} 140.1n {first+8} 210n {first+8}
-+ 210.1n {first+12} 280n {first+12})
+* 860 MHz tone stepped in 4 dB steps of 55 ns from first, power in dBm on node power
+* Against steps of 70 ns the shorter steps read switch-up about 0.1 dB later and the hysteresis up to 0.03 dB
+* smaller, so neither figure reads better than the longer bench.
+vpower power 0 pwl(0 {first} 55n {first} 55.1n {first+4} 110n {first+4} 110.1n {first+8} 165n {first+8}
++ 165.1n {first+12} 220n {first+12})
 bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)
 rsource src rfin 50
 rload rfout 0 50
@@ -63,24 +65,24 @@ alterparam sweep = 0
 alterparam tone = 1
 reset
 option method=trap
-tran 40p 210n 0 40p
+tran 40p 165n 0 40p
 let difference = v(det) - v(ref)
-meas tran probe_28 avg difference from=186.74n to=210n
+meas tran probe_28 avg difference from=141.74n to=165n
 let probe_rise = probe_28 - $rest_value
 set full = 0
 if probe_rise lt $up_value
   set full = 1
   reset
   option method=trap
-  tran 40p 280n 0 40p
+  tran 40p 220n 0 40p
 end
 let rest = $rest_value
 let shift_up = $up_value
 let shift_down = $down_value
 let difference = v(det) - v(ref)
-meas tran level_36 avg difference from=46.74n to=70n
-meas tran level_32 avg difference from=116.74n to=140n
-meas tran level_28 avg difference from=186.74n to=210n
+meas tran level_36 avg difference from=31.74n to=55n
+meas tran level_32 avg difference from=86.74n to=110n
+meas tran level_28 avg difference from=141.74n to=165n
 
 * power at which the rise reaches the up-trip shift, log-linear between the bracketing steps
 let power = vector(4)
@@ -93,7 +95,7 @@ let rise[0] = level_36 - rest
 let rise[1] = level_32 - rest
 let rise[2] = level_28 - rest
 if $full
-  meas tran level_24 avg difference from=256.74n to=280n
+  meas tran level_24 avg difference from=196.74n to=220n
   let rise[3] = level_24 - rest
 end
 let upper = 1
@@ -133,13 +135,13 @@ alterparam low_bias = 0
 alterparam first = -40
 reset
 option method=trap
-tran 40p 210n 0 40p
+tran 40p 165n 0 40p
 let rest = $rest_value
 let shift_down = $down_value
 let difference = v(det) - v(ref)
-meas tran level_high_40 avg difference from=46.74n to=70n
-meas tran level_high_36 avg difference from=116.74n to=140n
-meas tran level_high_32 avg difference from=186.74n to=210n
+meas tran level_high_40 avg difference from=31.74n to=55n
+meas tran level_high_36 avg difference from=86.74n to=110n
+meas tran level_high_32 avg difference from=141.74n to=165n
 
 * power at which the rise comes down to the down-trip shift, log-linear between the bracketing steps
 let rise_high = vector(3)

@@ -259,7 +259,19 @@ def full_run_tables(root):
         raise DatasheetError(f"{report}: no report of the drawn core")
     area = json.loads(report.read_text())["figures"]["lna_core.area_um2"]
     estimate = printed(area_folder(spec), ["mim_um2", "area_lna_rf_um2", "area_lna_det_um2", "area_lna_cmp_um2",
-                                           "area_undrawn_um2"])
+                                           "area_lna_ind_um2", "area_lna_ctl_um2", "area_undrawn_um2"])
+    overload = {corner: [printed(folder, ["up_dbm", "hysteresis_db"])
+                         for folder in sorted((spec / "overload").glob(f"{corner}_sample_*"))]
+                for corner in CORNERS}
+    if not all(overload.values()):
+        raise DatasheetError(f"{spec}/overload: a corner has no mismatch samples")
+    headroom = {corner: printed(spec / "headroom" / corner, ["vce_max_v", "vce_overload_v", "compression_dbm"])
+                for corner in CORNERS}
+    overload_step = {corner: printed(spec / "overload_step" / corner,
+                                     ["vce_peak_v", "settle_up_db", "settle_down_db"])
+                     for corner in ("tt", "ff_cold")}
+    overload_state = printed(spec / "sparam" / "tt", ["s21_overload_db", "s11_overload_db"])
+    ramp_states = printed(spec / "overload_ramp" / "tt", ["state_sequence"])
 
     def span(values):
         return f"{min(values):.1f} to {max(values):.1f}"
@@ -309,10 +321,38 @@ def full_run_tables(root):
               f"     - {value:.4f} ({where})", "     - not run", "     - ``sparam``",
               "   * - supply power, low bias, no tone (mW)", f"     - {startup['power_low_mw']:.2f}",
               "     - not judged", "     - not run", "     - ``startup``", ""]
+
+    lines += [".. list-table:: Overload state, transistors with the extracted core",
+              "   :header-rows: 1", "", "   * - Figure", "     - tt", "     - Worst corner or range",
+              "     - Bench"]
+    for label, name in (("overload up-trip, 30 samples a corner (dBm)", "up_dbm"),
+                        ("overload hysteresis, 30 samples a corner (dB)", "hysteresis_db")):
+        at_tt = [sample[name] for sample in overload["tt"]]
+        every = [sample[name] for samples in overload.values() for sample in samples]
+        lines += [f"   * - {label}", f"     - {span(at_tt)}", f"     - {span(every)} (every corner)",
+                  "     - ``overload``"]
+    for label, name, direction in (("largest Vce, state 2 held at -11 dBm (V)", "vce_max_v", "max"),
+                                   ("largest Vce, state 3 held at 0 dBm (V)", "vce_overload_v", "max"),
+                                   ("input where the clamp compresses state 2 by 1 dB (dBm)", "compression_dbm", "min")):
+        where, value = worst([(corner, headroom[corner][name]) for corner in CORNERS], direction)
+        lines += [f"   * - {label}", f"     - {headroom['tt'][name]:.3f}", f"     - {value:.3f} ({where})",
+                  "     - ``headroom``"]
+    for label, name in (("largest Vce at any instant of a step from -50 to 0 dBm and back (V)", "vce_peak_v"),
+                        ("gain error 300 ns after the step to 0 dBm (dB)", "settle_up_db"),
+                        ("gain error 300 ns after the step back to -50 dBm (dB)", "settle_down_db")):
+        lines += [f"   * - {label}", f"     - {overload_step['tt'][name]:.3f}",
+                  f"     - {overload_step['ff_cold'][name]:.3f} (ff_cold)", "     - ``overload_step``"]
+    lines += ["   * - S21, state 3 (dB)", f"     - {overload_state['s21_overload_db']:.2f}", "     - not run",
+              "     - ``sparam``",
+              "   * - S11, state 3 (dB)", f"     - {overload_state['s11_overload_db']:.2f}", "     - not run",
+              "     - ``sparam``",
+              "   * - decoded states over a ramp from -50 to 0 to -50 dBm", f"     - {ramp_states['state_sequence']:.0f}",
+              "     - not run", "     - ``overload_ramp``", ""]
     lines += [f"The drawn lna_core covers {area:,.0f} um2 (``signoff run signoff/lna_core.toml``). The leaves not "
               f"drawn yet are estimated by the ``area`` bench at {estimate['area_undrawn_um2']:,.0f} um2 "
               f"(lna_rf {estimate['area_lna_rf_um2']:,.0f}, lna_det {estimate['area_lna_det_um2']:,.0f}, "
-              f"lna_cmp {estimate['area_lna_cmp_um2']:,.0f}), from their devices' outlines times 2.5 for "
+              f"lna_cmp {estimate['area_lna_cmp_um2']:,.0f} for each of two, lna_ind {estimate['area_lna_ind_um2']:,.0f}, "
+              f"lna_ctl {estimate['area_lna_ctl_um2']:,.0f}), from their devices' outlines times 2.5 for "
               f"wiring. The IP holds {estimate['mim_um2']:,.0f} um2 of MIM.", ""]
     return lines
 
@@ -369,15 +409,15 @@ def plot_noise(folder):
 def plot_step(folder):
     table = read_table(Path(folder) / "step.txt")
     time = column(table, "time")
-    # loop_step starts from the operating point and steps at 0.5 and 1.5 us, with 2.5 us recorded
-    centres = np.arange(0.05e-6, 2.45e-6, 10e-9)
+    # loop_step starts from the operating point and steps at 0.25 and 0.95 us, with 1.45 us recorded
+    centres = np.arange(0.05e-6, 1.4e-6, 10e-9)
     gain = gain_db(time, column(table, "v(src)"), column(table, "v(rfout)"), 860e6, centres)
     figure, axes = _axes("Step from -50 to -20 dBm and back at tt, transistors", "time (us)", "gain (dB)")
     axes.plot(centres * 1e6, gain, label="gain")
     other = axes.twinx()
     other.plot(time * 1e6, column(table, "v(hi)"), "C1", linewidth=0.8, label="HI")
     other.set_ylabel("HI (V)")
-    for edge in (0.5, 1.5):
+    for edge in (0.25, 0.95):
         axes.axvline(edge, color="grey", linewidth=0.8)
     axes.legend(loc="upper left", fontsize=8)
     other.legend(loc="upper right", fontsize=8)

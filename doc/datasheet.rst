@@ -6,20 +6,26 @@ sub-GHz radio on IHP SG13G2. A cascode npn13G2 stage with inductive
 degeneration runs at 2 mA for a low noise figure. When a strong signal
 arrives, an envelope detector on the cascode collector trips a
 hysteretic comparator, which steps the bias mirror's reference 1:5, and
-the stage runs near 10 mA, where its IIP3 is higher. The input match is
-centred between the two states, so it needs no retuning. The bias loop
-is continuous time and has no clock and no logic cells.
+the stage runs near 10 mA, where its IIP3 is higher. A third state
+protects the stage from inputs up to 0 dBm: a second detector at RFIN
+trips a second comparator, and a switch across the load and a shunt
+across Q1's input take the gain down by about 20 dB. The input match is
+centred between the first two states, so it needs no retuning. The bias
+loop is continuous time and has no clock and no logic cells. A small
+decoder of static CMOS gates turns the two comparators into the bias
+step, the overload switches and the flags.
 
 .. code-block:: text
 
-    RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board supply
-                                │ Q1 + Cbe, Q2 cascode    ├─────┼─ Rc, switched Rc ─ VDD
-                                │ Qref mirror, Rb, Rref   │     ├─ Cout ─ RFOUT
-                                │ PMOS reference + switch │     └─ lna_det ── DET, REF ── lna_cmp ── HI
-                                └──┬─────────┬────────────┘                                 │
-                                   E         IBIAS, PB ◄───────────────── HIB ──────────────┘
-                                   Le
-                              board ground
+    RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board feed ─ LF ─ 25 ohm ─ VDD
+     │                          │ Q1 + Cbe, Q2 cascode    ├─────┼─ Rc, switched Rc, clamp, load switch ─ LF
+     │                          │ Qref mirror, Rb, Rref   │     ├─ Cout ─ RFOUT
+     │                          │ PMOS reference + switch │     └─ lna_det ── DET, REF ── lna_cmp ── UP ──┐
+     │                          └──┬─────────┬────────────┘                                            │
+     │                             E         IBIAS, PB ◄──── HIB ──── lna_ctl ◄────────────────────────┤
+     │                             Le                                 │  └── HI, OVL, OVLB              │
+     │                        board ground                            │                                 │
+     └─ 260 fF ─ lna_ind (on GIN) ── IDET, IREF ── lna_cmp ── OVER ───┘                                 │
 
 Pins
 ----
@@ -44,7 +50,10 @@ Pins
      - Q1's emitter, to Le and through it to the board's ground, apart from VSS
    * - C
      - input
-     - the cascode's collector, fed from the board's supply through Lload
+     - the cascode's collector, fed from the board's feed node through Lload
+   * - LF
+     - output
+     - the load feed, VDD less 25 ohm (0.25 V at 10 mA), to the board's feed node, which is bypassed on the board
    * - RFOUT
      - output
      - RF output into 50 ohm, DC blocked by the L-match capacitor
@@ -54,12 +63,18 @@ Pins
    * - VSS
      - ground
      -
+   * - GIN
+     - ground
+     - the input detector's own ground, bonded beside the input's ground
    * - IBIAS
      - input
      - 50 uA reference current drawn out of the pin, constant over temperature
    * - HI
      - output
-     - bias state, high in the 10 mA state, CMOS levels on VDD
+     - bias state, high in the 10 mA states (2 and 3), CMOS levels on VDD
+   * - OVL
+     - output
+     - high in the overload state (3), CMOS levels on VDD
 
 Application circuit
 -------------------
@@ -83,8 +98,14 @@ where the VDD bond and Lload land.
      - E and the board's ground
      - 1 nH, Q of 10, with E's bond
    * - Lload
-     - the board's supply and C
-     - 16 nH, Q of 10, with C's bond
+     - the board's feed node and C
+     - 12 nH, Q of 10, with C's bond
+   * - feed bypass
+     - the board's feed node and the board's ground
+     - 1 nF with 0.2 ohm, placed so that the LF bond, the trace and the capacitor's own inductance stay at or below 1.5 nH
+   * - GIN bond
+     - GIN and the board's ground, beside the input's ground
+     - 1 nH and 0.1 ohm
    * - VDD bond
      - VDD and the board's supply
      - 1 nH and 0.1 ohm
@@ -92,15 +113,16 @@ where the VDD bond and Lload land.
      - VSS and the board's ground
      - 1 nH and 0.1 ohm
    * - supply decoupling
-     - the board's supply and ground, at the landing of the VDD bond and Lload
+     - the board's supply and ground, at the landing of the VDD bond
      - low impedance at 860 MHz
    * - reference
      - IBIAS
      - 50 uA current sink
 
 Le returns to the board's ground apart from VSS, and Lload to the
-board's supply apart from VDD, so neither coil's RF current crosses the
-bonds of VDD and VSS. Returned through VSS, Le's current put the bond in
+bypassed feed node apart from VDD, so neither coil's RF current crosses
+the bonds of VDD and VSS. The IP's 25 ohm drop feeds that node from VDD
+through LF. Returned through VSS, Le's current put the bond in
 the emitter's path, and the least mu fell to 0.927 at ff_cold near
 420 MHz (see the design notes, "Degeneration returned through VSS").
 
@@ -121,7 +143,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - External coils
-     - Lg 16 nH, Le 1 nH, Lload 16 nH, each with a Q of 10 at 860 MHz
+     - Lg 16 nH, Le 1 nH, Lload 12 nH, each with a Q of 10 at 860 MHz, and the feed bypass of 1 nF behind 1.5 nH
 
 The coils stay outside the drawn core. The testbenches model each one as
 an inductor in series with the resistance that gives its Q, so the
@@ -157,6 +179,48 @@ loop holds itself high, and it falls back only when the input drops
 below the switch-down power, which lies lower by the gain step plus the
 comparator's hysteresis. After power-up with no input the loop settles
 low at every corner and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Entered when
+     - Bias
+     - Collector and input
+     - HI, OVL
+   * - 1, low noise
+     - no input, or below the switch-down
+     - 2 mA
+     - 250 ohm shunt
+     - low, low
+   * - 2, linear
+     - DET - REF above its up-trip, -38 to -26 dBm
+     - 10 mA
+     - second shunt on, gain 2 to 4 dB above state 1
+     - high, low
+   * - 3, overload
+     - IDET - IREF above its up-trip, -19 to -12 dBm
+     - 10 mA
+     - 12 ohm switch across the load, 12 ohm and 10 pF across Q1's input
+     - high, high
+
+The load is fed from LF, 25 ohm below VDD, so in state 2 the collector
+rests 0.25 V lower and its swing has that much more room before Q2
+reaches 1.25 V. Above that swing a Schottky clamp from C to LF holds
+the collector within one RF period, with no detector in its path, and a
+second Schottky clamp from VSS to E holds Q1's emitter when a strong
+input drives it below ground. Neither conducts under the -20 dBm tone.
+
+The input detector is tapped at RFIN through 260 fF and holds to its
+own ground pin GIN. Once IDET - IREF passes the input comparator's
+up-trip, the decoder raises OVL and HI together, closes the load switch
+and the shunt across Q1's input, and keeps the 10 mA bias of state 2.
+State 3 has priority over the collector comparator. When OVL falls the
+decoder holds the state-2 request for about 50 ns, so the IP leaves
+state 3 through state 2 and only the collector comparator takes it on
+to state 1. Closing the switches takes the input's match away, and the
+voltage at RFIN for a given source power changes with it, so the
+input detector's hysteresis counts that change.
 
 Electrical characteristics
 --------------------------

@@ -2094,3 +2094,99 @@ The first bench stepped the tone in nine 2 dB steps of 50 ns behind an
 CPU a run at ff_cold. The faster divider filter settles within 24 ns, and
 six 4 dB steps of 32 ns read the trips within 0.04 dB of 3 dB steps of
 40 ns.
+
+The attenuator of the overload state was then enlarged to 10 pF of MIM
+and a 200 um switch (12 ohm at tt), which takes more of the input's
+match away in state 3. ``signoff sim signoff/lna.toml overload --corner
+tt,ss_hot,ss_cold,ff_cold --samples 30`` gave a least hysteresis of
+3.13 dB (ff_cold, sample 30), up-trips from -18.76 to -12.19 dBm and a
+least no-tone margin of 0.73 mV, so all three rows are met. A switch of
+400 um with the 5 pF capacitor left the least hysteresis at 2.36 dB. The
+up-trip at the top of its window (ss_hot, sample 5) is 0.2 dB inside it
+by this bench, and the path check above read the up-trip 0.34 dB higher
+at tt.
+
+Load feed bypass on the board
+-----------------------------
+
+The first load feed was bypassed on chip in sg13_hv NMOS capacitance, in
+forty instances of 1 pF so that their 35 ohm gate resistances added
+under 1 ohm. With it the operating point of ``loop_step`` failed at
+ff_cold (timestep too small in the operating point), and ten instances
+of 4 pF still cost 0.5 dB of state-1 gain against a capacitor on the
+board: ``signoff sim signoff/lna.toml sparam`` on scratch copies gave
+S21 at low bias of 12.48 dB at tt and 10.85 dB at ss_hot with the ten
+instances, and 13.02 and 11.36 dB with a 100 pF board capacitor in
+their place. The on-chip bypass also returned the load's RF current
+through the bond of VSS, which the package network had been arranged to
+avoid. The feed pin LF is now bypassed on the board, where the load coil
+returns, and the IP holds only the 25 ohm drop. The bypass costs no MIM
+and no MOS area.
+
+A 100 pF board capacitor behind the 1.5 nH of the feed's bond and its
+own inductance rang near 410 MHz after each step of the tone, and a run
+of ``window`` took 42 s of CPU at tt against 27 s with the feed tied
+stiff. With 1 nF, resonant near 130 MHz, the run takes 27 s, and the
+state-2 headroom at ff_cold read 1.232 V against 1.221 V.
+
+Collector clamp behind the feed bond
+------------------------------------
+
+The collector clamp is a Schottky diode from C to LF. On a scratch path
+with an ideal feed it held Q2 at 1.18 V at ff_cold under -11 dBm in
+state 2 with 100 units. Behind the bond of the feed pin the same clamp
+let Q2 reach 1.30 V at ff_cold (``headroom``), because its current must
+pass the bond's 5 ohm to reach the board's bypass. 200 units with the
+drop at 25 ohm gave 1.22 V. At a step from -50 to 0 dBm in state 1,
+where the drop is only 50 mV, Q2 then reached 1.633 V at ff_cold
+(``overload_step``) before the switches closed, and 400 units brought
+that to 1.561 V. The larger diode adds about 0.35 pF at the collector,
+which the load coil (12 nH) takes back.
+
+Q1's emitter under 0 dBm
+------------------------
+
+The plan's fast protection was the collector clamp alone. A scratch
+path at ff_cold with 0 dBm in state 1 or 2 showed Q1, not Q2, passing
+the kit model's 1.6 V: 1.69 V, with the emitter swinging down to
+-1.12 V through Le while the base swung from -0.2 to 1.45 V. A Schottky
+diode from VSS to E, 100 units, holds the emitter's negative swing and
+kept Q1 at 1.25 to 1.35 V in those runs; it does not conduct under
+-20 dBm, where Q1's largest Vce did not change. In ``overload_step`` Q1
+reaches 1.51 V at ff_cold during the step.
+
+Operating point with the decoder
+--------------------------------
+
+With the decoder's hold and Schmitt trigger and two comparators the
+operating point of the loop benches has more than one solution, and it
+failed at ff_cold (``loop_step``) and at 85 C (``overload_step``) with
+only HIB set. The loop benches now set every output of the decoder and
+both comparators to the rest state with ``.nodeset`` and add 10 Gohm
+shunts on every node (``rshunt``), with which the operating point
+converged at every corner and crossing.
+
+Gain step after the feed drop
+-----------------------------
+
+The feed drop costs state 1 about 0.5 dB of gain, more at ss_hot than
+at ff_cold, and the switches' and clamps' capacitance at the collector
+moved S22's minimum down. With the high-state shunt at 250 ohm the gain
+step reached 4.05 dB at ss_hot. The shunt is now 205 ohm and the load
+coil 12 nH, which gives 2.06 dB at ff_cold and 3.96 dB at ss_hot
+(``sparam`` at the four corners). The margin is under 0.1 dB at both
+ends.
+
+Run time of the enlarged loop
+-----------------------------
+
+Measured alone at tt, a run of ``loop_step`` took 118 s of CPU after it
+was shortened (1.65 us in place of 2.5 us), against 92 s for the 2.5 us
+run before the overload state, and a run of ``startup`` 4.3 s against
+1.6 s. The decoder, the second comparator and the input detector each
+took about 1.3 to 1.8 s of the 4.6 s of analysis in ``startup``. The
+input detector sits in ``lna_top``, not in ``lna_path``, so the path
+benches that run most often (``window``, ``kick``, ``loop_ramp``) do not
+simulate it. The benches that read the input's match or noise
+(``sparam``, ``sparam_bonded``, ``noise``, ``headroom`` and the
+datasheet's small-signal bench) place it beside the path at RFIN.

@@ -11,13 +11,13 @@ was built, each in a ``signoff sim`` run or a unit test. Cases F6 to F10
 were found by a review of the drawn core, and each was reproduced on the
 extracted lna_core with ``signoff sim``. Cases N1 to N6 were found by a
 review, by hand calculation, of the plan for strong signals; no
-simulation was made to find them, and N1, N2, N4, N5 and F10 wait for
-the overload state that the plan adds. Cases G1 to G5 were found by a
+simulation was made to find them. N1, N2, N4, N5 and F10 are held by
+the overload state, which is built in schematic (lna_ind, lna_ctl and
+the overload parts of lna_rf) around the extracted core. Cases G1 to G5 were found by a
 review of the repaired core and the shortened benches, each reproduced
 with ``signoff sim`` on the extracted core. Cases P1 to P4 were found by a
 review of the plan for the package network and the overload state, by
-hand calculation with a few short runs on scratch copies, and P2 to P4
-wait for the overload state. The last column names the row or run that
+hand calculation with a few short runs on scratch copies. The last column names the row or run that
 now holds each case. Rows are in ``signoff/lna.toml`` or, for the specification's
 own limits, in ``signoff/lna.limits.toml``.
 
@@ -325,10 +325,10 @@ own limits, in ``signoff/lna.limits.toml``.
      - The overload state of the plan for strong signals (N1 to N6): a
        DC drop in the load feed, an input detector and comparator, load
        and drive switches with a fast protection.
-     - Not built yet. Once the overload state exists, rows on the
-       largest Vce of every npn13G2 in state 2 at -11 dBm and in state 3
-       at 0 dBm at every corner, and a swept stress run outside CI that
-       gives the input rating.
+     - Rows ``state2_headroom`` (``headroom``, state 2 held, -11 dBm,
+       every corner), ``overload_stress`` and ``overload_stress_hot``
+       (``headroom``, state 3 held, 0 dBm, every corner and ff_cold at
+       85 C). ``make rating`` (outside CI) gives the input rating.
    * - N1
      - A step from -50 to 0 dBm reaches full collector swing in a few RF
        periods, while the input detector, comparator, decoder and switch
@@ -340,9 +340,11 @@ own limits, in ``signoff/lna.limits.toml``.
        collector, or a fast path from RFIN to the load switch), and the
        overload switches closed at EN's rise until the input comparator
        has settled.
-     - Not built yet. Once the overload state exists, a row on the
-       largest Vce at every instant of a -50 to 0 dBm step at ff_cold
-       and tt, at most 1.6 V, and one on EN rising with 0 dBm present.
+     - Collector clamp (Schottky, C to LF) and, because the step drove
+       Q1's emitter to -1.1 V, an emitter clamp (Schottky, VSS to E).
+       Row ``overload_step_stress`` (``overload_step``, whole loop, tt
+       and ff_cold, at most 1.6 V). EN does not exist yet, so its case
+       is not built.
    * - N2
      - At ff, 1.98 V and 85 C Q1's DC Vce is about 1.17 V, and it already
        reached 1.228 V under -20 dBm (R3). Its excursion comes from the
@@ -351,9 +353,10 @@ own limits, in ``signoff/lna.limits.toml``.
      - high
      - Q1's drive attenuated in state 3 by a shunt at B or across its
        input, and the state-3 bias kept at state 2's.
-     - Not built yet. Once the overload state exists, a row on Q1's
-       largest Vce at 0 dBm settled in state 3 at ff_cold with 85 C and
-       1.98 V, beside ``stress_hot``.
+     - A 10 pF, 12 ohm shunt from B to E in state 3, the state-3 bias
+       equal to state 2's. Row ``overload_stress_hot`` (``headroom``,
+       ff_cold at 85 C and 1.98 V) and ``overload_stress`` at every
+       corner.
    * - N3
      - With state 2's gain held within 1 dB of state 1, the loop's
        hysteresis would have to come from the comparator window alone,
@@ -377,10 +380,10 @@ own limits, in ``signoff/lna.limits.toml``.
      - An RF-bypassed DC drop in the load feed for state-2 headroom to
        -11 dBm, the state-3 up-trip inside -19 to -12 dBm, the tap at
        RFIN, and the state-3 bias equal to state 2's.
-     - Not built yet. Once the overload state exists, the input
-       comparator's up-trip and hysteresis from a short block bench with
-       30 samples at every corner, and a row that the locked -20 dBm
-       step of ``loop_step`` makes no OVL edge.
+     - Rows ``overload_up``, ``overload_hysteresis`` and
+       ``overload_margin`` (``overload``, 30 samples at every corner),
+       ``step_stays_out_of_overload`` (``loop_step``, no OVL edge at
+       every corner) and ``state2_headroom``.
    * - N5
      - On leaving state 3 the collector comparator is low, so the IP
        would fall to state 1 for about 115 ns with the blocker present,
@@ -389,9 +392,9 @@ own limits, in ``signoff/lna.limits.toml``.
      - medium
      - The decoder holds the state-2 request while OVL is high and for
        about 50 ns after it falls.
-     - Not built yet. Once the overload state exists, a ramp from -50 to
-       0 to -50 dBm at tt whose decoded state goes 1, 2, 3, 2, 1, each
-       once.
+     - Row ``overload_ramp_states`` (``overload_ramp``, tt) and the
+       decoder's rows ``ctl_hold`` (30 to 100 ns) and ``ctl_edges``
+       (``ctl``, every corner).
    * - N6
      - The locked ``loop_ramp`` and the own ``window`` rows alone took
        about 217 of the 304 CPU-minutes of the clean-clone CI run, so
@@ -400,7 +403,8 @@ own limits, in ``signoff/lna.limits.toml``.
      - The benches were shortened, with rows, samples and corners
        unchanged, and every new row with samples uses a short block
        bench.
-     - CPU time of each bench in the clean-clone run, in the README.
+     - CPU time of each bench in the clean-clone run, in the README,
+       with the overload state's benches.
    * - G1
      - ``sparam_bonded`` bonded VDD but tied VSS to ideal ground, and Le
        returned to that VSS. With VSS bonded too (1 nH and 0.1 ohm), the
@@ -409,7 +413,7 @@ own limits, in ``signoff/lna.limits.toml``.
      - high
      - Q1's emitter has a pin of its own, E, and Le returns from it to
        the board's ground. Lload returns to the board's supply through
-       C. The on-chip parts around the core moved into the leaf
+       C (since the overload state, to the board's bypass of the feed pin LF). The on-chip parts around the core moved into the leaf
        ``lna_rf``, and ``lna_path`` holds only the board coils and the
        wiring. The datasheet's pin table and application circuit give
        the package network.
@@ -485,15 +489,20 @@ own limits, in ``signoff/lna.limits.toml``.
        and a bypass needs several instances in parallel (design notes,
        "Gate resistance of the sg13_hv MOS capacitor").
      - Row ``mim_area`` (``area`` bench); the bonded rows of
-       ``sparam_bonded``. The bypass itself is not built yet.
+       ``sparam_bonded``. The load feed's bypass was first built on chip
+       in NMOS capacitance and then moved to the board (design notes,
+       "Load feed bypass on the board"), so it takes neither MIM nor
+       MOS area.
    * - P2
      - At -11 dBm in state 2, Q2's collector swings 0.67 V each way at
        tt, so no DC drop alone holds 1.25 V there.
      - high
      - A collector clamp that conducts only above the swing of the
        locked -20 dBm step, with the DC drop placing the level.
-     - Not built yet. Once the overload state exists, a row on the
-       largest Vce in state 2 at -11 dBm at every corner.
+     - Row ``state2_headroom`` (``headroom``, every corner); the
+       locked rows of ``loop_step``; ``overload_step_stress``. The
+       headroom bench prints where the clamp compresses state 2
+       (``compression_dbm``).
    * - P3
      - With VDD and VSS bonded and Le on the board's ground, on-chip
        VSS carries 0.14 to 0.30 of RFIN's amplitude, so an input
@@ -501,9 +510,10 @@ own limits, in ``signoff/lna.limits.toml``.
        and 3.
      - medium
      - The input detector and its replica on a ground pin of their own.
-     - Not built yet. Once the overload state exists, the state-3
-       up-trip and hysteresis with 30 samples at every corner, with the
-       package network of ``sparam_bonded``.
+     - ``lna_ind`` holds to its own pin GIN. Rows ``overload_up`` and
+       ``overload_hysteresis`` (``overload``, 30 samples at every
+       corner, the package network of ``sparam_bonded`` on both copies
+       of the path).
    * - P4
      - Separate whole-loop runs for every overload figure, with sampled
        input-trip rows on a window-class bench, would take the CI past
@@ -511,8 +521,10 @@ own limits, in ``signoff/lna.limits.toml``.
      - medium
      - One whole-loop staircase run a corner for the overload figures,
        sampled rows on block benches.
-     - The CI's CPU-minutes in the README (138.7 in the clean-clone run
-       of 105a0c9, before the overload state).
+     - The CI's CPU-minutes in the README. The whole-loop figures come
+       from ``overload_step`` at tt and ff_cold and ``overload_ramp`` at
+       tt; the held-state stresses from the short ``headroom`` path
+       bench at every corner.
 
 The review of the repaired core also found that 23 of 927 runs of a CI run warned of a
 singular matrix at lna_det's threshold and lowpass nodes and at PB. The

@@ -96,12 +96,15 @@ The kit's LU.b and wide-line spacing rules are measured a second time by `layout
 | FEED | output | Cblk's output, to Lg |
 | B | input | Q1's base, from Lg |
 | E | ground | Q1's emitter, to Le and through it to the board's ground, apart from VSS |
-| C | input | the cascode's collector, fed from the board's supply through Lload |
+| C | input | the cascode's collector, fed from the board's feed node through Lload |
+| LF | output | the load feed, VDD less 25 ohm, to the board's feed node, which a 1 nF board capacitor bypasses |
 | RFOUT | output | RF output into 50 ohm, DC blocked by the L-match capacitor |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
+| GIN | ground | the input detector's own ground, bonded beside the input's ground |
 | IBIAS | input | 50 uA reference current drawn out of the pin, constant over temperature |
-| HI | output | bias state, high in the 10 mA state, CMOS levels on VDD |
+| HI | output | bias state, high in the 10 mA states (2 and 3), CMOS levels on VDD |
+| OVL | output | high in the overload state (3), CMOS levels on VDD |
 
 The coils Lg (16 nH, FEED to B), Le (1 nH, E to the board's ground) and Lload (16 nH, the board's supply to C) are placed on the board, and each value takes in the bond and board path of its own pins. The bonded rows assume VDD and VSS each bonded through 1 nH and 0.1 ohm to a board supply and ground that are stiff at 860 MHz where the bonds, Lload and Le land, so a decoupling capacitor is placed on the board at that landing. The IP carries no supply decoupling of its own. In the benches the coils are the `coil` subcircuit (`cells/coil.sp`), an inductor in series with the resistance that gives a Q of 10 at 860 MHz, and `lna_path` holds them between the IP's pins and the board nodes `SUPPLY` and `GROUND`. The unbonded benches tie `SUPPLY` to VDD behind its 1 ohm feed and `GROUND` to VSS.
 
@@ -112,10 +115,12 @@ The coils Lg (16 nH, FEED to B), Le (1 nH, E to the board's ground) and Lload (1
 | `cells/lna_core.sp` | Q1 and Q2 (ten npn13G2 units each), Cbe, cascode base bias and decoupling, Qref (four units), Rb and Rref, the PMOS reference mirror, the step copy with its own gate line, and the switch |
 | `cells/lna_det.sp` | detector and replica emitter followers, their couplings, base bias, collector rail, bleed resistors, threshold drop and RC filters |
 | `cells/lna_cmp.sp` | PMOS-input preamp, hysteretic stage, differential-to-single-ended stage and output inverters |
-| `cells/lna_rf.sp` | on-chip RF parts around the core: Cblk, Cout, the collector shunt and the switched high-state shunt |
-| `cells/lna_path.sp` | RF path: the board coils with `lna_rf`, the core and the detector, with the switch control as a pin |
-| `cells/lna_top.sp` | `lna_path` with the comparator, loop closed |
-| `cells/coil.sp` | lumped coil model |
+| `cells/lna_rf.sp` | on-chip RF parts around the core: Cblk, Cout, the collector shunt and the switched high-state shunt, the load feed's drop, the collector and emitter clamps, and the overload switches |
+| `cells/lna_ind.sp` | input detector at RFIN and its replica on their own ground, threshold and RC filters |
+| `cells/lna_ctl.sp` | decoder of the two comparators into HI, HIB, OVL and OVLB, with the 50 ns hold of the state-2 request |
+| `cells/lna_path.sp` | RF path: the board coils and feed bypass with `lna_rf`, the core and the collector detector, with the switch controls as pins |
+| `cells/lna_top.sp` | `lna_path` with the input detector, both comparators and the decoder, loop and overload state closed |
+| `cells/coil.sp` | lumped coil and board capacitor models |
 
 The benches are plain ngspice decks under `benches/`, and each states its maxstep and reltol. Waveform figures that ngspice cannot measure directly (switch points, settling, IM3) come from the `measure` package, which reads the tables that the decks write.
 
