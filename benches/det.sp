@@ -1,6 +1,6 @@
 lna_det detector bench
 
-* maxstep 25 ps (46 points a period), reltol 1e-4
+* maxstep 40 ps (29 points a period), reltol 1e-4
 .options method=gear reltol=1e-4
 
 * supply and bias reference as in the core, from the operating point
@@ -28,7 +28,7 @@ cref ref 0 20f
 
 .control
 save det ref c vdd xdut.base_det xdut.base_ref xdut.rail xdut.emitter_det xdut.emitter_ref xdut.diode xdut.bias
-tran 25p 0.95u 0 25p
+tran 40p 0.95u 0 40p
 
 * rest
 meas tran det_rest avg v(det) from=0 to=0.05u

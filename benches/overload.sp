@@ -93,7 +93,7 @@ set gain_three = $&gain_state3_db
 * shift swept up and down with no tone
 alterparam paths = 0
 reset
-tran 20n 41u 0 20n
+tran 40n 41u 0 40n
 let shift = v(inp) - v(inn) - v(det) + v(ref)
 let resting = v(det) - v(ref)
 meas tran supply avg v(vdd) from=0.5u to=1u

@@ -15,8 +15,8 @@ vcontrol control 0 {low_bias*vdd}
 rcontrol control hib 1k
 
 * 860 MHz tone stepped in 4 dB steps of 55 ns from first, power in dBm on node power
-* Against steps of 70 ns the shorter steps read switch-up about 0.1 dB later and the hysteresis up to 0.03 dB
-* smaller, so neither figure reads better than the longer bench.
+* Against steps of 70 ns the shorter steps read switch-up about 0.1 dB later, toward its upper limit, and the
+* hysteresis up to 0.03 dB smaller.
 vpower power 0 pwl(0 {first} 55n {first} 55.1n {first+4} 110n {first+4} 110.1n {first+8} 165n {first+8}
 + 165.1n {first+12} 220n {first+12})
 bsource src 0 v = {tone} * sqrt(0.4 * pow(10, v(power) / 10)) * sin(2 * pi * 860e6 * time)

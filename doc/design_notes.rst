@@ -2190,3 +2190,48 @@ benches that run most often (``window``, ``kick``, ``loop_ramp``) do not
 simulate it. The benches that read the input's match or noise
 (``sparam``, ``sparam_bonded``, ``noise``, ``headroom`` and the
 datasheet's small-signal bench) place it beside the path at RFIN.
+
+Benches within the CPU budget
+-----------------------------
+
+A ``signoff run signoff/lna.toml`` of the overload state in /work/main
+(not a clean clone) took 195.7 CPU-minutes in its benches, against the
+180 for the whole CI, with ``window`` at 74.1 and ``loop_ramp`` at 40.7.
+Three benches were shortened, each against its own figures before:
+
+- ``window`` steps the tone in 55 ns steps in place of 70 ns, with the
+  same 20-period average at the end of each step. Over 30 samples at
+  ff_cold (``signoff sim signoff/lna.toml window --corner ff_cold
+  --samples 30`` on scratch copies) the least static switch-up read
+  -33.08 dBm against -33.20 dBm and the least hysteresis 3.281 dB
+  against 3.288 dB, so switch-up reads about 0.1 dB later, toward its
+  upper limit of -26 dBm and 4.8 dB from its lower one, and the
+  hysteresis no larger.
+- ``loop_ramp`` starts at -37.7 dBm from the operating point, in place
+  of a fast stretch from -45 dBm, and turns at the end of the slow
+  stretch. The same run had shown that the slow stretch ended too low:
+  at ss_hot the switch-up had moved from -29.44 to about -27.9 dBm with
+  state 1's lower gain, and the post script rejected the reading
+  because the tone was already moving fast. The slow stretch now runs
+  to -26.4 dBm, 1.5 dB above that edge.
+- ``loop_step`` steps at 0.25 and 0.95 us and ends at 1.45 us, in place
+  of 0.5, 1.5 and 2.5 us. The worst gain errors over the corners read
+  0.084 dB up (ss_hot) and 0.169 dB down (tt), against 0.057 and
+  0.200 dB (both ss_hot) with the long run, and the stresses were unchanged
+  (1.106 V at ff_cold, 1.224 V at ff_cold and 85 C).
+
+The same run lost two of the 120 ``startup_high`` samples (tt sample 1
+and ff_cold sample 8) to a failed operating point with the comparator's
+preset. With 10 Gohm shunts on every node, as in the loop benches, both
+converged, preset high and settled low.
+
+The clean-clone run of 3186010 passed every row and fault but took
+182.2 CPU-minutes in all (benches 180.2), still over the 180. Two
+benches then took a coarser step where the figure does not depend on
+it. ``det`` runs at 40 ps (29 points an RF period, as the loop benches)
+in place of 25 ps: over 30 samples at ss_hot the worst offset stayed at
+-9.4263 mV and the least slope read 3.5983 against 3.5989 mV/dB. The
+trip sweep of ``overload`` runs at 40 ns in place of 20 ns: over 30
+samples at ff_cold the least hysteresis read 3.132 against 3.132 dB, the
+least margin 0.7328 against 0.7330 mV and the lowest up-trip
+-18.7603 against -18.7604 dBm.

@@ -1,16 +1,17 @@
 # SisDynBiasLNA
 
-SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP SG13G2. A cascode npn13G2 stage with inductive degeneration runs at 2 mA for a low noise figure. When a strong signal arrives, an envelope detector on the cascode collector trips a hysteretic comparator, and the comparator steps the bias mirror's reference 1:5, so the stage runs near 10 mA, where its IIP3 is higher. The input match is centred between the two states and needs no retuning. Every block is transistor level, and the loop is continuous time, with no clock and no logic cells.
+SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP SG13G2. A cascode npn13G2 stage with inductive degeneration runs at 2 mA for a low noise figure. When a strong signal arrives, an envelope detector on the cascode collector trips a hysteretic comparator, and the comparator steps the bias mirror's reference 1:5, so the stage runs near 10 mA, where its IIP3 is higher. A third state protects the stage from inputs up to 0 dBm: a detector tapped at RFIN trips a second comparator, and a switch across the load and a shunt across Q1's input take the gain down by about 20 dB. A collector clamp and an emitter clamp act within the RF period, before any detector. The input match is centred between the first two states and needs no retuning. Every block is transistor level, and the loop is continuous time, with no clock. A decoder of a few static CMOS gates, drawn in transistors, turns the two comparators into the bias step, the overload switches and the flags.
 
 ```
- RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board supply
-                             │ Q1 + Cbe, Q2 cascode    ├─────┼─ Rc, switched Rc ─ VDD
-                             │ Qref mirror, Rb, Rref   │     ├─ Cout ─ RFOUT
-                             │ PMOS reference + switch │     └─ lna_det ── DET, REF ── lna_cmp ── HI
-                             └──┬─────────┬────────────┘                                 │
-                                E         IBIAS, PB ◄───────────────── HIB ──────────────┘
-                                Le
-                           board ground
+ RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board feed ─ LF ─ 25 ohm ─ VDD
+  │                          │ Q1 + Cbe, Q2 cascode    ├─────┼─ Rc, switched Rc, clamp, load switch ─ LF
+  │                          │ Qref mirror, Rb, Rref   │     ├─ Cout ─ RFOUT
+  │                          │ PMOS reference + switch │     └─ lna_det ── DET, REF ── lna_cmp ── UP ──┐
+  │                          └──┬─────────┬────────────┘                                            │
+  │                             E         IBIAS, PB ◄──── HIB ──── lna_ctl ◄────────────────────────┤
+  │                             Le                                 │  └── HI, OVL, OVLB              │
+  │                        board ground                            │                                 │
+  └─ 260 fF ─ lna_ind (on GIN) ── IDET, IREF ── lna_cmp ── OVER ───┘                                 │
 ```
 
 ## Results
