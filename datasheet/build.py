@@ -232,6 +232,15 @@ def stress_table(results):
 
 # full run
 
+
+def corner_samples(bench, names):
+    """The figures of each mismatch sample of a bench, by corner; every corner must have samples."""
+    found = {corner: [printed(folder, names) for folder in sorted(bench.glob(f"{corner}_sample_*"))]
+             for corner in CORNERS}
+    if not all(found.values()):
+        raise DatasheetError(f"{bench}: a corner has no mismatch samples")
+    return found
+
 def full_run_tables(root):
     spec = Path(root) / "lna" / "spec"
     loop = {corner: printed(spec / "loop_ramp" / corner, ["up_dbm", "down_dbm", "hysteresis_db"])
@@ -240,11 +249,7 @@ def full_run_tables(root):
     if not samples:
         raise DatasheetError(f"{spec}/loop_ramp: no mismatch samples")
     sampled = [printed(folder, ["up_dbm", "down_dbm", "hysteresis_db"]) for folder in samples]
-    window = {corner: [printed(folder, ["up_dbm", "hysteresis_db"])
-                       for folder in sorted((spec / "window").glob(f"{corner}_sample_*"))]
-              for corner in CORNERS}
-    if not all(window.values()):
-        raise DatasheetError(f"{spec}/window: a corner has no mismatch samples")
+    window = corner_samples(spec / "window", ["up_dbm", "hysteresis_db"])
     step = {corner: printed(spec / "loop_step" / corner, ["settle_up_db", "settle_down_db", "vce_max_v"])
             for corner in CORNERS}
     model = {corner: printed(spec / "model" / corner, ["iip3_low_dbm", "iip3_high_dbm", "ic_low_ma", "ic_high_ma"])
@@ -260,11 +265,7 @@ def full_run_tables(root):
     area = json.loads(report.read_text())["figures"]["lna_core.area_um2"]
     estimate = printed(area_folder(spec), ["mim_um2", "area_lna_rf_um2", "area_lna_det_um2", "area_lna_cmp_um2",
                                            "area_lna_ind_um2", "area_lna_ctl_um2", "area_undrawn_um2"])
-    overload = {corner: [printed(folder, ["up_dbm", "hysteresis_db"])
-                         for folder in sorted((spec / "overload").glob(f"{corner}_sample_*"))]
-                for corner in CORNERS}
-    if not all(overload.values()):
-        raise DatasheetError(f"{spec}/overload: a corner has no mismatch samples")
+    overload = corner_samples(spec / "overload", ["up_dbm", "hysteresis_db"])
     headroom = {corner: printed(spec / "headroom" / corner, ["vce_max_v", "vce_overload_v", "compression_dbm"])
                 for corner in CORNERS}
     overload_step = {corner: printed(spec / "overload_step" / corner,

@@ -153,14 +153,15 @@ Every testbench feeds VDD from an ideal source through 1 ohm and ties
 VSS, the board's ground and Le to the same node, except
 ``sparam_bonded``. That testbench places 1 nH in series with 0.1 ohm
 between VDD and a stiff board supply and between VSS and the board's
-ground, as bond wires would, and returns Lload and Le to the board's
-supply and ground. Its rows hold S11, S21, S22 and mu in both states at
+ground, and between GIN and the board's ground, as bond wires would,
+and returns Le to the board's ground and Lload to the board's feed
+node. Its rows hold S11, S21, S22 and mu in both states at
 every corner to the same limits as the unbonded rows, and S22 to at
 most -10 dB. Longer bonds than 1 nH have not been simulated. In the
-clean-clone ``.ci/run`` of commit 105a0c9 (transistors, extracted core)
-the least favourable corners gave S21 11.97 dB (low bias, ss_hot), S11 -8.94 dB
-(high bias, ff_cold) and S22 -11.78 dB (high bias, ff_cold), and the
-least mu from 0.5 to 2 GHz was 1.24 (low bias, ff_cold). Outside that
+clean-clone ``.ci/run`` of commit 1099a9e (transistors, extracted core)
+the least favourable corners gave S21 11.02 dB (low bias, ss_hot), S11 -9.91 dB
+(high bias, ff_cold) and S22 -11.16 dB (high bias, ff_cold), and the
+least mu from 0.5 to 2 GHz was 1.20 (low bias, ff_cold). Outside that
 band the least mu, about 1.0005, lies at the sweep's 50 MHz edge, where
 mu is about 1/abs(S22).
 
@@ -222,13 +223,75 @@ to state 1. Closing the switches takes the input's match away, and the
 voltage at RFIN for a given source power changes with it, so the
 input detector's hysteresis counts that change.
 
+Input ratings
+~~~~~~~~~~~~~
+
+``make rating`` holds the overload state through the path's control
+pins and steps the tone from 0 to +12 dBm in 3 dB steps of 60 ns,
+reading the largest Vce of every npn13G2 over the last 30 ns of each
+step (transistors, extracted core, run on commit 1099a9e). Every Vce
+stays at or below 1.25 V up to +6 dBm at every corner and at ff_cold with
+85 C (1.176 V at ff_cold), and +9 dBm takes Q2 to 1.293 V at ff_cold. Up
+to +12 dBm every Vce stays at or below 1.435 V, under the kit model's
+1.6 V. A step from no signal to 0 dBm, before the switches close, takes
+the largest Vce to 1.571 V at ff_cold (``overload_step``); steps to
+higher inputs have not been simulated, so the operating rating is
+0 dBm for an input that arrives at once and +6 dBm once the overload
+state holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, overload state held
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_cold, 85 C
+   * - 0 dBm
+     - 0.929 V
+     - 0.941 V
+     - 0.976 V
+     - 1.109 V
+     - 1.177 V
+   * - +3 dBm
+     - 0.914 V
+     - 0.941 V
+     - 0.976 V
+     - 1.085 V
+     - 1.116 V
+   * - +6 dBm
+     - 0.942 V
+     - 0.940 V
+     - 0.976 V
+     - 1.176 V
+     - 1.087 V
+   * - +9 dBm
+     - 0.990 V
+     - 1.038 V
+     - 0.975 V
+     - 1.293 V
+     - 1.155 V
+   * - +12 dBm
+     - 1.101 V
+     - 1.296 V
+     - 1.100 V
+     - 1.435 V
+     - 1.271 V
+
+State 2 compresses where the collector clamp starts to act: its gain
+falls 1 dB below its value at -30 dBm at -15.87 dBm at tt, and between
+-15.98 dBm (ss_hot) and -13.57 dBm (ss_cold) over the corners
+(``headroom``). A blocker above that level compresses until the
+overload state takes over, between -18.8 and -12.2 dBm.
+
 Electrical characteristics
 --------------------------
 
 Each figure below names its testbench and says whether it comes from
 the transistors or from the model. Every testbench that holds lna_core
 simulates its extracted layout (capacitance only, gate fingers merged),
-and lna_rf, lna_det and lna_cmp stay schematic. The corners are tt (1.8 V,
+and lna_rf, lna_det, lna_cmp, lna_ind and lna_ctl stay schematic. The corners are tt (1.8 V,
 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold
 (1.98 V, -40 C), with the kit's worst- or best-case resistors,
 capacitors and HBTs as the specification's corners set them. Mismatch
@@ -243,7 +306,7 @@ with ``print all``; see the design notes, "Noise at ss_hot against the
 The small-signal and stress tables come from its own runs of
 ``datasheet/lna.toml``. The linearity, loop and area figures are read
 from the folders of a whole ``signoff run`` of both configurations, here
-the clean-clone ``.ci/run`` of commit 105a0c9, whose circuits, layout
+the clean-clone ``.ci/run`` of commit 1099a9e, whose circuits, layout
 and testbenches are those of this datasheet. The model's records at tt
 are in ``doc/records/``.
 

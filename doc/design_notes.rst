@@ -2180,10 +2180,15 @@ ends.
 Run time of the enlarged loop
 -----------------------------
 
-Measured alone at tt, a run of ``loop_step`` took 118 s of CPU after it
-was shortened (1.65 us in place of 2.5 us), against 92 s for the 2.5 us
-run before the overload state, and a run of ``startup`` 4.3 s against
-1.6 s. The decoder, the second comparator and the input detector each
+In the clean-clone run of 3186010 a run of ``loop_step`` took 118.4 s
+of CPU for 1.45 us, about 95 ms an RF period of the enlarged lna_top,
+against 91.6 s for 2.5 us (43 ms an RF period) in that of 105a0c9,
+before the overload state.
+The overload's whole-loop figures were budgeted from that rate: two
+runs of ``overload_step`` (0.95 us) and one of ``overload_ramp``
+(1.5 us), with the held-state stresses on the short path bench
+``headroom``. Measured alone at tt, a run of ``startup`` took 4.3 s,
+against 1.6 s in the CI of 105a0c9. The decoder, the second comparator and the input detector each
 took about 1.3 to 1.8 s of the 4.6 s of analysis in ``startup``. The
 input detector sits in ``lna_top``, not in ``lna_path``, so the path
 benches that run most often (``window``, ``kick``, ``loop_ramp``) do not
@@ -2235,3 +2240,22 @@ trip sweep of ``overload`` runs at 40 ns in place of 20 ns: over 30
 samples at ff_cold the least hysteresis read 3.132 against 3.132 dB, the
 least margin 0.7328 against 0.7330 mV and the lowest up-trip
 -18.7603 against -18.7604 dBm.
+
+Off capacitance of the overload switches
+----------------------------------------
+
+The plan allows the overload switches' off capacitance 0.3 dB of state
+1's S21. It takes more. ``signoff sim signoff/lna.toml sparam --corner
+tt,ss_hot --samples 0`` on scratch copies without the load switch and
+the attenuator, with the load coil retuned so that S22's minimum lies
+where it does with them (13.5 to 14 nH against 12 nH), gave S21 at low
+bias of 13.23 dB at tt and 11.63 dB at ss_hot, against 12.69 and
+11.01 dB with them, so the switches cost 0.54 and 0.62 dB. With the
+first attenuator (5 pF and 100 um) the cost was about 0.24 dB less,
+near the 0.3 dB, but the overload hysteresis fell to 2.41 dB in one
+ff_cold sample. The larger attenuator holds the hysteresis row and
+misses the 0.3 dB. No row judges this cost, because a bench cannot take
+the switches out of the cell. S21 at low bias keeps 1.01 dB above its
+10 dB row at ss_hot (0.63 dB over 30 samples). A smaller attenuator with
+its hysteresis found elsewhere, for example in a threshold that steps
+with OVL, has not been tried.

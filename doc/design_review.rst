@@ -526,6 +526,12 @@ own limits, in ``signoff/lna.limits.toml``.
        tt; the held-state stresses from the short ``headroom`` path
        bench at every corner.
 
+The review of the plan for strong signals found the overload switches'
+off capacitance sound at about 0.2 dB of state 1's gain. As built, with
+the attenuator enlarged for the overload hysteresis, the switches cost
+0.54 dB at tt and 0.62 dB at ss_hot, against the plan's 0.3 dB (design
+notes, "Off capacitance of the overload switches"). No row judges it.
+
 The review of the repaired core also found that 23 of 927 runs of a CI run warned of a
 singular matrix at lna_det's threshold and lowpass nodes and at PB. The
 warning marks a failed first Newton solve of the operating point at

@@ -16,51 +16,63 @@ SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut (commit 105a0c9), on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_rf, lna_det and lna_cmp are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner. The bonded rows place 1 nH and 0.1 ohm in series with both VDD and VSS, and return Lload and Le to the board's supply and ground.
+Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut (commit 1099a9e), on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_rf, lna_det, lna_cmp, lna_ind and lna_ctl are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner. The bonded rows place 1 nH and 0.1 ohm in series with VDD, VSS and GIN, return Le to the board's ground and Lload to the board's feed node, which the 1 nF bypass holds behind the feed pin's 1.5 nH. The overload rows hold state 2 or state 3 through the path's control pins (`headroom`), judge the input comparator's trips on a short bench with the package network (`overload`), or close the whole loop (`overload_step` at tt and ff_cold, `overload_ramp` at tt). `make rating` (outside CI) steps the held overload state from 0 to +12 dBm at every corner for the input rating.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
-| S21, low bias | 13.46 dB | 11.90 dB (ss_hot) | at least 10 dB | sparam |
-| S21, low bias, 30 samples | | 11.39 dB (ss_hot) | at least 10 dB | sparam |
-| S21, high bias | 16.51 dB | 15.60 dB (ss_hot) | none | sparam |
-| gain step, high less low bias | 3.05 dB | 2.14 dB (ff_cold), 3.70 dB (ss_hot) | 2 to 4 dB | sparam |
-| S11, low bias | -14.93 dB | -12.08 dB (ss_hot) | at most -8 dB | sparam |
-| S11, high bias | -13.12 dB | -8.97 dB (ff_cold) | at most -6 dB | sparam |
-| S22, low / high bias | -19.64 / -15.48 dB | | none | sparam |
-| S22's minimum, low / high bias | 844 / 861 MHz | | 820 to 900 MHz at tt | sparam |
-| least mu, 50 MHz to 20 GHz, both states | 1.0007 | 1.0006 (ff_cold) | at least 1 | sparam |
-| least mu, 0.5 to 2 GHz, low / high bias | 1.32 / 1.39 | 1.25 / 1.30 (ff_cold) | at least 1 | sparam |
-| least mu, outside 0.5 to 2 GHz, both states | 1.0007 | 1.0006 (ff_cold) | at least 1 | sparam |
-| S21, low / high bias, bonded | 13.53 / 16.44 dB | 11.97 / 15.54 dB (ss_hot) | at least 10 dB | sparam_bonded |
-| S21, low bias, bonded, 30 samples | | 11.46 dB (ss_hot) | at least 10 dB | sparam_bonded |
-| S11, low / high bias, bonded | -14.91 / -13.11 dB | -12.08 dB (ss_hot) / -8.94 dB (ff_cold) | at most -8 / -6 dB | sparam_bonded |
-| S22, low / high bias, bonded | -18.65 / -15.75 dB | -14.04 dB (ss_hot) / -11.78 dB (ff_cold) | at most -10 dB | sparam_bonded |
-| least mu, bonded, whole sweep / 0.5 to 2 GHz / outside | 1.0007 / 1.30 / 1.0007 | 1.0005 / 1.24 / 1.0005 (ff_cold) | at least 1 | sparam_bonded |
-| NF, low bias | 2.22 dB | 3.02 dB (ss_hot) | at most 4.0 dB | noise |
+| S21, low bias | 12.69 dB | 11.01 dB (ss_hot) | at least 10 dB | sparam |
+| S21, low bias, 30 samples | | 10.63 dB (ss_hot) | at least 10 dB | sparam |
+| S21, high bias | 15.80 dB | 14.98 dB (ss_hot) | none | sparam |
+| gain step, high less low bias | 3.11 dB | 2.06 dB (ff_cold), 3.96 dB (ss_hot) | 2 to 4 dB | sparam |
+| S11, low bias | -14.27 dB | -11.22 dB (ss_hot) | at most -8 dB | sparam |
+| S11, high bias | -14.82 dB | -9.94 dB (ff_cold) | at most -6 dB | sparam |
+| S22, low / high bias | -21.77 / -14.84 dB | | none | sparam |
+| S22's minimum, low / high bias | 831 / 863 MHz | | 820 to 900 MHz at tt | sparam |
+| S21 / S11, overload state | -6.10 / -4.09 dB | | none | sparam |
+| least mu, 50 MHz to 20 GHz, both states | 1.0006 | 1.0005 (ff_cold) | at least 1 | sparam |
+| least mu, 0.5 to 2 GHz, low / high bias | 1.25 / 1.30 | 1.20 / 1.23 (ff_cold) | at least 1 | sparam |
+| least mu, outside 0.5 to 2 GHz, both states | 1.0006 | 1.0005 (ff_cold) | at least 1 | sparam |
+| S21, low / high bias, bonded | 12.71 / 15.80 dB | 11.02 / 14.97 dB (ss_hot) | at least 10 dB | sparam_bonded |
+| S21, low bias, bonded, 30 samples | | 10.64 dB (ss_hot) | at least 10 dB | sparam_bonded |
+| S11, low / high bias, bonded | -14.25 / -14.80 dB | -11.22 dB (ss_hot) / -9.91 dB (ff_cold) | at most -8 / -6 dB | sparam_bonded |
+| S22, low / high bias, bonded | -21.46 / -14.64 dB | -15.58 dB (ss_hot) / -11.16 dB (ff_cold) | at most -10 dB | sparam_bonded |
+| least mu, bonded, whole sweep / 0.5 to 2 GHz / outside | 1.0006 / 1.25 / 1.0006 | 1.0005 / 1.20 / 1.0005 (ff_cold) | at least 1 | sparam_bonded |
+| NF, low bias | 2.41 dB | 3.30 dB (ss_hot) | at most 4.0 dB | noise |
 | IIP3, high bias, model | 1.35 dBm | 0.26 dBm (ff_cold) | at least -10 dBm | model |
 | IIP3, low bias, model | -7.47 dBm | -8.23 dBm (ff_cold) | none | model |
 | Q1 current, high bias, model extraction | 9.88 mA | 9.37 mA (ss_cold) | at least 9 mA | model |
-| IIP3 of the transistors, high bias | 0.73 dBm | | none (reference) | twotone |
-| model IIP3 less the transistors' | 0.58 dB | | -2 to 2 dB | agreement |
-| IM3 slope, -35 to -30 dBm per tone | 2.90 | | 2.5 to 3.5 | agreement |
-| switch-up input power | -31.23 dBm | -29.44 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
-| switch-up, 20 samples at tt | | -30.42 dBm | -38 to -26 dBm | loop_ramp |
-| switch hysteresis | 5.83 dB | 4.02 dB (ff_cold) | at least 3 dB | loop_ramp |
-| switch hysteresis, 20 samples at tt | | 5.23 dB | at least 3 dB | loop_ramp |
-| static switch-up, 30 samples at each corner | | -33.79 to -28.27 dBm | -38 to -26 dBm | window |
-| static hysteresis, 30 samples at each corner | | 3.37 dB (ff_cold) | at least 3 dB | window |
-| gain error 300 ns after -50 to -20 dBm | 0.020 dB | 0.043 dB (ss_hot) | at most 0.5 dB | loop_step |
-| gain error 300 ns after -20 to -50 dBm | 0.012 dB | 0.027 dB (ss_cold) | at most 0.5 dB | loop_step |
-| largest npn13G2 Vce in the step | 1.163 V | 1.236 V (ff_cold), 1.226 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
-| supply power, low bias | 6.45 mW | | at most 10 mW | startup |
-| core current ratio, high over low | 5.07 | 4.93 (ss_cold), 4.84 to 5.23 (30 samples) | 4.5 to 5.5 | mirror |
+| IIP3 of the transistors, high bias | 1.11 dBm | | none (reference) | twotone |
+| model IIP3 less the transistors' | 0.25 dB | | -2 to 2 dB | agreement |
+| IM3 slope, -35 to -30 dBm per tone | 3.18 | | 2.5 to 3.5 | agreement |
+| switch-up input power | -30.12 dBm | -28.21 dBm (ss_hot) | -38 to -26 dBm | loop_ramp |
+| switch-up, 20 samples at tt | | -30.74 to -29.26 dBm | -38 to -26 dBm | loop_ramp |
+| switch hysteresis | 5.90 dB | 3.93 dB (ff_cold) | at least 3 dB | loop_ramp |
+| switch hysteresis, 20 samples at tt | | 5.31 dB | at least 3 dB | loop_ramp |
+| static switch-up, 30 samples at each corner | | -33.08 to -27.06 dBm | -38 to -26 dBm | window |
+| static hysteresis, 30 samples at each corner | | 3.28 dB (ff_cold) | at least 3 dB | window |
+| gain error 300 ns after -50 to -20 dBm | 0.054 dB | 0.084 dB (ss_hot) | at most 0.5 dB | loop_step |
+| gain error 300 ns after -20 to -50 dBm | 0.169 dB | 0.169 dB (tt) | at most 0.5 dB | loop_step |
+| largest npn13G2 Vce in the step | 0.983 V | 1.106 V (ff_cold), 1.224 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
+| OVL edges in the -20 dBm step | 0 | 0 (every corner) | none allowed | loop_step |
+| supply power, low bias | 6.98 mW | | at most 10 mW | startup |
+| core current ratio, high over low | 5.07 | 4.93 (ss_cold) | 4.5 to 5.5 | mirror |
 | core current ratio with the drawn emitter buses | 5.07 | 4.93 (ss_cold) | 4.5 to 5.5 | emitter |
 | change of Q1's high-bias current from the emitter buses | -0.10 % | +0.17 % (ff_cold), -0.16 % (ss_hot) | within 1 % | emitter |
-| no-tone margin to the down-trip, 30 samples | | 5.32 mV (ss_hot), 3.83 mV less three sigma | at least 0 | window |
+| no-tone margin to the down-trip, 30 samples | | 3.44 mV (ss_hot) | at least 0 | window |
 | comparator hysteresis, 30 samples | | 4.62 mV (ff_cold) | at least 4 mV | cmp |
-| DET - REF kick of a bias step, 30 samples | | 0.75 mV (ff_cold) | at most 3 mV | kick |
-| comparator delay, up / down, both switch gates as load | 22.4 / 22.6 ns | 26.1 / 26.3 ns (ss_hot), 26.4 / 26.6 ns (30 samples) | at most 30 ns | cmp |
-| MIM of the whole IP | 31,911 um2 | | at most 60,000 um2 | area |
+| DET - REF kick of a bias step, 30 samples | | 1.35 mV (ss_hot) | at most 3 mV | kick |
+| comparator delay, up / down, both switch gates as load | 22.4 / 22.6 ns | 26.1 / 26.3 ns (ss_hot) | at most 30 ns | cmp |
+| largest npn13G2 Vce, state 2 held, -11 dBm | 1.142 V | 1.196 V (ff_cold) | at most 1.25 V | headroom |
+| input where the clamp compresses state 2 by 1 dB | -15.87 dBm | -15.98 (ss_hot) to -13.57 dBm (ss_cold) | none | headroom |
+| largest npn13G2 Vce, state 3 held, 0 dBm | 0.930 V | 1.109 V (ff_cold), 1.178 V (ff_cold at 85 C) | at most 1.25 V | headroom |
+| overload up-trip, 30 samples at each corner | | -18.76 to -12.20 dBm | -19 to -12 dBm | overload |
+| overload hysteresis, 30 samples at each corner | | 3.13 dB (ff_cold) | at least 3 dB | overload |
+| overload no-tone margin, 30 samples at each corner | | 0.73 mV (ff_cold) | at least 0 | overload |
+| largest npn13G2 Vce at any instant of a -50 to 0 dBm step and back | 1.464 V | 1.571 V (ff_cold) | at most 1.6 V | overload_step |
+| gain error 300 ns after -50 to 0 dBm / 0 to -50 dBm | 0.010 / 0.136 dB | 0.005 / 0.129 dB (ff_cold) | at most 0.5 dB | overload_step |
+| decoded states over a ramp from -50 to 0 to -50 dBm | 1, 2, 3, 2, 1 | | each once | overload_ramp |
+| decoder's hold of the state-2 request | 54.1 ns | 47.4 (ff_cold) to 61.7 ns (ss_hot) | 30 to 100 ns | ctl |
+| MIM of the whole IP | 41,448 um2 | | at most 60,000 um2 | area |
 
 Start-up, the high preset, the fall back from it and the single-edge count of the ramp hold at every corner and, for start-up and the high preset, in all 120 samples of each. The rows on the transistors and the crossings of the specification are listed in `signoff/lna.toml` with their reasons, and `doc/crossings.rst` records the short benches at the crossings.
 
@@ -68,12 +80,12 @@ The figures that the specification takes from the extracted core moved little fr
 
 | Row | Schematic | Extracted | Margin, extracted |
 |---|---|---|---|
-| s21_low (ss_hot) | 11.99 dB | 11.90 dB | 1.90 dB |
-| nf_low (ss_hot) | 2.98 dB | 3.02 dB | 0.98 dB |
-| s11_low (ss_hot) | -12.47 dB | -12.08 dB | 4.08 dB |
-| s11_high (ff_cold) | -8.65 dB | -8.97 dB | 2.97 dB |
+| s21_low (ss_hot) | 11.10 dB | 11.01 dB | 1.01 dB |
+| nf_low (ss_hot) | 3.25 dB | 3.30 dB | 0.70 dB |
+| s11_low (ss_hot) | -11.59 dB | -11.22 dB | 3.22 dB |
+| s11_high (ff_cold) | -9.58 dB | -9.94 dB | 3.94 dB |
 
-The specification's two stretch goals gate nothing, and `signoff run` prints them as notes. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.02 dB on the extracted core (2.98 dB on the schematic), and met at the other three corners. Centring the output match on 860 MHz won back 0.08 dB of it (3.10 dB before) and 0.07 dB of S21 at ss_hot (11.83 dB before); the noise bench and its definition are unchanged. IIP3 at least -5 dBm at high bias from the model is met at every corner, the least being 0.26 dBm at ff_cold.
+The specification's two stretch goals gate nothing, and `signoff run` prints them as notes. NF at most 3.0 dB at low bias is missed at ss_hot, with 3.30 dB on the extracted core, and met at the other three corners. The overload state's parts cost it about 0.3 dB there (3.02 dB before): the load switch's and the attenuator's off capacitance, the clamps and the feed drop, with the input detector's tap at 0.014 dB of it (design notes, "Input detector for the overload state"). IIP3 at least -5 dBm at high bias from the model is met at every corner, the least being 0.26 dBm at ff_cold.
 
 ## Layout
 
@@ -81,7 +93,7 @@ lna_core is drawn by `layout/lna_core.py`, one KLayout script that places the ki
 
 ![lna_core layout](layout/lna_core.png)
 
-Only lna_core is drawn. The `area` bench (`python3 -m measure.area`) reads the netlist that signoff hands it, from `lna_top` down with the extracted lna_core, and prints the MIM of the whole IP and an estimate of each leaf that is not drawn yet: the outlines of its devices by the kit's cell rules, times 2.5 for wiring and spacing, the ratio of the drawn lna_core to the same estimate of its schematic. In the CI run of 105a0c9 the IP holds 31,911 um2 of MIM (16,117 in lna_core, 8,991 in lna_rf, 6,803 in lna_det), against the row `mim_area` of at most 60,000 um2, and the undrawn leaves are estimated at 51,665 um2 (lna_rf 24,221, lna_det 22,685, lna_cmp 4,759). The IP's area is therefore about 73,305 um2 drawn and 51,665 um2 estimated.
+Only lna_core is drawn. The `area` bench (`python3 -m measure.area`) reads the netlist that signoff hands it, from `lna_top` down with the extracted lna_core, and prints the MIM of the whole IP and an estimate of each leaf that is not drawn yet: the outlines of its devices by the kit's cell rules, times 2.5 for wiring and spacing, the ratio of the drawn lna_core to the same estimate of its schematic. In the CI run of 1099a9e the IP holds 41,448 um2 of MIM (16,117 in lna_core, 15,782 in lna_rf, 6,803 in lna_det, 2,747 in lna_ind), against the row `mim_area` of at most 60,000 um2, and the undrawn leaves are estimated at 98,111 um2 (lna_rf 53,294, lna_det 22,685, lna_cmp 4,759 for each of two, lna_ind 10,264, lna_ctl 2,351). The IP's area is therefore about 73,305 um2 drawn and 98,111 um2 estimated. The load feed's bypass is a 1 nF capacitor on the board and takes no area on the die.
 
 Extraction keeps capacitance only, so the script also computes Q1's and Qref's emitter-side resistances from the drawn buses and from every via cut of each unit's stack, counted from the kit cell's Metal1 up, with the kit's sheet and via resistances, and writes them to `build/gds/lna_core.emitter.json`. The `emitter` bench (`python3 -m model.emitter`) adds them to the extracted lna_core at their nodes and runs the mirror bench with and without them at each corner.
 
@@ -146,30 +158,33 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
     make records    # model records at tt: two tones, loop ramp, step, IIP3 against current (model, and the transistors at stepped IBIAS), into doc/records/ (outside CI)
     make datasheet  # records, the datasheet's own runs and plots; FULL_RUN names the build/signoff of a whole make test
 
-`.ci/run` installs what it needs and runs `make test`, which ends by printing `signoff/pending` and the run time of each bench (`tools/bench_times.py`). In the clean-clone run of 105a0c9 on this project's 8-core machine, with no other simulation beside it and measured with `/usr/bin/time`, the whole `.ci/run` took 18.8 minutes of wall time and 138.7 minutes of CPU (8238 s user and 85 s system), against a limit of 180 CPU-minutes for the whole run and 150 for the benches, an aim of 120 and 25 minutes of wall time. A 2-core machine would need at least about 70 minutes for it, inside CI's 120. signoff runs each ngspice with one thread, so the run time of a bench, summed over its runs from the time stamps of its run folders, stands close to its CPU time:
+`.ci/run` installs what it needs and runs `make test`, which ends by printing `signoff/pending` and the run time of each bench (`tools/bench_times.py`). In the clean-clone run of 1099a9e on this project's 8-core machine, with no other simulation beside it and measured with `/usr/bin/time`, the whole `.ci/run` took 23.5 minutes of wall time and 175.1 minutes of CPU (10,401 s user and 103 s system), against a limit of 180 CPU-minutes for the whole run and 30 minutes of wall time. A 2-core machine would need at least about 88 minutes for it, inside CI's 120. signoff runs each ngspice with one thread, so the run time of a bench, summed over its runs from the time stamps of its run folders, stands close to its CPU time:
 
 | Bench | Runs | Seconds a run | Minutes |
 |---|---:|---:|---:|
-| `window` | 150 | 24.1 | 60.2 |
-| `loop_ramp` | 24 | 82.8 | 33.1 |
-| `loop_step` | 5 | 91.6 | 7.6 |
-| `cmp` | 154 | 2.9 | 7.4 |
-| `det` | 30 | 13.6 | 6.8 |
-| `kick` | 154 | 2.4 | 6.3 |
-| `startup` | 124 | 1.6 | 3.4 |
-| `startup_high` | 124 | 1.3 | 2.6 |
-| `mirror` | 64 | 1.7 | 1.8 |
-| `model` | 4 | 21.8 | 1.5 |
-| `agreement` | 1 | 76.1 | 1.3 |
-| `sparam_bonded` | 34 | 2.3 | 1.3 |
-| `sparam` | 34 | 1.8 | 1.0 |
-| `twotone` | 1 | 53.0 | 0.9 |
-| `emitter` | 4 | 4.0 | 0.3 |
-| `noise`, `gm_unit`, `area` | 12 | 0.2 | 0.0 |
-| the three planted faults (`model`, `mirror`, `startup` on their copies) | 12 | 8.1 | 1.6 |
-| all benches | 931 | | 137.1 |
+| `window` | 150 | 24.4 | 61.0 |
+| `loop_ramp` | 24 | 89.7 | 35.9 |
+| `loop_step` | 5 | 125.3 | 10.4 |
+| `overload` | 120 | 4.9 | 9.7 |
+| `startup` | 124 | 4.0 | 8.3 |
+| `kick` | 154 | 3.1 | 8.0 |
+| `cmp` | 154 | 3.0 | 7.8 |
+| `startup_high` | 124 | 2.9 | 5.9 |
+| `det` | 30 | 9.0 | 4.5 |
+| `overload_step` | 2 | 114.9 | 3.8 |
+| `sparam` | 34 | 5.1 | 2.9 |
+| `headroom` | 5 | 24.0 | 2.0 |
+| `overload_ramp` | 1 | 121.7 | 2.0 |
+| `mirror` | 64 | 1.8 | 1.9 |
+| `sparam_bonded` | 34 | 3.3 | 1.9 |
+| `agreement` | 1 | 101.7 | 1.7 |
+| `model` | 4 | 23.7 | 1.6 |
+| `twotone` | 1 | 65.4 | 1.1 |
+| `emitter`, `ctl`, `noise`, `gm_unit`, `area` | 20 | 1.1 | 0.4 |
+| the four planted faults (`headroom`, `model`, `startup`, `mirror` on their copies) | 16 | 12.1 | 3.5 |
+| all benches | 1067 | | 174.4 |
 
-The rest (unit tests, layout, extraction, DRC and LVS) took under 2 CPU-minutes. The switch-down steps of `window` (`doc/design_notes.rst`, "Switch-down on the window bench") took it from 36.8 to 60.2 CPU-minutes since the clean-clone run of 8096334, and `loop_ramp`, with its trip sweep added and its slow stretches trimmed to the edges they hold ("Ramp stretches trimmed"), from 45.1 to 33.1. The clean-clone run of f7e4278 had taken 304 CPU-minutes and 40.0 minutes of wall time, with 137 minutes in `loop_ramp` and 80 in `window`, and `doc/design_notes.rst` ("Shorter benches for CI") gives each shortened bench's figures against the bench before.
+The rest (unit tests, layout, extraction, DRC and LVS) took under 1 CPU-minute. The overload state made every bench that holds the path or the whole loop slower, and the clean-clone run of 3186010, with every row met, took 182.2 CPU-minutes. `window` then took 55 ns tone steps in place of 70 ns, `loop_ramp` a shorter start and turn, `loop_step` a shorter run, `det` a 40 ps step and the overload trip sweep a 40 ns step, each checked against its figures before (`doc/design_notes.rst`, "Benches within the CPU budget"). The clean-clone run of 105a0c9, before the overload state, had taken 138.7 CPU-minutes and 18.8 minutes of wall time, and that of f7e4278 304 CPU-minutes and 40.0 minutes, with 137 minutes in `loop_ramp` and 80 in `window` ("Shorter benches for CI").
 
 ## Documents
 
