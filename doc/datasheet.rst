@@ -79,11 +79,11 @@ Pins
 Application circuit
 -------------------
 
-The coils and the supply's decoupling are placed on the board. Each
-coil's value takes in the bond and board path of its own pins, and the
-rows assume the package network below. The IP carries no supply
-decoupling of its own, so the board's supply must be stiff at 860 MHz
-where the VDD bond and Lload land.
+The coils, the feed bypass and the supply's decoupling are placed on
+the board. Each coil's value takes in the bond and board path of its
+own pins, and the rows assume the package network below. The IP carries
+no supply decoupling of its own, so the board's supply must be stiff at
+860 MHz where the VDD bond lands.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ for a collector amplitude A. Once DET - REF passes the comparator's
 up-trip, HI rises, the PMOS switch adds 0.8 mA to the 0.2 mA reference,
 and Q1 settles at 10 mA. A second PMOS switch lowers the collector
 shunt in the high state, so the cascode's swing under a strong tone
-stays within the npn13G2's 1.25 V. The gain rises by 2 to 4 dB (3.0 dB at tt), so the
+stays within the npn13G2's 1.25 V. The gain rises by 2 to 4 dB (3.1 dB at tt), so the
 loop holds itself high, and it falls back only when the input drops
 below the switch-down power, which lies lower by the gain step plus the
 comparator's hysteresis. After power-up with no input the loop settles

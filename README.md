@@ -119,7 +119,7 @@ The kit's LU.b and wide-line spacing rules are measured a second time by `layout
 | HI | output | bias state, high in the 10 mA states (2 and 3), CMOS levels on VDD |
 | OVL | output | high in the overload state (3), CMOS levels on VDD |
 
-The coils Lg (16 nH, FEED to B), Le (1 nH, E to the board's ground) and Lload (16 nH, the board's supply to C) are placed on the board, and each value takes in the bond and board path of its own pins. The bonded rows assume VDD and VSS each bonded through 1 nH and 0.1 ohm to a board supply and ground that are stiff at 860 MHz where the bonds, Lload and Le land, so a decoupling capacitor is placed on the board at that landing. The IP carries no supply decoupling of its own. In the benches the coils are the `coil` subcircuit (`cells/coil.sp`), an inductor in series with the resistance that gives a Q of 10 at 860 MHz, and `lna_path` holds them between the IP's pins and the board nodes `SUPPLY` and `GROUND`. The unbonded benches tie `SUPPLY` to VDD behind its 1 ohm feed and `GROUND` to VSS.
+The coils Lg (16 nH, FEED to B), Le (1 nH, E to the board's ground) and Lload (12 nH, the board's feed node to C) are placed on the board, and each value takes in the bond and board path of its own pins. The feed node is fed from the IP's pin LF, 25 ohm below VDD, and a 1 nF capacitor bypasses it on the board. The bond of LF, the trace and the capacitor's own inductance are taken as 1.5 nH. The bonded rows assume VDD, VSS and GIN each bonded through 1 nH and 0.1 ohm to a board supply and ground that are stiff at 860 MHz, so a decoupling capacitor is placed on the board where the VDD bond lands. The IP carries no supply decoupling of its own. In the benches the coils are the `coil` subcircuit and the feed bypass the `board_capacitor` subcircuit (`cells/coil.sp`), and `lna_path` holds them between the IP's pins and the board node `GROUND`. The unbonded benches tie `GROUND` and GIN to VSS.
 
 ## Cells
 
