@@ -2,8 +2,8 @@ IIP3 against collector current
 ==============================
 
 This file is written by ``model/records/iip3_current.py`` from ``make record-iip3-current``,
-run on 105a0c9 with local changes. The model bench was run at tt on the extracted core, and its
-high-state network and Q1's collector-emitter voltage (0.822 V) are held while Q1's current is stepped.
+run on efce309. The model bench was run at tt on the extracted core, and its
+high-state network and Q1's collector-emitter voltage (0.820 V) are held while Q1's current is stepped.
 At each current one npn13G2 unit is swept with self-heating to find its outer vbe and
 junction rise, then swept again with the junction held at that rise, and the power series
 is fitted as in the model bench. The IIP3 is the Volterra routine's, tones at 840 and
@@ -51,7 +51,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 2.0
      - 0.8116
-     - 1.87
+     - 1.86
      - 70.1
      - 11.15
      - 769
@@ -61,7 +61,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 2.5
      - 0.8190
-     - 2.34
+     - 2.33
      - 86.2
      - 12.63
      - 749
@@ -81,7 +81,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 3.5
      - 0.8309
-     - 3.27
+     - 3.26
      - 117.0
      - 14.84
      - 710
@@ -91,7 +91,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 4.0
      - 0.8360
-     - 3.74
+     - 3.73
      - 131.8
      - 15.68
      - 691
@@ -101,7 +101,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 4.5
      - 0.8406
-     - 4.21
+     - 4.20
      - 146.3
      - 16.40
      - 673
@@ -111,7 +111,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 5.0
      - 0.8449
-     - 4.67
+     - 4.66
      - 160.4
      - 17.03
      - 655
@@ -121,7 +121,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 5.5
      - 0.8489
-     - 5.14
+     - 5.13
      - 174.2
      - 17.60
      - 639
@@ -131,7 +131,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 6.0
      - 0.8527
-     - 5.61
+     - 5.60
      - 187.7
      - 18.11
      - 622
@@ -141,7 +141,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 6.5
      - 0.8563
-     - 6.07
+     - 6.06
      - 200.9
      - 18.59
      - 607
@@ -151,7 +151,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 7.0
      - 0.8598
-     - 6.54
+     - 6.53
      - 213.9
      - 19.03
      - 592
@@ -161,9 +161,9 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 7.5
      - 0.8631
-     - 7.01
-     - 226.6
-     - 19.45
+     - 6.99
+     - 226.7
+     - 19.46
      - 578
      - -0.33
      - -0.91
@@ -171,7 +171,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 8.0
      - 0.8663
-     - 7.48
+     - 7.46
      - 239.2
      - 19.86
      - 564
@@ -181,9 +181,9 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 8.5
      - 0.8694
-     - 7.95
+     - 7.93
      - 251.5
-     - 20.25
+     - 20.26
      - 551
      - 0.38
      - 0.33
@@ -191,8 +191,8 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 9.0
      - 0.8724
-     - 8.41
-     - 263.6
+     - 8.39
+     - 263.7
      - 20.64
      - 538
      - 0.73
@@ -201,9 +201,9 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 9.5
      - 0.8753
-     - 8.88
+     - 8.86
      - 275.6
-     - 21.01
+     - 21.02
      - 526
      - 1.09
      - 1.44
@@ -211,7 +211,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 10.0
      - 0.8781
-     - 9.35
+     - 9.33
      - 287.4
      - 21.39
      - 514
@@ -221,7 +221,7 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 10.5
      - 0.8809
-     - 9.82
+     - 9.79
      - 299.0
      - 21.76
      - 503
@@ -230,10 +230,10 @@ At the high state's own current (9.88 mA) the model bench gave
      - -0.91
      - ok
    * - 11.0
-     - 0.8835
-     - 10.28
-     - 310.4
-     - 22.12
+     - 0.8836
+     - 10.26
+     - 310.5
+     - 22.13
      - 492
      - 2.11
      - 2.90
@@ -241,9 +241,9 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 11.5
      - 0.8862
-     - 10.75
+     - 10.73
      - 321.8
-     - 22.48
+     - 22.49
      - 482
      - 2.44
      - 3.34
@@ -251,8 +251,8 @@ At the high state's own current (9.88 mA) the model bench gave
      - ok
    * - 12.0
      - 0.8888
-     - 11.22
-     - 332.9
+     - 11.20
+     - 333.0
      - 22.85
      - 472
      - 2.76
@@ -280,55 +280,55 @@ operating point and averaged over the -35 dBm transient's measuring window.
      - Status
    * - 10
      - 2.16
-     - 2.22
-     - -5.75
+     - 2.21
+     - -5.61
      - 2.96
      - ok
    * - 12
      - 2.57
      - 2.62
-     - -2.95
+     - -2.52
      - 3.03
      - ok
    * - 15
      - 3.17
      - 3.22
-     - -0.80
-     - 2.88
+     - 0.42
+     - 2.92
      - ok
    * - 18
      - 3.77
      - 3.81
-     - -1.32
-     - 2.83
+     - -0.63
+     - 2.87
      - ok
    * - 20
      - 4.16
      - 4.20
-     - -1.60
-     - 2.86
+     - -1.23
+     - 2.92
      - ok
    * - 25
      - 5.14
      - 5.17
-     - -1.74
-     - 2.93
+     - -1.59
+     - 3.01
      - ok
    * - 30
      - 6.10
      - 6.12
-     - -1.35
-     - 2.97
+     - -1.31
+     - 3.06
      - ok
    * - 40
      - 8.01
      - 8.02
-     - -0.21
-     - 3.00
+     - -0.16
+     - 3.15
      - ok
    * - 50
      - 9.90
      - 9.91
-     - 0.73
-     - 2.90
+     - 1.11
+     - 3.18
      - ok
