@@ -7,8 +7,12 @@ from .edges import count, first, transitions
 from .rf import available_dbm, envelope, tone_amplitude
 
 
+# dead band of a logic waveform, as shares of the supply
+LOGIC_BAND = (0.3, 0.7)
+
+
 def _logic_events(time, hi, vdd):
-    return transitions(time, hi, 0.3 * vdd, 0.7 * vdd)
+    return transitions(time, hi, LOGIC_BAND[0] * vdd, LOGIC_BAND[1] * vdd)
 
 
 def _check_trips(up, down):
@@ -243,9 +247,9 @@ def state_sequence(time, hi, overload, vdd, tolerance=5e-9):
 
 
 def _start_level(values, vdd):
-    if values[0] <= 0.3 * vdd:
+    if values[0] <= LOGIC_BAND[0] * vdd:
         return 0
-    if values[0] >= 0.7 * vdd:
+    if values[0] >= LOGIC_BAND[1] * vdd:
         return 1
     raise MeasurementError(f"a logic signal starts at {values[0]:.3g} V, between the thresholds")
 
