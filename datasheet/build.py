@@ -310,11 +310,15 @@ def full_run_tables(root):
                   f"     - {len(every)} samples", "     - ``window``"]
     lines += ["   * - gain step, high less low bias (dB)", f"     - {gain_step['tt']:.2f}",
               f"     - {span(gain_step.values())} (every corner)", "     - not run", "     - ``sparam``"]
+    # the final gain is read 0.5 us after the step down, while Q1's current still settles, so that row
+    # claims no worst corner
     for label, name in (("gain error 300 ns after the step up (dB)", "settle_up_db"),
-                        ("gain error 300 ns after the step down (dB)", "settle_down_db"),
+                        ("gain error 300 ns after the step down, against the gain 0.5 us after it (dB)",
+                         "settle_down_db"),
                         ("largest npn13G2 Vce under a -20 dBm tone (V)", "vce_max_v")):
         where, value = worst([(corner, step[corner][name]) for corner in CORNERS], "max")
-        lines += [f"   * - {label}", f"     - {step['tt'][name]:.3f}", f"     - {value:.3f} ({where})",
+        corners = "not claimed, read before the gain settles" if name == "settle_down_db" else f"{value:.3f} ({where})"
+        lines += [f"   * - {label}", f"     - {step['tt'][name]:.3f}", f"     - {corners}",
                   "     - not run", "     - ``loop_step``"]
     mu = [(corner, min(values.values())) for corner, values in stability.items()]
     where, value = worst(mu, "min")
@@ -332,17 +336,24 @@ def full_run_tables(root):
         every = [sample[name] for samples in overload.values() for sample in samples]
         lines += [f"   * - {label}", f"     - {span(at_tt)}", f"     - {span(every)} (every corner)",
                   "     - ``overload``"]
-    for label, name, direction in (("largest Vce, state 2 held at -11 dBm (V)", "vce_max_v", "max"),
-                                   ("largest Vce, state 3 held at 0 dBm (V)", "vce_overload_v", "max"),
-                                   ("input where the clamp compresses state 2 by 1 dB (dBm)", "compression_dbm", "min")):
+    tied = "supply through 1 ohm, grounds tied"
+    for label, name, direction in (
+            (f"largest Vce, state 2 held at -11 dBm, {tied} (V)", "vce_max_v", "max"),
+            (f"largest Vce, state 3 held at 0 dBm, {tied} (V)", "vce_overload_v", "max"),
+            ("input where the clamp compresses state 2 by 1 dB (dBm)", "compression_dbm", "min")):
         where, value = worst([(corner, headroom[corner][name]) for corner in CORNERS], direction)
         lines += [f"   * - {label}", f"     - {headroom['tt'][name]:.3f}", f"     - {value:.3f} ({where})",
                   "     - ``headroom``"]
-    for label, name in (("largest Vce at any instant of a step from -50 to 0 dBm and back (V)", "vce_peak_v"),
-                        ("gain error 300 ns after the step to 0 dBm (dB)", "settle_up_db"),
-                        ("gain error 300 ns after the step back to -50 dBm (dB)", "settle_down_db")):
+    for label, name in ((f"largest Vce at any instant of a step from -50 to 0 dBm and back, {tied} (V)",
+                         "vce_peak_v"),
+                        ("gain error 300 ns after the step to 0 dBm (dB)", "settle_up_db")):
         lines += [f"   * - {label}", f"     - {overload_step['tt'][name]:.3f}",
                   f"     - {overload_step['ff_cold'][name]:.3f} (ff_cold)", "     - ``overload_step``"]
+    # the final gain is read 0.4 us after the step back, while Q1's current still settles
+    lines += ["   * - gain error 300 ns after the step back to -50 dBm, against the gain 0.4 us after it (dB)",
+              f"     - {overload_step['tt']['settle_down_db']:.3f}",
+              f"     - {overload_step['ff_cold']['settle_down_db']:.3f} at ff_cold, not claimed as a worst",
+              "     - ``overload_step``"]
     lines += ["   * - S21, state 3 (dB)", f"     - {overload_state['s21_overload_db']:.2f}", "     - not run",
               "     - ``sparam``",
               "   * - S11, state 3 (dB)", f"     - {overload_state['s11_overload_db']:.2f}", "     - not run",

@@ -7,7 +7,9 @@ degeneration runs at 2 mA for a low noise figure. When a strong signal
 arrives, an envelope detector on the cascode collector trips a
 hysteretic comparator, which steps the bias mirror's reference 1:5, and
 the stage runs near 10 mA, where its IIP3 is higher. A third state
-protects the stage from inputs up to 0 dBm: a second detector at RFIN
+protects the stage from strong inputs (up to 0 dBm with the supply fed
+through 1 ohm and the grounds tied, but not with the package network's
+bonds): a second detector at RFIN
 trips a second comparator, and a switch across the load and a shunt
 across Q1's input take the gain down by about 20 dB. The input match is
 centred between the first two states, so it needs no retuning. The bias
@@ -81,7 +83,10 @@ Application circuit
 
 The coils, the feed bypass and the supply's decoupling are placed on
 the board. Each coil's value takes in the bond and board path of its
-own pins, and the rows assume the package network below. The IP carries
+own pins. The bonded rows (``sparam_bonded``) and the state gains that
+``overload`` takes from two bonded copies of the path assume the package
+network below; every other testbench feeds VDD through 1 ohm and ties
+the grounds together (see "Operating conditions"). The IP carries
 no supply decoupling of its own, so the board's supply must be stiff at
 860 MHz where the VDD bond lands.
 
@@ -150,9 +155,10 @@ an inductor in series with the resistance that gives its Q, so the
 resistance carries the DC current and makes thermal noise.
 
 Every testbench feeds VDD from an ideal source through 1 ohm and ties
-VSS, the board's ground and Le to the same node, except
-``sparam_bonded``. That testbench places 1 nH in series with 0.1 ohm
-between VDD and a stiff board supply and between VSS and the board's
+VSS, GIN, the board's ground and Le to the same node, except
+``sparam_bonded`` and the two path copies of ``overload``, which take
+the package network below. ``sparam_bonded`` places 1 nH in series
+with 0.1 ohm between VDD and a stiff board supply and between VSS and the board's
 ground, and between GIN and the board's ground, as bond wires would,
 and returns Le to the board's ground and Lload to the board's feed
 node. Its rows hold S11, S21, S22 and mu in both states at
@@ -229,20 +235,30 @@ Input ratings
 ``make rating`` holds the overload state through the path's control
 pins and steps the tone from 0 to +12 dBm in 3 dB steps of 60 ns,
 reading the largest Vce of every npn13G2 over the last 30 ns of each
-step (transistors, extracted core, run on commit 1099a9e). Every Vce
-stays at or below 1.25 V up to +6 dBm at every corner and at ff_cold with
+step (transistors, extracted core, run on commit 1099a9e). It and
+``overload_step`` feed VDD from an ideal source through 1 ohm and tie
+VSS, GIN, Le and the board's ground together. So fed, every Vce stays
+at or below 1.25 V up to +6 dBm at every corner and at ff_cold with
 85 C (1.176 V at ff_cold), and +9 dBm takes Q2 to 1.293 V at ff_cold. Up
 to +12 dBm every Vce stays at or below 1.435 V, under the kit model's
 1.6 V. A step from no signal to 0 dBm, before the switches close, takes
 the largest Vce to 1.571 V at ff_cold (``overload_step``); steps to
-higher inputs have not been simulated, so the operating rating is
-0 dBm for an input that arrives at once and +6 dBm once the overload
-state holds.
+higher inputs have not been simulated. So fed, the IP is rated for
+0 dBm that arrives at once and for +6 dBm once the overload state holds.
+
+With the application circuit's package network, VDD, VSS and GIN each
+bonded through 1 nH and 0.1 ohm, the supply and ground bounce on the
+bonds adds to these stresses. The 0 dBm step then takes Q2 above the
+kit's 1.6 V at ff_cold, and +6 dBm held takes Q1 above 1.25 V at
+ff_cold. Neither the 0 dBm step rating nor the +6 dBm held rating holds
+with the package network, and no project testbench runs the overload
+state with the bonds, so this datasheet gives no input rating for the
+bonded IP. The specification names no input above -20 dBm.
 
 .. list-table::
    :header-rows: 1
 
-   * - Input, overload state held
+   * - Input, overload state held, supply through 1 ohm, grounds tied
      - tt
      - ss_hot
      - ss_cold
@@ -301,6 +317,14 @@ own noise at RFOUT, which the usual two-port definition leaves out. At
 ss_hot the load adds 0.25 dB (``noise`` bench, extracted core, read
 with ``print all``; see the design notes, "Noise at ss_hot against the
 3.0 dB stretch goal").
+
+The Vce figures of ``headroom`` and ``overload_step`` in the overload
+table are taken with VDD fed through 1 ohm and the grounds tied (see
+"Input ratings" for what the package network changes). ``loop_step``
+and ``overload_step`` take the final gain just before the run ends,
+0.5 us and 0.4 us after the step down. Q1's current is still settling
+then, so the gain errors after the step down understate the error
+against the settled gain, and no worst corner is claimed for them.
 
 ``make datasheet`` writes the tables below with ``datasheet/build.py``.
 The small-signal and stress tables come from its own runs of

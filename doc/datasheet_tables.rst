@@ -1,5 +1,8 @@
 .. This file is written by datasheet/build.py on efce309-dirty, from its own runs of
    datasheet/lna.toml and the whole run in /work/ci_run2/build/signoff.
+   The labels of the Vce rows of the overload table and of both step-down gain-error rows,
+   and the worst-corner cells of those two rows, were then set by hand to the text that
+   datasheet/build.py now writes, with the figures of that run unchanged.
 
 .. list-table:: Small-signal figures at 860 MHz, extracted core (``small_signal``)
    :header-rows: 1
@@ -156,9 +159,9 @@ The tone is stepped by 2 dB every 80 ns from -36 dBm with the bias state held.
      - 0.084 (ss_hot)
      - not run
      - ``loop_step``
-   * - gain error 300 ns after the step down (dB)
+   * - gain error 300 ns after the step down, against the gain 0.5 us after it (dB)
      - 0.169
-     - 0.169 (tt)
+     - not claimed, read before the gain settles
      - not run
      - ``loop_step``
    * - largest npn13G2 Vce under a -20 dBm tone (V)
@@ -192,11 +195,11 @@ The tone is stepped by 2 dB every 80 ns from -36 dBm with the bias state held.
      - 4.8 to 11.1
      - 3.1 to 11.6 (every corner)
      - ``overload``
-   * - largest Vce, state 2 held at -11 dBm (V)
+   * - largest Vce, state 2 held at -11 dBm, supply through 1 ohm, grounds tied (V)
      - 1.142
      - 1.196 (ff_cold)
      - ``headroom``
-   * - largest Vce, state 3 held at 0 dBm (V)
+   * - largest Vce, state 3 held at 0 dBm, supply through 1 ohm, grounds tied (V)
      - 0.930
      - 1.109 (ff_cold)
      - ``headroom``
@@ -204,7 +207,7 @@ The tone is stepped by 2 dB every 80 ns from -36 dBm with the bias state held.
      - -15.869
      - -15.980 (ss_hot)
      - ``headroom``
-   * - largest Vce at any instant of a step from -50 to 0 dBm and back (V)
+   * - largest Vce at any instant of a step from -50 to 0 dBm and back, supply through 1 ohm, grounds tied (V)
      - 1.464
      - 1.571 (ff_cold)
      - ``overload_step``
@@ -212,9 +215,9 @@ The tone is stepped by 2 dB every 80 ns from -36 dBm with the bias state held.
      - 0.010
      - 0.005 (ff_cold)
      - ``overload_step``
-   * - gain error 300 ns after the step back to -50 dBm (dB)
+   * - gain error 300 ns after the step back to -50 dBm, against the gain 0.4 us after it (dB)
      - 0.136
-     - 0.129 (ff_cold)
+     - 0.129 at ff_cold, not claimed as a worst
      - ``overload_step``
    * - S21, state 3 (dB)
      - -6.10

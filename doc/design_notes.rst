@@ -2259,3 +2259,33 @@ the switches out of the cell. S21 at low bias keeps 1.01 dB above its
 10 dB row at ss_hot (0.63 dB over 30 samples). A smaller attenuator with
 its hysteresis found elsewhere, for example in a threshold that steps
 with OVL, has not been tried.
+
+Input ratings without the package network
+-----------------------------------------
+
+The datasheet rated the IP for a 0 dBm step and for +6 dBm with the
+overload state held, from ``overload_step`` and ``make rating``. Both
+feed VDD from an ideal source through 1 ohm and tie VSS, GIN, Le and
+the board's ground together. With the application circuit's bonds on
+VDD, VSS and GIN, the supply and ground bounce adds to the collector's
+swing in the few ns before OVL closes the load switch, and the 0 dBm
+step takes Q2 above the kit's 1.6 V at ff_cold; held at +6 dBm, Q1
+passes 1.25 V at ff_cold. That was found in runs outside the project's
+benches, and no project bench runs the overload state with the bonds.
+The circuits are unchanged. The README and the datasheet now give the
+ratings with the bench conditions that hold them and say that neither
+holds with the package network.
+
+Gain after the step down read before Q1 settles
+-----------------------------------------------
+
+The loop figures take the final gain just before a run ends, 0.5 us
+after the step down in ``loop_step`` and 0.4 us in ``overload_step``.
+Runs outside the project's benches showed that after HI falls, Q1's
+current is still creeping then, as the overload attenuator's 10 pF in
+lna_rf recharges through its bleed resistor while Q1's Vbe follows the
+bias step, so the gain error 300 ns after the step down is read against
+a gain that has not settled, and it understates the error against the
+settled gain. The benches and their rows are unchanged. The README and
+the datasheet say how the final gain is read and claim no worst corner
+for these figures.

@@ -525,6 +525,12 @@ own limits, in ``signoff/lna.limits.toml``.
        from ``overload_step`` at tt and ff_cold and ``overload_ramp`` at
        tt; the held-state stresses from the short ``headroom`` path
        bench at every corner.
+   * - D1
+     - Bonded, the 0 dBm step and +6 dBm held ratings fail at ff_cold;
+       step-down gain errors are read before Q1 settles.
+     - medium
+     - Documents narrowed; circuits unchanged.
+     - None in CI; found in runs outside the project.
 
 The review of the plan for strong signals found the overload switches'
 off capacitance sound at about 0.2 dB of state 1's gain. As built, with

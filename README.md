@@ -1,6 +1,6 @@
 # SisDynBiasLNA
 
-SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP SG13G2. A cascode npn13G2 stage with inductive degeneration runs at 2 mA for a low noise figure. When a strong signal arrives, an envelope detector on the cascode collector trips a hysteretic comparator, and the comparator steps the bias mirror's reference 1:5, so the stage runs near 10 mA, where its IIP3 is higher. A third state protects the stage from inputs up to 0 dBm: a detector tapped at RFIN trips a second comparator, and a switch across the load and a shunt across Q1's input take the gain down by about 20 dB. A collector clamp and an emitter clamp act within the RF period, before any detector. The input match is centred between the first two states and needs no retuning. Every block is transistor level, and the loop is continuous time, with no clock. A decoder of a few static CMOS gates, drawn in transistors, turns the two comparators into the bias step, the overload switches and the flags.
+SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP SG13G2. A cascode npn13G2 stage with inductive degeneration runs at 2 mA for a low noise figure. When a strong signal arrives, an envelope detector on the cascode collector trips a hysteretic comparator, and the comparator steps the bias mirror's reference 1:5, so the stage runs near 10 mA, where its IIP3 is higher. A third state protects the stage from strong inputs (up to 0 dBm with the supply fed through 1 ohm and the grounds tied, but not with the package network's bonds): a detector tapped at RFIN trips a second comparator, and a switch across the load and a shunt across Q1's input take the gain down by about 20 dB. A collector clamp and an emitter clamp act within the RF period, before any detector. The input match is centred between the first two states and needs no retuning. Every block is transistor level, and the loop is continuous time, with no clock. A decoder of a few static CMOS gates, drawn in transistors, turns the two comparators into the bias step, the overload switches and the flags.
 
 ```
  RFIN ─ Cblk ─ FEED ─ Lg ─ B ┌────── lna_core ─────────┐  C ─┬─ Lload ─ board feed ─ LF ─ 25 ohm ─ VDD
@@ -16,7 +16,7 @@ SisDynBiasLNA is an 860 MHz low-noise amplifier IP for a sub-GHz receiver on IHP
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut (commit 1099a9e), on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_rf, lna_det, lna_cmp, lna_ind and lna_ctl are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner. The bonded rows place 1 nH and 0.1 ohm in series with VDD, VSS and GIN, return Le to the board's ground and Lload to the board's feed node, which the 1 nF bypass holds behind the feed pin's 1.5 nH. The overload rows hold state 2 or state 3 through the path's control pins (`headroom`), judge the input comparator's trips on a short bench with the package network (`overload`), or close the whole loop (`overload_step` at tt and ff_cold, `overload_ramp` at tt). `make rating` (outside CI) steps the held overload state from 0 to +12 dBm at every corner for the input rating.
+Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.ci/run` of this cut (commit 1099a9e), on the transistors with the kit's models. lna_core is the extracted layout (capacitance only, gate fingers merged), and lna_rf, lna_det, lna_cmp, lna_ind and lna_ctl are schematics. Worst is the least favourable of the four corners (tt, ss_hot, ss_cold, ff_cold), and the mismatch rows take 30 fixed-seed samples (20 for the locked loop_ramp rows) at the corners named. The model rows are marked model: their figures come from the Volterra routine and the behavioural model, with parameters that the `model` bench extracts from the blocks at the same corner. The bonded rows place 1 nH and 0.1 ohm in series with VDD, VSS and GIN, return Le to the board's ground and Lload to the board's feed node, which the 1 nF bypass holds behind the feed pin's 1.5 nH. The overload rows hold state 2 or state 3 through the path's control pins (`headroom`), judge the input comparator's trips on a short bench with the package network (`overload`), or close the whole loop (`overload_step` at tt and ff_cold, `overload_ramp` at tt). `make rating` (outside CI) steps the held overload state from 0 to +12 dBm at every corner for the input rating. `headroom`, `overload_step` and `make rating` feed VDD from an ideal source through 1 ohm and tie VSS, GIN, Le and the board's ground together, and their Vce figures are marked so below; with the application circuit's bonds the 0 dBm step and the +6 dBm held rating both fail at ff_cold (datasheet, "Input ratings"). The step-down gain errors take the final gain just before the run ends, 0.5 us after the step in `loop_step` and 0.4 us in `overload_step`, while Q1's current is still settling, so they understate the error against the settled gain, and no worst corner is claimed for them.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.
 | static switch-up, 30 samples at each corner | | -33.08 to -27.06 dBm | -38 to -26 dBm | window |
 | static hysteresis, 30 samples at each corner | | 3.28 dB (ff_cold) | at least 3 dB | window |
 | gain error 300 ns after -50 to -20 dBm | 0.054 dB | 0.084 dB (ss_hot) | at most 0.5 dB | loop_step |
-| gain error 300 ns after -20 to -50 dBm | 0.169 dB | 0.169 dB (tt) | at most 0.5 dB | loop_step |
+| gain error 300 ns after -20 to -50 dBm, against the gain 0.5 us after the step | 0.169 dB | not claimed | at most 0.5 dB | loop_step |
 | largest npn13G2 Vce in the step | 0.983 V | 1.106 V (ff_cold), 1.224 V (ff_cold at 85 C) | at most 1.25 V | loop_step |
 | OVL edges in the -20 dBm step | 0 | 0 (every corner) | none allowed | loop_step |
 | supply power, low bias | 6.98 mW | | at most 10 mW | startup |
@@ -62,14 +62,14 @@ Every figure below comes from `signoff run signoff/lna.toml` in a clean-clone `.
 | comparator hysteresis, 30 samples | | 4.62 mV (ff_cold) | at least 4 mV | cmp |
 | DET - REF kick of a bias step, 30 samples | | 1.35 mV (ss_hot) | at most 3 mV | kick |
 | comparator delay, up / down, both switch gates as load | 22.4 / 22.6 ns | 26.1 / 26.3 ns (ss_hot) | at most 30 ns | cmp |
-| largest npn13G2 Vce, state 2 held, -11 dBm | 1.142 V | 1.196 V (ff_cold) | at most 1.25 V | headroom |
+| largest npn13G2 Vce, state 2 held, -11 dBm, supply through 1 ohm, grounds tied | 1.142 V | 1.196 V (ff_cold) | at most 1.25 V | headroom |
 | input where the clamp compresses state 2 by 1 dB | -15.87 dBm | -15.98 (ss_hot) to -13.57 dBm (ss_cold) | none | headroom |
-| largest npn13G2 Vce, state 3 held, 0 dBm | 0.930 V | 1.109 V (ff_cold), 1.178 V (ff_cold at 85 C) | at most 1.25 V | headroom |
+| largest npn13G2 Vce, state 3 held, 0 dBm, supply through 1 ohm, grounds tied | 0.930 V | 1.109 V (ff_cold), 1.178 V (ff_cold at 85 C) | at most 1.25 V | headroom |
 | overload up-trip, 30 samples at each corner | | -18.76 to -12.20 dBm | -19 to -12 dBm | overload |
 | overload hysteresis, 30 samples at each corner | | 3.13 dB (ff_cold) | at least 3 dB | overload |
 | overload no-tone margin, 30 samples at each corner | | 0.73 mV (ff_cold) | at least 0 | overload |
-| largest npn13G2 Vce at any instant of a -50 to 0 dBm step and back | 1.464 V | 1.571 V (ff_cold) | at most 1.6 V | overload_step |
-| gain error 300 ns after -50 to 0 dBm / 0 to -50 dBm | 0.010 / 0.136 dB | 0.005 / 0.129 dB (ff_cold) | at most 0.5 dB | overload_step |
+| largest npn13G2 Vce at any instant of a -50 to 0 dBm step and back, supply through 1 ohm, grounds tied | 1.464 V | 1.571 V (ff_cold) | at most 1.6 V | overload_step |
+| gain error 300 ns after -50 to 0 dBm / 0 to -50 dBm, the latter against the gain 0.4 us after the step | 0.010 / 0.136 dB | 0.005 dB (ff_cold) / not claimed | at most 0.5 dB | overload_step |
 | decoded states over a ramp from -50 to 0 to -50 dBm | 1, 2, 3, 2, 1 | | each once | overload_ramp |
 | decoder's hold of the state-2 request | 54.1 ns | 47.4 (ff_cold) to 61.7 ns (ss_hot) | 30 to 100 ns | ctl |
 | MIM of the whole IP | 41,448 um2 | | at most 60,000 um2 | area |
