@@ -312,12 +312,14 @@ def full_run_tables(root):
               f"     - {span(gain_step.values())} (every corner)", "     - not run", "     - ``sparam``"]
     # the final gain is read 0.5 us after the step down, while Q1's current still settles, so that row
     # claims no worst corner
-    for label, name in (("gain error 300 ns after the step up (dB)", "settle_up_db"),
-                        ("gain error 300 ns after the step down, against the gain 0.5 us after it (dB)",
-                         "settle_down_db"),
-                        ("largest npn13G2 Vce under a -20 dBm tone (V)", "vce_max_v")):
-        where, value = worst([(corner, step[corner][name]) for corner in CORNERS], "max")
-        corners = "not claimed, read before the gain settles" if name == "settle_down_db" else f"{value:.3f} ({where})"
+    for label, name, claimed in (("gain error 300 ns after the step up (dB)", "settle_up_db", True),
+                                 ("gain error 300 ns after the step down, against the gain 0.5 us after it (dB)",
+                                  "settle_down_db", False),
+                                 ("largest npn13G2 Vce under a -20 dBm tone (V)", "vce_max_v", True)):
+        corners = "not claimed, read before the gain settles"
+        if claimed:
+            where, value = worst([(corner, step[corner][name]) for corner in CORNERS], "max")
+            corners = f"{value:.3f} ({where})"
         lines += [f"   * - {label}", f"     - {step['tt'][name]:.3f}", f"     - {corners}",
                   "     - not run", "     - ``loop_step``"]
     mu = [(corner, min(values.values())) for corner, values in stability.items()]
